@@ -1,0 +1,34 @@
+abolut leakage: VDDA current in power-down with the weights held
+* ==============================================================================
+* leakage.sp
+* Power-down leakage of the column
+* ==============================================================================
+.include circuits/cim_column.sp
+.include circuits/abolut.sp
+.include benches/include/column_harness.sp
+
+* SAR control from its RTL, writing a pattern and then held in power-down
+.model column_rtl d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/leakage.stim"]
++ lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+
+save v(clk) v(pd) v(vdda) i(vvdda)
++ v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q) v(xdut.xarray.xrow2.q) v(xdut.xarray.xrow3.q) v(xdut.xarray.xrow4.q) v(xdut.xarray.xrow5.q)
++ v(xdut.xarray.xrow6.q) v(xdut.xarray.xrow7.q) v(xdut.xarray.xrow8.q) v(xdut.xarray.xrow9.q) v(xdut.xarray.xrow10.q) v(xdut.xarray.xrow11.q)
++ v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
+
+* the mean current is taken from 200 to 300 ns
+tran 0.5n 300n
+
+wrdata column.dat v(clk) v(pd) v(vdda) i(vvdda)
++ v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q) v(xdut.xarray.xrow2.q) v(xdut.xarray.xrow3.q) v(xdut.xarray.xrow4.q) v(xdut.xarray.xrow5.q)
++ v(xdut.xarray.xrow6.q) v(xdut.xarray.xrow7.q) v(xdut.xarray.xrow8.q) v(xdut.xarray.xrow9.q) v(xdut.xarray.xrow10.q) v(xdut.xarray.xrow11.q)
++ v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
+.endc
+.end

@@ -1,0 +1,52 @@
+* ==============================================================================
+* strongarm.sp
+* StrongARM latch comparator with PMOS input pair
+* ==============================================================================
+* DP, DM and OP, OM reset to VSS while CLK is low. om wins and OUT rises when
+* INP is above INM. The NOR latch holds OUT through the reset phase.
+.subckt strongarm INP INM CLK OUT VDD VSS
+
+* clock inverter
+XIN1   clkb CLK  stack VSS  sg13_lv_nmos w=1.50u l=0.13u        $ starts the evaluation; stacked to cut the off current
+XIN2   stack CLK VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u        $ as XIN1
+XIP    clkb CLK  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u        $ starts the reset, which has the whole low phase
+
+* tail switch
+XT     tail clkb VDD  VDD  sg13_lv_pmos w=4.00u l=0.20u ng=2   $ starves the pair into weak inversion for gain; L 0.2 cuts leakage 4x
+
+* input pair
+XP1    dp   INP  tail VDD  sg13_lv_pmos w=32.0u l=0.21u ng=16  $ 6.72 um2 for 1.2 mV sigma; wide and short for gm/ID and speed
+XP2    dm   INM  tail VDD  sg13_lv_pmos w=32.0u l=0.21u ng=16  $ as XP1
+
+* cross-coupled pair
+XCP1   op   om   dp   VDD  sg13_lv_pmos w=4.00u l=0.13u ng=2   $ shortest L for the highest turn-on voltage; 0.65 mV at the input
+XCP2   om   op   dm   VDD  sg13_lv_pmos w=4.00u l=0.13u ng=2   $ as XCP1
+XCN1   op   om   VSS  VSS  sg13_lv_nmos w=1.40u l=0.30u        $ L 0.3 lowers VT by 0.14 V for regeneration at 1.08 V
+XCN2   om   op   VSS  VSS  sg13_lv_nmos w=1.40u l=0.30u        $ as XCN1
+
+* reset switches
+XRDP   dp   clkb VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u        $ empties dp well inside the 2.5 ns low phase
+XRDM   dm   clkb VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u        $ as XRDP
+XROP   op   clkb VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ small, since its junction loads the regenerating node
+XROM   om   clkb VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ as XROP
+
+* NOR latch
+* op and om are both low during reset, so the latch holds the last decision.
+XLAP1  na   op   VDD  VDD  sg13_lv_pmos w=0.80u l=0.20u        $ series pair pulls OUT up; L 0.2 cuts the off current 4x
+XLAP2  OUT  qb   na   VDD  sg13_lv_pmos w=0.80u l=0.20u        $ as XLAP1
+XLAN1  OUT  op   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ small load on op
+XLAN2  OUT  qb   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ as XLAN1
+XLBP1  nb   om   VDD  VDD  sg13_lv_pmos w=0.80u l=0.20u        $ mirror of XLAP1
+XLBP2  qb   OUT  nb   VDD  sg13_lv_pmos w=0.80u l=0.20u        $ mirror of XLAP2
+XLBN1  qb   om   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ mirror of XLAN1
+XLBN2  qb   OUT  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ mirror of XLAN2
+
+* estimated wire loads
+Cclkb  clkb VSS  3.0f
+Ctail  tail VSS  2.0f
+Cdp    dp   VSS  1.0f
+Cdm    dm   VSS  1.0f
+Cop    op   VSS  1.5f
+Com    om   VSS  1.5f
+Cqb    qb   VSS  0.5f
+.ends strongarm

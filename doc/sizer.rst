@@ -1,0 +1,174 @@
+.. ==============================================================================
+.. sizer.rst
+.. Datasheet of the table look-up sizer
+.. ==============================================================================
+
+Table look-up sizer
+===================
+
+The comparator, the switches and the drivers are sized with a table look-up
+sizer written in Python (numpy and scipy). It replaces the compact model by
+interpolated tables of ngspice sweeps, searches them for the smallest device
+that meets a request, and confirms the answer with an ngspice operating point.
+The method follows Y. Statter and T. Chen, "A novel high-throughput method for
+table look-up based analog design automation" (INTEGRATION, the VLSI journal,
+2015), section 1.
+
+1 Tables
+--------
+
+Each corner has one table of sg13_lv_nmos and one of sg13_lv_pmos, filled by
+DC sweeps with the source and bulk tied together. Every value is stored per um
+of finger width. The quantities are listed in the following table.
+
+========  ==========  ============================================================
+Name      Unit        Definition
+========  ==========  ============================================================
+ids       A/um        drain terminal current (PSP output ide)
+gm        S/um        transconductance (PSP output gm)
+gds       S/um        output conductance; ro is 1/gds
+sid       A^2/Hz/um   white (thermal) drain-current noise PSD (PSP output sid),
+                      flat in frequency, without flicker noise
+========  ==========  ============================================================
+
+The sweep grid is given below. VGS and VDS are magnitudes, so the PMOS is swept
+with a negative gate and drain.
+
+=============  ===================================================================
+Axis           Points
+=============  ===================================================================
+VGS            0.10 to 1.32 V in 20 mV steps
+VDS            0.01 to 0.10 V in 10 mV steps, then 0.12 to 1.32 V in 40 mV steps
+L              0.13, 0.16, 0.20, 0.26, 0.35, 0.50, 0.70, 1.0, 1.5, 2.3, 4.0,
+               6.5 and 10 um
+finger W       0.15, 0.18, 0.22, 0.30, 0.42, 0.60, 0.90, 1.4, 2.2, 3.5, 6.0 and
+               10 um
+=============  ===================================================================
+
+Finger width is an axis of its own, because current per um is not constant in
+these models. At VGS = VDS = 0.6 V the widest and narrowest fingers of one
+length differ by 1.13 to 2.78 times in current per um over the three corners
+(``make tables``). Finger count, on the other hand, scales exactly. Four
+fingers carried four times the current of one finger of the same width to
+within 1e-6 at every corner, and a fill fails when they differ by more than
+1e-4.
+
+Interpolation is a tensor-product cubic spline over VGS, VDS, ln L and ln W of
+ln ids, gm/ids, ln gds and ln sid. gm/ids stays linear because gm turns
+negative in deep triode at high VGS (VDS = 10 mV, L = 10 um, ff and 85 C),
+where its logarithm fails. VGS starts at 0.1 V for a similar reason, because
+GIDL makes gm negative at VGS = 0 and high VDS.
+
+The tables of a corner are saved in ``build/sizer/<corner>/`` with a SHA-256
+checksum. A table that is missing, truncated, edited or holds values that are
+not finite stops every command with a message and a non-zero exit, and so does
+a query outside the grid.
+
+2 Mismatch
+----------
+
+sigma VT is fitted to Pelgrom's law from the kit's ``mos_<corner>_mismatch``
+sections, 150 devices of each of six geometries (0.5/0.5, 1/1, 2/2, 4/4,
+0.6/2.4 and 2.4/0.6 um) with a fixed seed. VT is the gate voltage at
+100 nA (NMOS) or 30 nA (PMOS) times W/L, at VDS = 50 mV. The fitted
+coefficients from ``make tables`` are given in the following table.
+
+========  ============  ============  ============
+Device    tt, 27 C      ss, 0 C       ff, 85 C
+========  ============  ============  ============
+NMOS      3.93 mV um    3.93 mV um    3.94 mV um
+PMOS      2.23 mV um    2.23 mV um    2.23 mV um
+========  ============  ============  ============
+
+3 Sizing
+--------
+
+A request gives the device type, the corner, VDS and IDS, and any of the limits
+below, each as a minimum, a maximum or both. A minimum larger than its maximum
+is an error.
+
+==========  ==========  ==========================================================
+Limit       Unit        Meaning
+==========  ==========  ==========================================================
+gm          S           transconductance
+ro          Ohm         output resistance, 1/gds
+noise       A/sqrt(Hz)  white drain-current noise density
+vnoise      V/sqrt(Hz)  the same, referred to the gate (noise/gm)
+sigma_vt    V           Pelgrom's sigma VT of the whole device
+vgs         V           gate-source voltage; a maximum is the usual gate drive
+length      um          L; a single value fixes it
+width       um          total W
+==========  ==========  ==========================================================
+
+The answer is the device of least gate area W L on the 10 nm grid, with
+W >= 0.15 um and L >= 0.13 um, and the VGS at which it carries IDS. Fingers
+are added only when one finger of at most 10 um can't meet the limits, and
+then the fewest that can (1, 2, 3, 4, 6, 8 and so on up to 64). A fixed VGS is
+refused because the width grid can't meet it exactly. A VGS maximum gives the
+narrowest device that carries IDS at or just below that drive.
+
+Every answer is confirmed by an ngspice operating point of the device alone,
+and the error of IDS and gm (table against ngspice) is reported, for example::
+
+    python3 -m sizer size --type nmos --corner ss --vds 0.05 --ids 16u --vgs-max 1.08
+    python3 -m sizer size --type nmos --vds 0.3 --ids 40u --gm-min 400u --length-max 1
+    python3 -m sizer size --type pmos --vds 0.6 --ids 20u --gm-min 200u --sigma-vt-max 2m
+
+4 Query files
+-------------
+
+The queries of a block are committed in ``sizer/queries/<block>.toml`` with one
+``[[device]]`` entry each (name, type, corner, vds, ids, an optional
+``[device.limits]`` table and the recorded ``[device.answer]``). ``make sizing``
+sizes every committed query again and fails when W, L or the finger count
+differs from its record, when VGS moves by more than 1 mV, or when an error
+moves by more than 0.5 points or exceeds 5%. ``python3 -m sizer record FILE``
+writes fresh answers into a file. ``sizer/queries/example.toml`` shows the
+format.
+
+5 Agreement bench
+-----------------
+
+The sign-off bench ``sizer`` runs ``python3 -m sizer agreement`` at each
+corner. It fills both tables through the corner's model header, then draws 200
+queries with a fixed seed around random reference devices inside the grid
+(VGS from 0.2 V and VDS from 20 mV up to the corner supply), so that every
+query has an answer. A query agrees when IDS and gm both lie within 5% of its
+ngspice operating point. The bench prints ``agreement_pct``, ``misses`` and
+``worst_error_pct``, lists every miss in ``misses.csv`` and every query in
+``queries.csv`` of its run folder, and exits non-zero when a simulation fails.
+Sigma VT is not part of these queries, because the bench fits no mismatch.
+
+The results of ``signoff sim`` at each corner are given in the following table.
+
+============  =========  ======  =============  ========
+Corner        Agreement  Misses  Worst error    Run time
+============  =========  ======  =============  ========
+tt_1v20_27c   100 %      0       0.90 %         29 s
+ss_1v08_0c    100 %      0       1.71 %         30 s
+ff_1v32_85c   100 %      0       1.22 %         27 s
+============  =========  ======  =============  ========
+
+6 Speed
+-------
+
+``make sizer-bench`` compares the sizer with ngspice at tt. A median sizing
+query took 17.7 ms and one table look-up of all four quantities 2.8 us, against
+150 ms for a whole ngspice run of one operating point and 4.7 ms per device in
+a batch of 60. Both tables of a corner hold 24 MiB of samples and 30 MiB of
+spline coefficients in memory. A fill of both tables and the Pelgrom fit takes
+19 to 24 s per corner.
+
+7 Make targets
+--------------
+
+The targets of the sizer are listed in the following table.
+
+=============  ==================================================================
+Target         Action
+=============  ==================================================================
+tables         fills the tables and the Pelgrom fit at tt, ss and ff
+sizer-test     runs ``tests/test_sizer.py``
+sizer-bench    prints query time and table size against ngspice at tt
+sizing         checks every committed query against its record
+=============  ==================================================================

@@ -1,0 +1,43 @@
+# ==============================================================================
+# rtl.mk
+# SAR control test, co-simulation build and stimulus files
+# ==============================================================================
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+RTL_SOURCES := rtl/sar_ctrl.sv
+STIMULI     := function transfer wake leakage model
+
+.PHONY: rtl-test cosim stimulus
+
+# ------------------------------------------------------------------------------
+# Icarus tests of the SAR control and the stimulus player
+# ------------------------------------------------------------------------------
+rtl-test: build/rtl/sar_ctrl_tb.vvp build/rtl/player_tb.vvp
+	$(VVP) -n build/rtl/sar_ctrl_tb.vvp
+	$(VVP) -n build/rtl/player_tb.vvp +stimulus:tests/cases/player.stim
+
+build/rtl/sar_ctrl_tb.vvp: $(RTL_SOURCES) tests/rtl/sar_ctrl_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+build/rtl/player_tb.vvp: $(RTL_SOURCES) benches/cosim/column_tb.sv tests/rtl/player_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s player_tb -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Controller and stimulus player for ngspice's d_cosim
+# ------------------------------------------------------------------------------
+cosim: build/cosim/column_tb.vvp
+
+build/cosim/column_tb.vvp: $(RTL_SOURCES) benches/cosim/column_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s column_tb -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Stimulus files, committed beside their script
+# ------------------------------------------------------------------------------
+stimulus:
+	$(PYTHON) tests/cases/make_stimulus.py $(foreach name,$(STIMULI),tests/cases/$(name).stim)

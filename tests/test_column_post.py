@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_column_post.py
+# Tests of the whole-column measurement
+# ==============================================================================
+
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+STIMULUS = CASES / "column.stim"
+
+spec = importlib.util.spec_from_file_location("column", ROOT / "benches" / "post" / "column.py")
+column = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(column)
+
+
+def run(capsys, *args):
+    code = column.main([str(arg) for arg in args])
+    captured = capsys.readouterr()
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", captured.out, flags=re.MULTILINE)}
+    return code, figures, captured.err
+
+
+def data(name):
+    return ["--data", CASES / name]
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["column_later_worst.dat", "column_earlier_worst.dat"])
+def test_worst_of_two_conversions_in_either_order(capsys, name):
+    code, figures, _ = run(capsys, STIMULUS, *data(name), "--wake")
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["code_errors"] == 0
+    assert figures["conversion_ns"] == pytest.approx(30.9, abs=0.01)
+    assert figures["energy_pj"] == pytest.approx(3.0, rel=0.01)
+    assert figures["sl_ref_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["first_code_ns"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_wrong_code_counts_and_delays_the_first_good_code(capsys):
+    code, figures, _ = run(capsys, STIMULUS, *data("column_wrong_code.dat"), "--wake")
+    assert code == 0
+    assert figures["errors"] == 1
+    assert figures["code_errors"] == 1
+    assert figures["first_code_ns"] == pytest.approx(39.5, abs=0.01)
+
+
+def test_leakage_is_the_mean_of_the_supply_current(capsys, tmp_path):
+    # PD held high throughout; 3.0 pJ at 1.2 V from 55 to 60 ns is 0.5 mA for 5 ns,
+    # or 125 uA over the 20 ns window
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    column_index = text[0].split().index("v(pd)")
+    rows = [text[0]]
+    for line in text[1:]:
+        fields = line.split()
+        fields[column_index] = "1.2"
+        rows.append(" ".join(fields))
+    held = tmp_path / "held.dat"
+    held.write_text("\n".join(rows) + "\n")
+    code, figures, _ = run(capsys, STIMULUS, "--data", held, "--leakage", 50, 70)
+    assert code == 0
+    assert figures["supply_na"] == pytest.approx(125e3, rel=0.01)
+
+
+def test_leakage_needs_power_down(capsys):
+    code, figures, err = run(capsys, STIMULUS, *data("column_later_worst.dat"),
+                             "--leakage", 50, 70)
+    assert code != 0 and not figures
+    assert "PD is not high" in err
+
+
+def test_conversion_that_never_came_counts_and_leaves_no_latency(capsys, tmp_path):
+    # A third conversion expected at line 5 finds no VALID of its own.
+    lines = STIMULUS.read_text().splitlines()
+    data_lines = [index for index, line in enumerate(lines) if not line.startswith("#")]
+    lines[data_lines[5]] = "1 0 1 0007 0000 1 1 3"
+    stimulus = tmp_path / "extra.stim"
+    stimulus.write_text("\n".join(lines) + "\n")
+    code, figures, _ = run(capsys, stimulus, *data("column_later_worst.dat"))
+    assert code == 0
+    assert figures["errors"] == 1
+    assert "conversion_ns" not in figures
+
+
+def test_valid_nobody_expects_counts(capsys, tmp_path):
+    lines = STIMULUS.read_text().splitlines()
+    stimulus = tmp_path / "one.stim"
+    stimulus.write_text("\n".join(line.replace("1 0 1 01ff 0000 1 1 9", "1 0 0 0000 0000 1 1 -")
+                                   for line in lines) + "\n")
+    code, figures, _ = run(capsys, stimulus, *data("column_later_worst.dat"))
+    assert code == 0
+    assert figures["errors"] == 1
+    assert figures["conversion_ns"] == pytest.approx(30.6, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Latch check
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, row", [("column_latch_lost.dat", 5),
+                                       ("column_latch_zero_lost.dat", 12)])
+def test_latch_off_its_rail_fails_and_names_the_row(capsys, name, row):
+    code, _, err = run(capsys, STIMULUS, *data(name))
+    assert code != 0
+    assert f"row {row} latch" in err
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled input
+# ------------------------------------------------------------------------------
+def test_no_valid_fails(capsys):
+    code, figures, err = run(capsys, STIMULUS, *data("column_no_valid.dat"))
+    assert code != 0
+    assert "VALID never rises" in err
+    assert "errors" not in figures
+
+
+def test_missing_waveform_file_fails(capsys, tmp_path):
+    code, figures, err = run(capsys, STIMULUS, "--data", tmp_path / "none.dat")
+    assert code != 0 and not figures
+    assert "no waveform file" in err
+
+
+def test_missing_stimulus_fails(capsys, tmp_path):
+    code, figures, err = run(capsys, tmp_path / "none.stim", *data("column_later_worst.dat"))
+    assert code != 0 and not figures
+    assert "no stimulus file" in err
+
+
+def test_missing_column_fails(capsys, tmp_path):
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    header = text[0].split()
+    drop = header.index("v(code3)")
+    rows = [" ".join(field for index, field in enumerate(line.split()) if index != drop)
+            for line in text]
+    broken = tmp_path / "broken.dat"
+    broken.write_text("\n".join(rows) + "\n")
+    code, figures, err = run(capsys, STIMULUS, "--data", broken)
+    assert code != 0 and not figures
+    assert "code3" in err
+
+
+def test_nan_fails(capsys, tmp_path):
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    fields = text[40].split()
+    fields[5] = "nan"
+    text[40] = " ".join(fields)
+    broken = tmp_path / "nan.dat"
+    broken.write_text("\n".join(text) + "\n")
+    code, figures, err = run(capsys, STIMULUS, "--data", broken)
+    assert code != 0 and not figures
+    assert "NaN" in err
+
+
+def test_truncated_row_fails(capsys, tmp_path):
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    text[30] = " ".join(text[30].split()[:-3])
+    broken = tmp_path / "short.dat"
+    broken.write_text("\n".join(text) + "\n")
+    code, figures, err = run(capsys, STIMULUS, "--data", broken)
+    assert code != 0 and not figures
+
+
+def test_garbled_stimulus_fails(capsys, tmp_path):
+    stimulus = tmp_path / "garbled.stim"
+    stimulus.write_text(STIMULUS.read_text().replace("1 0 1 001f 0000 1 1 5",
+                                                     "1 0 1 001f 0000 1 5"))
+    code, figures, err = run(capsys, stimulus, *data("column_later_worst.dat"))
+    assert code != 0 and not figures
+    assert "garbled" in err
+
+
+def test_no_data_folder_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, figures, err = run(capsys, STIMULUS)
+    assert code != 0 and not figures
+    assert "SIGNOFF_DIR" in err
+
+
+def test_command_line_exit_status():
+    result = subprocess.run([sys.executable, ROOT / "benches" / "post" / "column.py",
+                             STIMULUS, "--data", CASES / "column_no_valid.dat"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Committed cases
+# ------------------------------------------------------------------------------
+def test_cases_match_their_script(tmp_path):
+    generator = CASES / "make_column_cases.py"
+    spec = importlib.util.spec_from_file_location("cases", generator)
+    cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cases)
+    assert (CASES / "column.stim").read_text() == cases.STIMULUS
+    for name, text in cases.CASES.items():
+        assert (CASES / name).read_text() == text, name
