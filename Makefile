@@ -15,10 +15,11 @@ all: netlists cosim
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-# cim_column.sp is typed out by its script and committed; this target fails
-# when the committed file no longer matches the script.
+# cim_column.sp and abolut.sp are typed out by their scripts and committed;
+# this target fails when a committed file no longer matches its script.
 netlists:
 	$(PYTHON) circuits/make_cim_column.py --check
+	$(PYTHON) circuits/make_abolut.py --check
 
 # ------------------------------------------------------------------------------
 # Tests

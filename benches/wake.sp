@@ -12,6 +12,24 @@ abolut wake: power-down release to the first correct code
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/wake.stim"]
 + lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
 
+* The gated driver rails start discharged, as after a long power-down.
+.ic v(xdut.xdrv0.vgate)=0
+.ic v(xdut.xdrv1.vgate)=0
+.ic v(xdut.xdrv2.vgate)=0
+.ic v(xdut.xdrv3.vgate)=0
+.ic v(xdut.xdrv4.vgate)=0
+.ic v(xdut.xdrv5.vgate)=0
+.ic v(xdut.xdrv6.vgate)=0
+.ic v(xdut.xdrv7.vgate)=0
+.ic v(xdut.xdrv8.vgate)=0
+.ic v(xdut.xdrv9.vgate)=0
+.ic v(xdut.xdrv10.vgate)=0
+.ic v(xdut.xdrv11.vgate)=0
+.ic v(xdut.xdrv12.vgate)=0
+.ic v(xdut.xdrv13.vgate)=0
+.ic v(xdut.xdrv14.vgate)=0
+.ic v(xdut.xdrv15.vgate)=0
+
 .control
 set num_threads=1
 set xtrtol=7

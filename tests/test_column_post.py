@@ -55,26 +55,68 @@ def test_wrong_code_counts_and_delays_the_first_good_code(capsys):
     assert figures["first_code_ns"] == pytest.approx(39.5, abs=0.01)
 
 
-def test_leakage_is_the_mean_of_the_supply_current(capsys, tmp_path):
-    # PD held high throughout; 3.0 pJ at 1.2 V from 55 to 60 ns is 0.5 mA for 5 ns,
-    # or 125 uA over the 20 ns window
+def held_in_power_down(tmp_path, current):
+    """column_later_worst.dat with PD high throughout and a given VDDA current."""
     text = (CASES / "column_later_worst.dat").read_text().splitlines()
-    column_index = text[0].split().index("v(pd)")
+    header = text[0].split()
+    pd, supply = header.index("v(pd)"), header.index("i(vvdda)")
     rows = [text[0]]
     for line in text[1:]:
         fields = line.split()
-        fields[column_index] = "1.2"
+        fields[pd] = "1.2"
+        fields[supply] = f"{-current(float(fields[0]) * 1e9) * 1e-9:.9e}"
         rows.append(" ".join(fields))
     held = tmp_path / "held.dat"
     held.write_text("\n".join(rows) + "\n")
-    code, figures, _ = run(capsys, STIMULUS, "--data", held, "--leakage", 50, 70)
+    return held
+
+
+# A current ramp of 0.05 nA/ns averages 10.5 nA over 40 to 60 ns and 11.5 nA over
+# 60 to 80 ns, in one order or the other.
+@pytest.mark.parametrize("current, drift", [
+    (lambda ns: 10.0 + 0.05 * (ns - 40), 100 * (11.5 / 10.5 - 1)),
+    (lambda ns: 12.0 - 0.05 * (ns - 40), 100 * (1 - 10.5 / 11.5)),
+])
+def test_leakage_is_the_larger_window_mean(capsys, tmp_path, current, drift):
+    held = held_in_power_down(tmp_path, current)
+    code, figures, _ = run(capsys, STIMULUS, "--data", held, "--leakage", 40, 60, 80)
     assert code == 0
-    assert figures["supply_na"] == pytest.approx(125e3, rel=0.01)
+    assert figures["supply_na"] == pytest.approx(11.5, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(drift, rel=1e-3)
+
+
+def test_leakage_window_may_end_with_the_run(capsys, tmp_path):
+    held = held_in_power_down(tmp_path, lambda ns: 10.0)
+    code, figures, _ = run(capsys, STIMULUS, "--data", held, "--leakage", 60, 80, 100.05)
+    assert code == 0
+    assert figures["supply_na"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["drift_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_leakage_window_past_the_run_fails(capsys, tmp_path):
+    held = held_in_power_down(tmp_path, lambda ns: 10.0)
+    code, figures, err = run(capsys, STIMULUS, "--data", held, "--leakage", 60, 80, 100.1)
+    assert code != 0 and not figures
+    assert "outside the run" in err
+
+
+def test_leakage_windows_out_of_order_fail(capsys, tmp_path):
+    held = held_in_power_down(tmp_path, lambda ns: 10.0)
+    code, figures, err = run(capsys, STIMULUS, "--data", held, "--leakage", 60, 40, 80)
+    assert code != 0 and not figures
+    assert "time order" in err
+
+
+def test_leakage_current_into_the_supply_fails(capsys, tmp_path):
+    held = held_in_power_down(tmp_path, lambda ns: -10.0)
+    code, figures, err = run(capsys, STIMULUS, "--data", held, "--leakage", 40, 60, 80)
+    assert code != 0
+    assert "not positive" in err
 
 
 def test_leakage_needs_power_down(capsys):
     code, figures, err = run(capsys, STIMULUS, *data("column_later_worst.dat"),
-                             "--leakage", 50, 70)
+                             "--leakage", 40, 60, 80)
     assert code != 0 and not figures
     assert "PD is not high" in err
 

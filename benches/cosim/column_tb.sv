@@ -24,7 +24,7 @@ module column_tb (
     output logic [4:0]  dac,
     output logic        half,
     output logic        cmpclk,
-    output logic        pda,
+    output logic        pda_n,
     output logic [4:0]  code,
     output logic        valid,
     output logic        ready,
@@ -38,6 +38,12 @@ module column_tb (
     output logic        drive_bl,
     output logic        drive_blb
 );
+
+    // PDA leaves as its complement and is inverted by a kit cell in the harness.
+    // d_cosim holds every output at 0 through the operating point, so the
+    // analog part then starts in power-down, the controller's reset state.
+    logic pda;
+    assign pda_n = ~pda;
 
     sar_ctrl control (
         .clk    (clk),

@@ -47,7 +47,7 @@ ACONTROL [ rtl_clk rtl_rst_n rtl_pd rtl_start rtl_act15 rtl_act14 rtl_act13 rtl_
 + [ rtl_actq15 rtl_actq14 rtl_actq13 rtl_actq12 rtl_actq11 rtl_actq10 rtl_actq9
 + rtl_actq8 rtl_actq7 rtl_actq6 rtl_actq5 rtl_actq4 rtl_actq3 rtl_actq2 rtl_actq1
 + rtl_actq0 rtl_eval rtl_rstl rtl_dac4 rtl_dac3 rtl_dac2 rtl_dac1 rtl_dac0 rtl_half
-+ rtl_cmpclk rtl_pda rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 rtl_valid
++ rtl_cmpclk rtl_pda_n rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 rtl_valid
 + rtl_ready rtl_drive_rst_n rtl_drive_pd rtl_drive_start rtl_drive_act15 rtl_drive_act14
 + rtl_drive_act13 rtl_drive_act12 rtl_drive_act11 rtl_drive_act10 rtl_drive_act9
 + rtl_drive_act8 rtl_drive_act7 rtl_drive_act6 rtl_drive_act5 rtl_drive_act4
@@ -97,13 +97,13 @@ ASENSE [ sense_clk sense_rst_n sense_pd sense_start sense_act15 sense_act14 sens
 ACTRL [ rtl_actq15 rtl_actq14 rtl_actq13 rtl_actq12 rtl_actq11 rtl_actq10 rtl_actq9
 + rtl_actq8 rtl_actq7 rtl_actq6 rtl_actq5 rtl_actq4 rtl_actq3 rtl_actq2 rtl_actq1
 + rtl_actq0 rtl_eval rtl_rstl rtl_dac4 rtl_dac3 rtl_dac2 rtl_dac1 rtl_dac0 rtl_half
-+ rtl_cmpclk rtl_pda rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 rtl_valid
++ rtl_cmpclk rtl_pda_n rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 rtl_valid
 + rtl_ready ]
 + [ bridge_actq15 bridge_actq14 bridge_actq13 bridge_actq12 bridge_actq11 bridge_actq10
 + bridge_actq9 bridge_actq8 bridge_actq7 bridge_actq6 bridge_actq5 bridge_actq4
 + bridge_actq3 bridge_actq2 bridge_actq1 bridge_actq0 bridge_eval bridge_rstl
 + bridge_dac4 bridge_dac3 bridge_dac2 bridge_dac1 bridge_dac0 bridge_half bridge_cmpclk
-+ bridge_pda bridge_code4 bridge_code3 bridge_code2 bridge_code1 bridge_code0
++ bridge_pda_n bridge_code4 bridge_code3 bridge_code2 bridge_code1 bridge_code0
 + bridge_valid bridge_ready ]
 + bridge_logic
 XCTRL_ACTQ15  actq15  bridge_actq15  vddd 0 sg13g2_buf_1
@@ -131,7 +131,8 @@ XCTRL_DAC1    dac1    bridge_dac1    vddd 0 sg13g2_buf_1
 XCTRL_DAC0    dac0    bridge_dac0    vddd 0 sg13g2_buf_1
 XCTRL_HALF    half    bridge_half    vddd 0 sg13g2_buf_1
 XCTRL_CMPCLK  cmpclk  bridge_cmpclk  vddd 0 sg13g2_buf_1
-XCTRL_PDA     pda     bridge_pda     vddd 0 sg13g2_buf_1
+* PDA comes as its complement, so the operating point sees power-down
+XCTRL_PDA     pda     bridge_pda_n   vddd 0 sg13g2_inv_1
 XCTRL_CODE4   code4   bridge_code4   vddd 0 sg13g2_buf_1
 XCTRL_CODE3   code3   bridge_code3   vddd 0 sg13g2_buf_1
 XCTRL_CODE2   code2   bridge_code2   vddd 0 sg13g2_buf_1

@@ -16,6 +16,7 @@ import numpy as np
 ROWS = 16
 CYCLES_PER_CONVERSION = 7
 RAIL_MARGIN = 0.10
+TIME_TOLERANCE = 1e-12
 
 # Conversions must deliver VALID within this many cycles of their sample edge
 WINDOW_CYCLES = 8
@@ -266,7 +267,9 @@ class Column:
         return integral(self.time, power, start, stop)
 
     def supply_current(self, start, stop):
-        if start < self.time[0] or stop > self.time[-1] or stop <= start:
+        # ngspice ends a run at its stop time to within rounding
+        end = self.time[-1] + TIME_TOLERANCE
+        if start < self.time[0] or stop > end or stop <= start:
             raise ColumnError(f"leakage window {start * 1e9:g} to {stop * 1e9:g} ns "
                               f"lies outside the run")
         return -integral(self.time, self.waves["i(vvdda)"], start, stop) / (stop - start)
@@ -319,9 +322,19 @@ def measure(args):
 
     failures = []
     if args.leakage is not None:
-        start, stop = (value * 1e-9 for value in args.leakage)
+        start, middle, stop = (value * 1e-9 for value in args.leakage)
+        if not start < middle < stop:
+            raise ColumnError("leakage windows must be given in time order")
         column.check_power_down(start, stop)
-        figure("supply_na", column.supply_current(start, stop) * 1e9)
+        first = column.supply_current(start, middle)
+        second = column.supply_current(middle, stop)
+        if first <= 0 or second <= 0:
+            raise ColumnError("VDDA current in power-down is not positive")
+
+        # A supply still settling shows up as a change between the two windows;
+        # the larger of the two is the figure.
+        figure("supply_na", max(first, second) * 1e9)
+        figure("drift_pct", abs(second / first - 1) * 100)
         failures += column.latch_failures(stop)
         return failures
 
@@ -369,8 +382,9 @@ def main(argv=None):
                         help="wrdata file (default: column.dat in $SIGNOFF_DIR)")
     parser.add_argument("--wake", action="store_true",
                         help="also time the release of PD to the first correct code")
-    parser.add_argument("--leakage", nargs=2, type=float, metavar=("FROM_NS", "TO_NS"),
-                        help="mean VDDA current over a window instead of conversions")
+    parser.add_argument("--leakage", nargs=3, type=float, metavar=("FROM_NS", "THEN_NS", "TO_NS"),
+                        help="mean VDDA current over two successive windows instead of "
+                             "conversions")
     args = parser.parse_args(argv)
 
     try:

@@ -217,12 +217,13 @@ def wake_case():
 
 
 def leakage_case():
+    # Written in power-down, so the gated rails never leave their power-down
+    # level and the operating point starts them settled.
     stimulus = Stimulus()
-    stimulus.reset()
+    stimulus.reset(pd=1)
     ones = [row for row in range(ROWS) if (FUNCTION_PATTERN >> row) & 1]
     zeros = [row for row in range(ROWS) if not (FUNCTION_PATTERN >> row) & 1]
     stimulus.write(FUNCTION_PATTERN, ones + zeros)
-    stimulus.power_down(1)
     stimulus.idle(1)
     return stimulus.finish()
 

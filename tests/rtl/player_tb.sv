@@ -10,7 +10,7 @@ module player_tb;
     logic        clk = 1'b0;
     logic        cmpout = 1'b0;
     logic [15:0] actq;
-    logic        eval, rstl, half, cmpclk, pda, valid, ready;
+    logic        eval, rstl, half, cmpclk, pda_n, valid, ready;
     logic [4:0]  dac, code;
     logic        drive_rst_n, drive_pd, drive_start, drive_bl, drive_blb;
     logic [15:0] drive_act, drive_wwl;
@@ -20,7 +20,7 @@ module player_tb;
     // The bench feeds the driven pins straight back, as the harness does.
     column_tb bench (
         .clk, .rst_n(drive_rst_n), .pd(drive_pd), .start(drive_start), .act(drive_act),
-        .cmpout, .actq, .eval, .rstl, .dac, .half, .cmpclk, .pda, .code, .valid, .ready,
+        .cmpout, .actq, .eval, .rstl, .dac, .half, .cmpclk, .pda_n, .code, .valid, .ready,
         .drive_rst_n, .drive_pd, .drive_start, .drive_act, .drive_wwl, .drive_bl, .drive_blb
     );
 
