@@ -32,8 +32,10 @@ pytest:
 # ------------------------------------------------------------------------------
 # Column runs
 # ------------------------------------------------------------------------------
+# Sums 0 to 16 through the transistor column; prints each code against its sum.
 conversion: all
-	signoff sim $(CONFIG) transfer --corner $(CORNER)
+	signoff sim $(CONFIG) transfer --corner $(CORNER) --samples 0
+	@grep '^column: line' build/signoff/abolut.sim.transfer/spec/transfer/$(CORNER)/post.log
 
 signoff: all
 	signoff run $(CONFIG)

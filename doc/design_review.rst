@@ -102,10 +102,11 @@ names that part, and the part stands in signoff/pending.
      - The leakage window opens while the gated driver rails still decay, so
        the row can read low.
      - moderate
-     - The leakage deck holds only the latches in its operating point, so every
-       gated rail starts from its settled power-down voltage, and it requires
-       two successive windows to agree.
-     - ``leakage`` at ff_1v32_85c (figure drift_pct); ``block_leakage``
+     - The pattern is written in power-down and the operating point is solved
+       in power-down, so every gated rail starts at its settled level. The
+       figure is the larger mean of two successive 100 ns windows, which must
+       agree within 2%.
+     - ``leakage`` at ff_1v32_85c (rows leakage and leakage_drift)
    * - R2
      - No timing constraint ties the routed controller to the half-cycle
        comparator loop, so a slow CMPOUT path can pass the flow and fail on
@@ -119,5 +120,7 @@ names that part, and the part stands in signoff/pending.
      - VDDA and VDDD may each lie anywhere in 1.08 to 1.32 V; 0.24 V of
        difference half turns on PMOS devices driven from VDDD.
      - serious
-     - VDDA and VDDD must come from one source, within 50 mV of each other.
-     - ``leakage`` once with VDDD 50 mV below VDDA at ff_1v32_85c
+     - VDDA and VDDD must come from one source, and VDDD must not fall more
+       than 50 mV below VDDA (port table of the README).
+     - ``leakage`` with VDDD at 1.27 V and VDDA at 1.32 V, ff_1v32_85c (row
+       leakage_supply_split)
