@@ -57,9 +57,18 @@ let low  = 0.1*vsup
 * ------------------------------------------------------------------------------
 * Decisions
 * ------------------------------------------------------------------------------
-* Each decision is read just before CLK falls: the winner at its rail, the
-* loser at VSS and OUT at the winner's level.
+* Each decision is read just before CLK falls, with the winner at its rail,
+* the loser and OUT where they belong. Every level starts at mid-rail, so a
+* measure that fails reads as wrong.
 let wrong = 0
+let out0 = half
+let op1 = half
+let om1 = half
+let out1 = half
+let out2 = half
+let op3 = half
+let om3 = half
+let out3 = half
 meas tran out0 find v(out) at=4.9n
 meas tran op1 find v(xdut.op) at=9.9n
 meas tran om1 find v(xdut.om) at=9.9n
@@ -131,11 +140,13 @@ if charge >= 0 or idle >= 0
   quit 1
 end
 let energy_fj = -1e15*charge*vsup/4
+let energy_five_pj = 5e-3*energy_fj
 let leakage_na = -1e9*idle
 
 echo "decision_ns = $&decision_ns"
 echo "out_ns = $&out_ns"
 echo "energy_fj = $&energy_fj"
+echo "energy_five_pj = $&energy_five_pj"
 echo "leakage_na = $&leakage_na"
 .endc
 .end

@@ -7,28 +7,28 @@
 .subckt strongarm INP INM CLK OUT VDD VSS
 
 * clock inverter
-XIN1   clkb CLK  stack VSS  sg13_lv_nmos w=1.50u l=0.13u        $ starts the evaluation; stacked to cut the off current
-XIN2   stack CLK VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u        $ as XIN1
-XIP    clkb CLK  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u        $ starts the reset, which has the whole low phase
+XIN1   clkb CLK  stack VSS  sg13_lv_nmos w=1.77u l=0.13u        $ sizer query strongarm.XIN1; stacked to cut the off current
+XIN2   stack CLK VSS   VSS  sg13_lv_nmos w=1.77u l=0.13u        $ sizer query strongarm.XIN1
+XIP    clkb CLK  VDD  VDD  sg13_lv_pmos w=0.52u l=0.13u        $ sizer query strongarm.XIP
 
 * tail switch
-XT     tail clkb VDD  VDD  sg13_lv_pmos w=4.00u l=0.20u ng=2   $ starves the pair into weak inversion for gain; L 0.2 cuts leakage 4x
+XT     tail clkb VDD  VDD  sg13_lv_pmos w=2.88u l=0.20u ng=2   $ sizer query strongarm.XT
 
 * input pair
-XP1    dp   INP  tail VDD  sg13_lv_pmos w=32.0u l=0.21u ng=16  $ 6.72 um2 for 1.2 mV sigma; wide and short for gm/ID and speed
-XP2    dm   INM  tail VDD  sg13_lv_pmos w=32.0u l=0.21u ng=16  $ as XP1
+XP1    dp   INP  tail VDD  sg13_lv_pmos w=32.8u l=0.21u ng=16  $ sizer query strongarm.XP1
+XP2    dm   INM  tail VDD  sg13_lv_pmos w=32.8u l=0.21u ng=16  $ sizer query strongarm.XP1
 
 * cross-coupled pair
-XCP1   op   om   dp   VDD  sg13_lv_pmos w=4.00u l=0.13u ng=2   $ shortest L for the highest turn-on voltage; 0.65 mV at the input
-XCP2   om   op   dm   VDD  sg13_lv_pmos w=4.00u l=0.13u ng=2   $ as XCP1
-XCN1   op   om   VSS  VSS  sg13_lv_nmos w=1.40u l=0.30u        $ L 0.3 lowers VT by 0.14 V for regeneration at 1.08 V
-XCN2   om   op   VSS  VSS  sg13_lv_nmos w=1.40u l=0.30u        $ as XCN1
+XCP1   op   om   dp   VDD  sg13_lv_pmos w=3.64u l=0.13u ng=2   $ sizer query strongarm.XCP1
+XCP2   om   op   dm   VDD  sg13_lv_pmos w=3.64u l=0.13u ng=2   $ sizer query strongarm.XCP1
+XCN1   op   om   VSS  VSS  sg13_lv_nmos w=1.31u l=0.30u        $ sizer query strongarm.XCN1
+XCN2   om   op   VSS  VSS  sg13_lv_nmos w=1.31u l=0.30u        $ sizer query strongarm.XCN1
 
 * reset switches
-XRDP   dp   clkb VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u        $ empties dp well inside the 2.5 ns low phase
-XRDM   dm   clkb VSS  VSS  sg13_lv_nmos w=0.50u l=0.13u        $ as XRDP
-XROP   op   clkb VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ small, since its junction loads the regenerating node
-XROM   om   clkb VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u        $ as XROP
+XRDP   dp   clkb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u        $ sizer query strongarm.XRDP
+XRDM   dm   clkb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u        $ sizer query strongarm.XRDP
+XROP   op   clkb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u        $ sizer query strongarm.XROP
+XROM   om   clkb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u        $ sizer query strongarm.XROP
 
 * NOR latch
 * op and om are both low during reset, so the latch holds the last decision.
