@@ -24,7 +24,7 @@ XBHIA  hia vbnch vbnch 0 sg13g2_buf_1
 * cells: a pattern of ones and zeros, BL and BLB high, WWL low
 xarray lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hia hia
 + actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12 actl13 actl14 actl15
-+ db0 db1 db2 db3 db4 dbh hmid hmidr sl ref vcells 0 cim_column
++ db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref vcells 0 cim_column
 
 * wordline drivers, ACTQ left as the last conversion had it
 xdrv0   hi lo hi actl0 vdrv 0 wl_driver
@@ -45,7 +45,7 @@ xdrv14  lo lo hi actl14 vdrv 0 wl_driver
 xdrv15  hi lo hi actl15 vdrv 0 wl_driver
 
 * DAC plates at VDDA
-xdac   hi hi hi hi hi lo db0 db1 db2 db3 db4 dbh vdacs 0 cdac
+xdac   hi hi hi hi hi lo db0 db1 db2 db3 db4 dbh rpc rpd vdacs 0 cdac
 
 * reset switches closed
 xsum   hi vrst sl ref hmid hmidr vsum 0 sum_line

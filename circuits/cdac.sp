@@ -4,7 +4,7 @@
 * ==============================================================================
 * Each plate follows its control bit through two inverters on VDDA. The
 * capacitors themselves are units of the cim_column array.
-.subckt cdac DAC0 DAC1 DAC2 DAC3 DAC4 HALF DB0 DB1 DB2 DB3 DB4 DBH VDD VSS
+.subckt cdac DAC0 DAC1 DAC2 DAC3 DAC4 HALF DB0 DB1 DB2 DB3 DB4 DBH RPC RPD VDD VSS
 
 * first stage
 * PMOS at 0.3 um length: these sit off with the full supply across them while
@@ -36,6 +36,15 @@ XDN0   DB0  nd0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XDPH   DBH  ndh  VDD  VDD  sg13_lv_pmos w=0.16u l=0.13u  $ half unit, two Cu in series
 XDNH   DBH  ndh  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
+* replica plate holders
+* The plates on SL sit behind their drivers' on-resistance, so a comparator
+* kick lifts SL further than a REF whose plates were tied to a rail. REF's
+* plates rest on VDDA through the same resistance, so the kick is common to
+* both lines. PMOS holders track the plate paths, which are PMOS at the first
+* trial (DAC plates at VDDA, active cells through XTGP and the driver).
+XRPC   RPC  VSS  VDD  VDD  sg13_lv_pmos w=8.02u l=0.13u  $ 350 Ohm, a cell plate path over 16 (sizer query cdac.XRPC)
+XRPD   RPD  VSS  VDD  VDD  sg13_lv_pmos w=4.97u l=0.13u  $ 560 Ohm, XDP4 scaled to 31.5 units (sizer query cdac.XRPD)
+
 * estimated wire loads
 Cdb4   DB4  VSS  4.0f                                    $ plate strap across 16 units
 Cdb3   DB3  VSS  2.0f
@@ -43,4 +52,6 @@ Cdb2   DB2  VSS  1.0f
 Cdb1   DB1  VSS  0.6f
 Cdb0   DB0  VSS  0.4f
 Cdbh   DBH  VSS  0.4f
+Crpc   RPC  VSS  4.0f                                    $ strap across the 16 replica cell units
+Crpd   RPD  VSS  8.0f                                    $ strap across the 32 replica DAC and half units
 .ends cdac

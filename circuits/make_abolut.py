@@ -37,14 +37,14 @@ def lines():
     yield "* cell column with every unit capacitor"
     yield "xarray " + " ".join(wwl) + " BL BLB"
     yield "+ " + " ".join(actl)
-    yield "+ db0 db1 db2 db3 db4 dbh hmid hmidr sl ref VDDA VSS cim_column"
+    yield "+ db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref VDDA VSS cim_column"
     yield ""
     yield "* activation wordline drivers"
     for i in range(ROWS):
         yield f"{'xdrv' + str(i):<7s} ACTQ{i} EVAL PDA actl{i} VDDA VSS wl_driver"
     yield ""
-    yield "* DAC and half-unit plate drivers"
-    yield "xdac   DAC0 DAC1 DAC2 DAC3 DAC4 HALF db0 db1 db2 db3 db4 dbh VDDA VSS cdac"
+    yield "* DAC and half-unit plate drivers, replica plate holders"
+    yield "xdac   DAC0 DAC1 DAC2 DAC3 DAC4 HALF db0 db1 db2 db3 db4 dbh rpc rpd VDDA VSS cdac"
     yield ""
     yield "* reset switches"
     yield "xsum   RSTL VRST sl ref hmid hmidr VDDA VSS sum_line"

@@ -18,7 +18,7 @@ def lines():
     ports = (
         [f"WWL{i}" for i in range(ROWS)] + ["BL", "BLB"]
         + [f"ACTL{i}" for i in range(ROWS)]
-        + [f"DB{k}" for k in range(5)] + ["DBH", "HMID", "HMIDR", "SL", "REF", "VDD", "VSS"]
+        + [f"DB{k}" for k in range(5)] + ["DBH", "HMID", "HMIDR", "RPC", "RPD", "SL", "REF", "VDD", "VSS"]
     )
     yield RULE
     yield "* cim_column.sp"
@@ -48,14 +48,14 @@ def lines():
     yield f"xhalf0   SL HMID {UNIT}"
     yield f"xhalf1   HMID DBH {UNIT}"
     yield ""
-    yield "* replica of every unit on SL, plates on VSS"
+    yield "* replica of every unit on SL, plates held at VSS by cdac"
     for i in range(ROWS):
-        yield f"xrcell{i:<3d} REF VSS {UNIT}"
+        yield f"xrcell{i:<3d} REF RPC {UNIT}"
     for bit, count in DAC_GROUPS:
         for j in range(count):
-            yield f"xrdac{bit}_{j:<2d} REF VSS {UNIT}"
+            yield f"xrdac{bit}_{j:<2d} REF RPD {UNIT}"
     yield f"xrhalf0  REF HMIDR {UNIT}"
-    yield f"xrhalf1  HMIDR VSS {UNIT}"
+    yield f"xrhalf1  HMIDR RPD {UNIT}"
     yield ""
     yield "* estimated wire loads"
     yield "Csl      SL    VSS 4f      $ TopMetal1 strap over 49 units"

@@ -73,3 +73,108 @@ level (1.295 V at 200 ns and at 400 ns). The post script takes the larger mean
 of two successive 100 ns windows and prints their difference, which the
 leakage_drift row holds to 2%. The run now reads 48.1 nA with a drift of
 0.13% (``leakage``, schematic, ff_1v32_85c).
+
+1.6 First comparator misread half-count inputs in the column
+------------------------------------------------------------
+
+With the first-cut comparator, ``transfer`` at tt_1v20_27c returned 10 of 17
+codes one too high. Each wrong code came from a trial whose residue was minus
+half a count (about -12 mV). At that input both latch outputs hovered near
+0.55 V for about 1.5 ns after CMPCLK rose and then resolved either way, so a
+decision that should have taken a fraction of a nanosecond arrived at the
+capturing edge undecided. The comparator was then sized with the sizer for
+its decision time, offset and leakage (sizer/queries/strongarm.toml): a
+smaller tail switch (2.88 um against 4 um), smaller reset switches on dp, dm,
+op and om, and a retuned cross-coupled pair. The sized comparator resolves the
+same -12 mV residue in the column in about 0.4 ns, and ``transfer`` has no
+wrong code at tt_1v20_27c and ss_1v08_0c. The run that would separate the
+contribution of each change was not made.
+
+1.7 Comparator energy above its budget line
+-------------------------------------------
+
+``comparator_delay`` gives 0.97 pJ for five decisions at tt_1v20_27c against
+the 0.35 pJ line of the energy budget. In every decision both drains of the
+input pair and the tail rise to VDDA, which fills the channel of the 6.9 um2
+pair, and the reset then dumps that charge. The pair alone costs 55 to 85 fC
+per decision, which is at or above the whole line. Resizing brought the energy
+down from 203 fJ to 194 fJ per decision only. The whole column stays within
+the specification's energy limit and its stretch (``transfer``, row energy),
+so the budget line is noted here and not mended.
+
+1.8 Comparator offset at the edge of its budget
+-----------------------------------------------
+
+The input pair holds 1.20 mV of the 1.32 mV sigma budget by construction.
+The cross-coupled PMOS refer to the input at about 0.14 mV per mV, because
+the integration gain is about 7, so the latch adds about 0.6 mV against the
+0.5 mV budgeted. A larger cross-coupled PMOS raises its own sensitivity (8 um
+gave 0.18 mV per mV), a longer input pair lowers gm/ID, and longer latch
+devices slow the regeneration, so each of these made the offset worse. Only a
+lower tail current helped, and only a little. At ss_1v08_0c the offset run
+gives a sigma of 1.284 mV over 30 samples and 1.335 mV over 100 samples of the
+same seeds, and the row is held on 100 samples. A larger pair would take more
+of the sum line's capacitance, which already misses its allowance (note 1.9).
+
+1.9 Count below its floor with the input pair in inversion
+---------------------------------------------------------
+
+The first ``count`` bench stepped a cell with CMPCLK low, where the input pair
+is off, and read 20.77 mV at ss_1v08_0c. The error budget's floor of 19.3 mV
+holds at the decision instant, when the pair is in inversion and its gate
+capacitance adds to SL. The bench now takes a second cell step with CMPCLK
+high, and the count row reads that step. It gives 19.26 mV at ss_1v08_0c,
+18.79 mV at sf_1v08_0c and 18.96 mV at fs_1v08_85c (``count``, schematic).
+At sf_1v08_0c the sum line carries about 98 fF beyond its 47.5 units against
+the 83 fF allowance: about 51 fF with the pair off (wiring, reset switches and
+the pair's overlap and depletion charge) and about 47 fF more from the pair's
+channel. The row stays open.
+
+1.10 Noise estimate first read at the wrong operating point
+-----------------------------------------------------------
+
+The first ``.noise`` run of the comparator held it balanced with CLK high,
+where dp and dm sit near VDDA, the pair is in triode and the gain to the
+drains is only 0.018, so it gave 14 mV. The 1 kOhm feed into 560 fF was also
+referred through its own roll-off. The noise bench now holds dp and dm at
+0.45 V through 100 Ohm, so the pair is saturated as it is during
+integration, applies the AC source at the INP pin and makes the feed
+resistors silent, since the floating sum line's kT/C belongs to the reset
+line of the budget. It gives 324 uV at ss_1v08_0c. ngspice also saves nothing
+for a noise analysis after a save list, so the deck deletes its save list
+before ``noise``.
+
+1.11 Comparator kick not cancelled by the replica line
+------------------------------------------------------
+
+With the sized comparator the column still read 5 codes one too high in
+``transfer`` at ff_1v32_85c, 3 at sf_1v08_0c and 1 at fs_1v08_85c, and ``wake``
+at ff_1v32_85c read 10 for 9. Every wrong code came from a trial at minus half
+a count. The waveforms showed SL rising about 10 mV more than REF in the first
+100 ps after CMPCLK rose, and settling back level by the end of the decision.
+The kick of the input pair is common to both lines only while both lines look
+alike at that speed. The plates on SL sit behind the on-resistance of their
+gates and drivers (a few kOhm for a cell, 1.1 kOhm for the 16-unit group),
+while the replica plates of REF were tied to VSS, so REF was the stiffer line.
+``column_threshold`` measures the input at which the comparator flips inside
+the column and gave -10.2 mV at tt_1v20_27c (0.45 count). The same run with
+resistors under the replica plates gave -0.35 mV, which located the cause.
+
+The fix holds the replica plates through devices of the same on-resistance as
+the plate paths, one for the 16 cell units (350 Ohm) and one for the 31.5 DAC
+and half units (560 Ohm), both in cdac and sized with the sizer. NMOS holders
+to VSS left 0.139 count at ff_1v32_85c and 0.056 count at sf_1v08_0c, because
+at the first trial the plates on SL rest on PMOS (every DAC plate at VDDA, the
+active cells through XTGP and the driver) and track the PMOS corner. PMOS
+holders to VDDA bring every corner within the 0.052 count of the error budget,
+as the table below gives (``column_threshold``, schematic).
+
+==============  ================  ================
+Corner          NMOS to VSS       PMOS to VDDA
+==============  ================  ================
+tt_1v20_27c     +0.009 count      -0.015 count
+ss_1v08_0c      -0.009 count      -0.006 count
+ff_1v32_85c     +0.139 count      -0.049 count
+sf_1v08_0c      +0.056 count      -0.036 count
+fs_1v08_85c     +0.002 count      -0.010 count
+==============  ================  ================
