@@ -178,3 +178,88 @@ ff_1v32_85c     +0.139 count      -0.049 count
 sf_1v08_0c      +0.056 count      -0.036 count
 fs_1v08_85c     +0.002 count      -0.010 count
 ==============  ================  ================
+
+1.12 One mismatch sample reads seven codes low (open)
+-----------------------------------------------------
+
+The mismatch row runs ``transfer`` with 20 fixed-seed samples at tt_1v20_27c.
+Sample 4 reads 7 of the 17 sums one low, and every wrong code comes from a
+trial at plus half a count (about +11 mV), where the latch regenerates the
+wrong way although dm leads dp at the start of the decision. The other 19
+samples read every code. ``column_threshold`` over 12 samples at tt_1v20_27c
+spreads the threshold inside the column from -3.6 to +3.1 mV, a sigma of
+2.2 mV against 1.3 mV for the comparator alone, so the column adds mismatch
+that the comparator's own bench does not see. Sample 4 of ``transfer`` needs
+about 11 mV, which this spread does not explain. The cause was not isolated in
+this pass, and the row stays open.
+
+2 Run times
+===========
+
+The first whole run of ``signoff run signoff/abolut.toml`` took 11.4 minutes
+on 8 cores, with 86.5 minutes of user CPU time. The table below gives the time
+of every bench run by corner, with the mismatch samples of a corner counted
+together. It was written by doc/cpu_table.py from the run folders of that run.
+Each run is one ngspice thread, and the run had a core for each of its
+parallel runs, so the times are close to CPU times. The transfer row at
+tt_1v20_27c holds the nominal run and the 20 samples of the mismatch row, and
+the comparator_offset row the 100 samples of its offset row. No planted fault
+existed yet, so none was timed, and the build (``make test``) is timed by CI
+separately.
+
+=================  ==========================  ====  ===============  ============
+Bench              Corner                      Runs  Longest run (s)  All runs (s)
+=================  ==========================  ====  ===============  ============
+block_leakage      ff_1v32_85c                 1     2.1              2.1
+cell               ff_1v32_85c                 1     2.3              2.3
+cell               fs_1v08_85c                 1     2.4              2.4
+cell               sf_1v08_0c                  1     2.0              2.0
+cell               ss_1v08_0c                  1     2.9              2.9
+cell               tt_1v20_27c                 1     2.5              2.5
+comparator_delay   ff_1v32_85c                 1     5.4              5.4
+comparator_delay   fs_1v08_85c                 1     4.9              4.9
+comparator_delay   sf_1v08_0c                  1     4.6              4.6
+comparator_delay   ss_1v08_0c                  1     4.6              4.6
+comparator_delay   tt_1v20_27c                 1     4.4              4.4
+comparator_noise   ff_1v32_85c                 1     0.2              0.2
+comparator_noise   fs_1v08_85c                 1     0.2              0.2
+comparator_noise   sf_1v08_0c                  1     0.2              0.2
+comparator_noise   ss_1v08_0c                  1     0.3              0.3
+comparator_noise   tt_1v20_27c                 1     0.2              0.2
+comparator_offset  ss_1v08_0c                  100   4.5              316.8
+count              ff_1v32_85c                 1     5.0              5.0
+count              fs_1v08_85c                 1     4.5              4.5
+count              sf_1v08_0c                  1     4.9              4.9
+count              ss_1v08_0c                  1     4.9              4.9
+count              tt_1v20_27c                 1     5.2              5.2
+function           ff_1v32_85c                 1     130.3            130.3
+function           fs_1v08_85c                 1     135.3            135.3
+function           sf_1v08_0c                  1     140.0            140.0
+function           ss_1v08_0c                  1     71.0             71.0
+function           tt_1v20_27c                 1     143.6            143.6
+leakage            ff_1v32_85c                 1     51.5             51.5
+leakage            ff_1v32_85c_vdd_logic_1.27  1     51.8             51.8
+settle             ff_1v32_85c                 1     8.2              8.2
+settle             fs_1v08_85c                 1     8.4              8.4
+settle             sf_1v08_0c                  1     8.4              8.4
+settle             ss_1v08_0c                  1     8.2              8.2
+settle             tt_1v20_27c                 1     8.5              8.5
+sizer              ff_1v32_85c                 1     25.0             25.0
+sizer              ss_1v08_0c                  1     25.1             25.1
+sizer              tt_1v20_27c                 1     26.9             26.9
+transfer           ff_1v32_85c                 1     162.3            162.3
+transfer           fs_1v08_85c                 1     155.5            155.5
+transfer           sf_1v08_0c                  1     156.2            156.2
+transfer           ss_1v08_0c                  1     166.8            166.8
+transfer           tt_1v20_27c                 21    175.6            3347.7
+wake               ff_1v32_85c                 1     51.7             51.7
+wake               fs_1v08_85c                 1     48.2             48.2
+wake               sf_1v08_0c                  1     45.9             45.9
+wake               ss_1v08_0c                  1     56.6             56.6
+wake               tt_1v20_27c                 1     49.9             49.9
+all                                            166                    5463.5
+=================  ==========================  ====  ===============  ============
+
+
+A transfer or function run takes under 3 minutes at every corner, within the
+plan's bound. The mismatch samples of ``transfer`` take 61% of the whole.

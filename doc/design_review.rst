@@ -39,15 +39,17 @@ names that part, and the part stands in signoff/pending.
      - serious
      - PMOS input pair, Cu of 2.5 um square (9.8 fF), SL capacitance budgeted
        line by line with the input device in inversion.
-     - ``count`` at every corner (row count, 19.3 mV or more); ``transfer``
-       at every corner (row mac_transfer)
+     - ``count`` at every corner (row count, 19.3 mV or more at the decision
+       instant, still open at ss, sf and fs); ``transfer`` at every corner
+       (row mac_transfer)
    * - DR2
      - The offset budget held only the input pair; the latch pair adds 1.0 to
        3.5 mV referred to the input.
      - serious
      - One offset line for the whole comparator, 1.32 mV sigma.
-     - ``comparator_offset`` at ss with fixed-seed mismatch (row
-       comparator_offset); ``transfer`` with 20 mismatch samples (row mismatch)
+     - ``comparator_offset`` at ss_1v08_0c over 100 fixed-seed mismatch
+       samples (row comparator_offset, still open); ``transfer`` with 20
+       mismatch samples at tt_1v20_27c (row mismatch)
    * - DR3
      - XSPICE defaults (1 ns delays, a 0/X/1 threshold band) make the
        comparator round trip 2.7 to 3.7 ns against a 2.5 ns half cycle, so
@@ -55,8 +57,8 @@ names that part, and the part stands in signoff/pending.
      - serious
      - d_cosim delay 0.35 ns, every adc_bridge with one threshold at half of
        vdd_logic and 1 ps delays, no bridge parameter left at its default.
-     - ``transfer`` and ``function`` at ss_1v08_0c and fs_1v08_85c, through
-       benches/include/column_harness.sp
+     - ``transfer`` and ``function`` at every corner, ss_1v08_0c and
+       fs_1v08_85c among them, through the harness of every whole-column deck
    * - DR4
      - Started from an operating point, every latch solves near VDDA/2, so the
        first code after wake-up has no expected value.
@@ -84,20 +86,20 @@ names that part, and the part stands in signoff/pending.
      - moderate
      - Five MACs per pattern in ``function``, MAC phase only in the model
        bench, a CPU table from the first whole run.
-     - the CPU table in the design notes
+     - the run-time table in the design notes, from the first whole run
    * - DR8
      - A decision at 0.05 count (1 mV) needs 1.6 more regeneration time
        constants than the 0.25 count first budgeted.
      - moderate
      - Decision time budgeted at 1 mV and ss inside the half-cycle table.
-     - ``comparator_delay`` at every corner (row comparator_delay)
+     - ``comparator_delay`` at every corner (row comparator_decision)
    * - DR9
      - With BL and BLB low in power-down, the access devices add 56 to 79 nA.
      - moderate
      - BL and BLB high in power-down, dummy rows tied off, every leakage line
        measured in a block run.
-     - ``leakage`` at ff_1v32_85c; ``block_leakage`` and ``cell`` at every
-       corner
+     - ``leakage`` at ff_1v32_85c; ``block_leakage`` at ff_1v32_85c and
+       ``cell`` at every corner
    * - R1
      - The leakage window opens while the gated driver rails still decay, so
        the row can read low.

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# results_table.py
+# Results table of the README from a sign-off run
+# ==============================================================================
+"""Print the rows of a signoff configuration with the figures of one run."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt_1v20_27c", "ss_1v08_0c", "ff_1v32_85c", "sf_1v08_0c", "fs_1v08_85c")
+SOURCES = {"schematic": "schematic", "configured": "command", "extracted": "extracted"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(config):
+    """[[spec]] rows of a configuration and of the files it includes, in order."""
+    config = Path(config)
+    if not config.is_file():
+        raise TableError(f"no configuration {config}")
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    for name in [include] if isinstance(include, str) else include or []:
+        rows += read_rows(Path(name))
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """{row: {corner: [(where, value, source)]}} from a values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no values file {path}")
+    values = defaultdict(lambda: defaultdict(list))
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+            raise TableError(f"{path}: not a values file")
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) not in (4, 5):
+                raise TableError(f"{path}:{number}: {len(fields)} fields")
+            row, where, text = fields[0], fields[1], fields[2]
+            try:
+                value = float(text)
+            except ValueError:
+                raise TableError(f"{path}:{number}: '{text}' is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: '{text}' is not finite")
+            corner = where.replace(",", " ").split()[0]
+            source = SOURCES.get(fields[4] if len(fields) == 5 else "schematic", fields[-1])
+            values[row][corner].append((where, value, source))
+    return values
+
+
+def worst(row, entries):
+    """The entry furthest past or nearest to the row's limit."""
+    if "max" in row and "min" in row:
+        middle = (row["max"] + row["min"]) / 2
+        return max(entries, key=lambda entry: abs(entry[1] - middle))
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    return max(entries, key=lambda entry: entry[1])
+
+
+def met(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f">= {row['min']:g} {unit}"
+    return f"<= {row['max']:g} {unit}"
+
+
+def cell(row, entries):
+    if not entries:
+        return ""
+    where, value, _ = worst(row, entries)
+    text = f"{value:.4g}"
+    if len(entries) > 1:
+        text += f" (worst of {len(entries)})"
+    elif " " in where.replace(",", " ").strip():
+        text += f" ({where.split(' ', 1)[1].strip(', ')})"
+    if not met(row, value):
+        text += " unmet"
+    return text
+
+
+def render(rows, values):
+    lines = ["| Row | Limit | Run | Source | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        name = row["name"]
+        if name not in values:
+            lines.append(f"| {name} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
+                         f"not run | " + " | ".join("" for _ in CORNERS) + " |")
+            continue
+        sources = sorted({entry[2] for entries in values[name].values() for entry in entries})
+        label = name
+        cells = [cell(row, values[name].get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {label} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
+                     f"{', '.join(sources)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config", type=Path, help="signoff configuration")
+    parser.add_argument("values", type=Path, help="spec/values.csv of a run")
+    args = parser.parse_args(argv)
+    try:
+        print(render(read_rows(args.config), read_values(args.values)))
+    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_results_table.py
+# Tests of the README results table
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+CONFIG = """
+[[spec]]
+name   = "delay"
+figure = "bench.delay_ns"
+max    = 2
+unit   = "ns"
+
+[[spec]]
+name   = "gain"
+figure = "bench.gain_db"
+min    = 40
+unit   = "dB"
+
+[[spec]]
+name   = "offset"
+figure = "bench.offset_mv"
+min    = -1
+max    = 1
+unit   = "mV"
+"""
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, values):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    csv = tmp_path / "values.csv"
+    csv.write_text(HEADER + values)
+    return config, csv
+
+
+def line(text, name):
+    return next(row for row in text.splitlines() if row.startswith(f"| {name} |"))
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("samples", [("1.5", "2.5"), ("2.5", "1.5")])
+def test_worst_sample_against_a_maximum_in_either_order(tmp_path, capsys, samples):
+    values = "".join(f"delay,tt_1v20_27c sample {i + 1},{v},ns,schematic\n"
+                     for i, v in enumerate(samples))
+    config, csv = write(tmp_path, values)
+    assert results_table.main([str(config), str(csv)]) == 0
+    row = line(capsys.readouterr().out, "delay")
+    assert "| 2.5 (worst of 2) unmet |" in row
+    assert "<= 2 ns" in row
+
+
+@pytest.mark.parametrize("samples", [("45", "38"), ("38", "45")])
+def test_worst_sample_against_a_minimum_in_either_order(tmp_path, capsys, samples):
+    values = "".join(f"gain,ss_1v08_0c sample {i + 1},{v},dB,schematic\n"
+                     for i, v in enumerate(samples))
+    config, csv = write(tmp_path, values)
+    assert results_table.main([str(config), str(csv)]) == 0
+    row = line(capsys.readouterr().out, "gain")
+    assert "| 38 (worst of 2) unmet |" in row
+
+
+def test_two_sided_limit_takes_the_furthest_from_the_middle(tmp_path, capsys):
+    values = ("offset,ff_1v32_85c sample 1,0.4,mV,schematic\n"
+              "offset,ff_1v32_85c sample 2,-0.9,mV,schematic\n")
+    config, csv = write(tmp_path, values)
+    assert results_table.main([str(config), str(csv)]) == 0
+    row = line(capsys.readouterr().out, "offset")
+    assert "| -0.9 (worst of 2) |" in row
+    assert "unmet" not in row
+
+
+def test_row_without_values_reads_not_run(tmp_path, capsys):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,schematic\n")
+    assert results_table.main([str(config), str(csv)]) == 0
+    assert "| gain | >= 40 dB | bench | not run |" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+def test_missing_values_fail(tmp_path, capsys):
+    config, _ = write(tmp_path, "")
+    assert results_table.main([str(config), str(tmp_path / "none.csv")]) != 0
+    assert "no values file" in capsys.readouterr().err
+
+
+def test_garbled_value_fails(tmp_path, capsys):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,fast,ns,schematic\n")
+    assert results_table.main([str(config), str(csv)]) != 0
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_wrong_header_fails(tmp_path, capsys):
+    config, csv = write(tmp_path, "")
+    csv.write_text("name,value\ndelay,1\n")
+    assert results_table.main([str(config), str(csv)]) != 0
+    assert "not a values file" in capsys.readouterr().err

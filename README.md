@@ -69,7 +69,62 @@ than 50 mV below VDDA. The leakage row is run once at that difference.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below gives every row of the sign-off configuration with its
+figure at each corner, from one whole run of `signoff run
+signoff/abolut.toml` on this revision. Every analog figure comes from the
+schematic, with estimated wire loads and no extracted layout. The sizer row
+comes from its own command bench, and "not run" marks a part that is not built
+yet. Where a row holds several runs at a corner (mismatch samples), the worst
+is given. The table was written by doc/results_table.py from that run's
+spec/values.csv.
+
+| Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | <= 0 codes | function | schematic | 0 |  |  |  |  |
+| function | <= 0 codes | function | schematic | 0 | 0 | 0 | 0 | 0 |
+| mac_transfer | <= 0 codes | transfer | schematic | 0 | 0 | 0 | 0 | 0 |
+| mismatch | <= 0 codes | transfer | schematic | 7 (worst of 20) unmet |  |  |  |  |
+| conversion_time | <= 40 ns | transfer | schematic |  | 30.58 |  |  |  |
+| wake_up | <= 20 ns | wake | schematic | 7.004 | 6.918 | 7.036 | 6.975 | 6.991 |
+| wake_up_stretch | <= 10 ns | wake | schematic | 7.004 | 6.918 | 7.036 | 6.975 | 6.991 |
+| leakage | <= 100 nA | leakage | schematic |  |  | 48.6 |  |  |
+| energy | <= 4 pJ | transfer | schematic | 2.103 |  |  |  |  |
+| energy_stretch | <= 2.5 pJ | transfer | schematic | 2.103 |  |  |  |  |
+| model | <= 0.25 counts | model | not run |  |  |  |  |  |
+| sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
+| logic_bench | <= 0 checks | logic | not run |  |  |  |  |  |
+| logic_reset | <= 0 outputs | logic | not run |  |  |  |  |  |
+| flow_routed | <= 0 violations | flow | not run |  |  |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | not run |  |  |  |  |  |
+| leakage_drift | <= 2 % | leakage | schematic |  |  | 0.0757 |  |  |
+| leakage_supply_split | <= 100 nA | leakage | schematic |  |  | 62.18 (vdd_logic=1.27) |  |  |
+| cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
+| cell_leakage | <= 2 nA | cell | schematic |  |  | 0.8694 |  |  |
+| count | >= 19.3 mV | count | schematic | 20.88 | 19.26 unmet | 22.43 | 18.79 unmet | 18.96 unmet |
+| unit_match | -1 to 1 % | count | schematic | 0.001043 | -0.0004833 | -0.004803 | 0.0002548 | -0.0009415 |
+| plate_settle | <= 1.5 ns | settle | schematic | 0.848 | 1.316 | 0.7136 | 0.8773 | 1.114 |
+| dac_settle | <= 2 ns | settle | schematic | 1.009 | 1.458 | 0.9061 | 1.377 | 1.219 |
+| reset_residue | <= 0.0078 counts | settle | schematic | 2.099e-06 | 4.393e-05 | 1.124e-06 | 2.547e-05 | 9.294e-06 |
+| cells_leakage | <= 40 nA | block_leakage | schematic |  |  | 14.14 |  |  |
+| driver_leakage | <= 20 nA | block_leakage | schematic |  |  | 19.28 |  |  |
+| converter_leakage | <= 20 nA | block_leakage | schematic |  |  | 19.27 |  |  |
+| kickback_residue | -0.052 to 0.052 counts | column_threshold | schematic | -0.01476 | -0.00552 | -0.0491 | -0.03582 | -0.00975 |
+| comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.5634 | 0.9556 | 0.4101 | 0.6598 | 0.7911 |
+| comparator_offset | <= 1.32 mV | comparator_offset | schematic |  | 1.335 (sigma of 100 samples) unmet |  |  |  |
+| comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.04482 | 0.05033 | 0.04471 | 0.04543 | 0.05921 |
+
+The comparator noise row is an estimate from `.noise` at the end of the
+integration phase, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The open rows are listed with their
+reasons in signoff/pending. In short,
+the count at the decision instant is 0.5 to 2.6% below its floor at the slow
+corners, the comparator's offset is 1% over its budget over 100 samples, and
+one of the 20 mismatch samples reads seven codes one low. The model, the
+logic bench, the reset test, the flow, the column layout and the planted
+faults are not built yet.
 
 ## 4 Getting started
 
