@@ -22,8 +22,10 @@ XCLK   clk clk_source vbench 0 sg13g2_buf_1
 VCM    cm 0 0.40
 VDIFFP inp_source cm 0
 VDIFFM cm inm_source 0
-RINP   inp_source inp 1k
-RINM   inm_source inm 1k
+* The lines float during a decision, as SL and REF do in the column. The
+* operating point charges them through 1 MOhm, which is open over a decision.
+RINP   inp_source inp 1meg
+RINM   inm_source inm 1meg
 XCINP  inp 0 cap_cmim w=19.3u l=19.3u
 XCINM  inm 0 cap_cmim w=19.3u l=19.3u
 

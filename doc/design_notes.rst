@@ -179,19 +179,29 @@ sf_1v08_0c      +0.056 count      -0.036 count
 fs_1v08_85c     +0.002 count      -0.010 count
 ==============  ================  ================
 
-1.12 One mismatch sample reads seven codes low (open)
------------------------------------------------------
+1.12 Comparator offset larger in the column than alone (open)
+--------------------------------------------------------------
 
 The mismatch row runs ``transfer`` with 20 fixed-seed samples at tt_1v20_27c.
-Sample 4 reads 7 of the 17 sums one low, and every wrong code comes from a
-trial at plus half a count (about +11 mV), where the latch regenerates the
-wrong way although dm leads dp at the start of the decision. The other 19
-samples read every code. ``column_threshold`` over 12 samples at tt_1v20_27c
-spreads the threshold inside the column from -3.6 to +3.1 mV, a sigma of
-2.2 mV against 1.3 mV for the comparator alone, so the column adds mismatch
-that the comparator's own bench does not see. Sample 4 of ``transfer`` needs
-about 11 mV, which this spread does not explain. The cause was not isolated in
-this pass, and the row stays open.
+Sample 4 reads 7 of the 17 sums one low. Every wrong code comes from a trial
+at plus half a count (about +11 mV), where the latch regenerates the wrong
+way although dm leads dp at the start of the decision. The other 19 samples
+read every code.
+
+``column_threshold`` over 12 samples at tt_1v20_27c spreads the comparator's
+threshold inside the column from -3.6 to +3.1 mV, a sigma of 2.2 mV. The same
+run with every comparator device free of mismatch (mm_ok=0) gives 0.19 mV, so
+the spread is the comparator's own mismatch. Alone on its bench the same
+comparator gives 1.22 mV over 12 samples at tt_1v20_27c and 1.33 mV over 100
+samples at ss_1v08_0c, whether its 560 fF input lines are fed through
+1 kOhm or float. Larger NOR-latch devices and larger reset switches in the
+comparator left every sample within 0.3 mV, so neither is the cause. The
+likely cause is that SL and REF are soft at the speed of the kick, since
+their plates sit behind the driver and holder resistance, so the part of the
+input pair's kick that follows its mismatch moves the lines apart during
+integration. This was not shown by a run, and sample 4 needs about 11 mV,
+which a sigma of 2.2 mV does not explain either. The mismatch and
+comparator_offset rows stay open.
 
 2 Run times
 ===========
