@@ -49,7 +49,8 @@ names that part, and the part stands in signoff/pending.
      - One offset line for the whole comparator, 1.32 mV sigma.
      - ``comparator_offset`` at ss_1v08_0c over 100 fixed-seed mismatch
        samples (row comparator_offset, still open); ``transfer`` with 20
-       mismatch samples at tt_1v20_27c (row mismatch)
+       mismatch samples at tt_1v20_27c (row mismatch, still open, because the
+       comparator spreads more inside the column than alone)
    * - DR3
      - XSPICE defaults (1 ns delays, a 0/X/1 threshold band) make the
        comparator round trip 2.7 to 3.7 ns against a 2.5 ns half cycle, so
