@@ -214,8 +214,8 @@ Each run is one ngspice thread, and the run had a core for each of its
 parallel runs, so the times are close to CPU times. The transfer row at
 tt_1v20_27c holds the nominal run and the 20 samples of the mismatch row, and
 the comparator_offset row the 100 samples of its offset row. No planted fault
-existed yet, so none was timed, and the build (``make test``) is timed by CI
-separately.
+existed yet, so none was timed. The build and tests (``make test``) took 64 s
+on a clean build, 57 s of it filling the sizer's tables at three corners.
 
 =================  ==========================  ====  ===============  ============
 Bench              Corner                      Runs  Longest run (s)  All runs (s)
@@ -273,3 +273,6 @@ all                                            166                    5463.5
 
 A transfer or function run takes under 3 minutes at every corner, within the
 plan's bound. The mismatch samples of ``transfer`` take 61% of the whole.
+``.ci/run`` on a clean clone of the revision that carries the replica plate
+holders took 12.0 minutes in all, with 86.9 minutes of user CPU time, against
+the aim of 30 minutes.
