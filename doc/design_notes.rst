@@ -102,8 +102,8 @@ down from 203 fJ to 194 fJ per decision only. The whole column stays within
 the specification's energy limit and its stretch (``transfer``, row energy),
 so the budget line is noted here and not mended.
 
-1.8 Comparator offset at the edge of its budget
------------------------------------------------
+1.8 Comparator offset over its budget, worst at the highest supply
+-------------------------------------------------------------------
 
 The input pair holds 1.20 mV of the 1.32 mV sigma budget by construction.
 The cross-coupled PMOS refer to the input at about 0.14 mV per mV, because
@@ -115,6 +115,26 @@ lower tail current helped, and only a little. At ss_1v08_0c the offset run
 gives a sigma of 1.284 mV over 30 samples and 1.335 mV over 100 samples of the
 same seeds, and the row is held on 100 samples. A larger pair would take more
 of the sum line's capacitance, which already misses its allowance (note 1.9).
+
+The plan confirms the offset at ss_1v08_0c alone, where the integration gain
+was expected to be lowest. The same 100-sample run at every corner shows the
+opposite, as the table below gives (``comparator_offset``, schematic). The
+offset grows with the supply, because the input pair then runs at a higher
+overdrive and a lower gm/ID, and the latch's share referred to the input
+grows with it. The row now runs at every corner. At ff_1v32_85c three sigma
+is 0.36 count against the 0.205 count line of the error budget, so the
+comparator needs more than a resizing: a tail current that does not rise with
+the supply, or a preamplifier ahead of the latch.
+
+==============  ==============
+Corner          Offset sigma
+==============  ==============
+ss_1v08_0c      1.33 mV
+tt_1v20_27c     1.73 mV
+ff_1v32_85c     2.72 mV
+sf_1v08_0c      1.55 mV
+fs_1v08_85c     1.58 mV
+==============  ==============
 
 1.9 Count below its floor with the input pair in inversion
 ---------------------------------------------------------
@@ -194,13 +214,14 @@ run with every comparator device free of mismatch (mm_ok=0) gives 0.19 mV, so
 the spread is the comparator's own mismatch. Alone on its bench the same
 comparator gives 1.22 mV over 12 samples at tt_1v20_27c and 1.33 mV over 100
 samples at ss_1v08_0c, whether its 560 fF input lines are fed through
-1 kOhm or float. Larger NOR-latch devices and larger reset switches in the
-comparator left every sample within 0.3 mV, so neither is the cause. The
-likely cause is that SL and REF are soft at the speed of the kick, since
-their plates sit behind the driver and holder resistance, so the part of the
-input pair's kick that follows its mismatch moves the lines apart during
-integration. This was not shown by a run, and sample 4 needs about 11 mV,
-which a sigma of 2.2 mV does not explain either. The mismatch and
+1 kOhm or float, and 1.73 mV over 100 samples at tt_1v20_27c (note 1.8). Over
+40 samples the column's spread is 2.1 mV at tt_1v20_27c, so most of the gap
+was the small first sample of the comparator alone. Larger NOR-latch devices and larger reset switches in the
+comparator left every sample within 0.3 mV, so neither is the cause. A run
+with 216 fF of extra capacitance on each line, which makes both lines stiff at
+the speed of the kick, left the spread at 2.1 mV, so soft lines are not the
+cause. Sample 4 of ``transfer`` needs about 11 mV, which a sigma of 2.1 mV
+does not explain, and that sample was not traced further. The mismatch and
 comparator_offset rows stay open.
 
 2 Run times

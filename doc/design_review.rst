@@ -47,8 +47,9 @@ names that part, and the part stands in signoff/pending.
        3.5 mV referred to the input.
      - serious
      - One offset line for the whole comparator, 1.32 mV sigma.
-     - ``comparator_offset`` at ss_1v08_0c over 100 fixed-seed mismatch
-       samples (row comparator_offset, still open); ``transfer`` with 20
+     - ``comparator_offset`` over 100 fixed-seed mismatch samples at every
+       corner, since the offset proved worst at ff, not ss (row
+       comparator_offset, still open); ``transfer`` with 20
        mismatch samples at tt_1v20_27c (row mismatch, still open, because the
        comparator spreads more inside the column than alone)
    * - DR3

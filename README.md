@@ -122,8 +122,9 @@ integration phase, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. The open rows are listed with their
 reasons in signoff/pending. In short,
 the count at the decision instant is 0.5 to 2.6% below its floor at the slow
-corners, the comparator's offset is 1% over its budget over 100 samples, and
-one of the 20 mismatch samples reads seven codes one low. The model, the
+corners, the comparator's offset is over its 1.32 mV budget at every corner
+(from 1.33 mV at ss to 2.72 mV at ff, 100 samples each), and one of the 20
+mismatch samples reads seven codes one low. The model, the
 logic bench, the reset test, the flow, the column layout and the planted
 faults are not built yet.
 
