@@ -12,7 +12,10 @@ sum line, and returns the sum (0 to 16) as a 5-bit code, seven cycles of a
 200 MHz clock after the sample edge. Every unit capacitor, in the cells, the
 binary DAC, the half unit and the replica line, is the same 2.5 um square MIM
 capacitor, and cells and DAC switch the same supply, so the code depends
-neither on VDDA nor on the capacitor corner.
+neither on VDDA nor on the capacitor corner. A StrongARM comparator compares
+the sum line with REF, a replica line of the same units whose plates rest on
+VDDA through the same resistance as the plates on the sum line, so the reset
+switches' injection and the comparator's kick land on both lines alike.
 
 ## 1 Block diagram
 
@@ -37,7 +40,7 @@ under circuits/, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 | cim_column | circuits/cim_column.sp | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_cim_column.py) |
 | wl_driver | circuits/wl_driver.sp | NAND of ACTQ and EVAL, output stage on a gated rail, power-down header |
 | sum_line | circuits/sum_line.sp | transmission-gate reset switches from VRST to SL and REF, half-unit midpoint reset |
-| cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit |
+| cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, plate holders of the REF replica |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a PMOS input pair and a NOR latch on its outputs |
 | abolut | circuits/abolut.sp | analog top (typed out by circuits/make_abolut.py) |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR conversion control, SystemVerilog |
