@@ -10,11 +10,14 @@ abolut design review
 1 Method
 ========
 
-The plan was reviewed before design work by reviewers who had only the
+Before design work the plan was read by reviewers who had only the
 requirements and the plan. They worked concrete failing cases through it by
-reading and arithmetic, without simulation. A second reading of the plan and the
-specification added three more cases (R1 to R3). Each finding is kept below with
-its severity, the fix now in the design, and the bench or run that covers it.
+reading and arithmetic, without simulation (DR1 to DR9). A second reading of
+the plan and the specification added three more cases (R1 to R3), each of
+which was then checked with the shortest run that shows it, or, for a part not
+built yet, written into that part's pending row. Each finding is kept below
+with its severity, the fix now in the design, and the bench or run that covers
+it.
 Runs are named as ``bench`` at a corner; every bench is a deck under benches/
 run by ``signoff run signoff/abolut.toml``.
 
