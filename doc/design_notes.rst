@@ -220,9 +220,14 @@ was the small first sample of the comparator alone. Larger NOR-latch devices and
 comparator left every sample within 0.3 mV, so neither is the cause. A run
 with 216 fF of extra capacitance on each line, which makes both lines stiff at
 the speed of the kick, left the spread at 2.1 mV, so soft lines are not the
-cause. Sample 4 of ``transfer`` needs about 11 mV, which a sigma of 2.1 mV
-does not explain, and that sample was not traced further. The mismatch and
-comparator_offset rows stay open.
+cause. Sample 4 of ``transfer`` passes with every comparator device free of
+mismatch and every other draw unchanged, so its wrong codes come from the
+comparator's own draw. That draw needs about 11 mV, which a sigma of 2.1 mV
+does not explain, and it was not traced to a device. Its input pair and
+cross-coupled PMOS favour the other decision, its dp and dm reset switches
+differ by 48 mV in threshold, and buffering op and om from the NOR latch made
+the sample worse (16 wrong codes), so that change was not kept. The mismatch
+and comparator_offset rows stay open.
 
 2 Run times
 ===========
