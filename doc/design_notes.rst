@@ -222,12 +222,19 @@ with 216 fF of extra capacitance on each line, which makes both lines stiff at
 the speed of the kick, left the spread at 2.1 mV, so soft lines are not the
 cause. Sample 4 of ``transfer`` passes with every comparator device free of
 mismatch and every other draw unchanged, so its wrong codes come from the
-comparator's own draw. That draw needs about 11 mV, which a sigma of 2.1 mV
-does not explain, and it was not traced to a device. Its input pair and
-cross-coupled PMOS favour the other decision, its dp and dm reset switches
-differ by 48 mV in threshold, and buffering op and om from the NOR latch made
-the sample worse (16 wrong codes), so that change was not kept. The mismatch
-and comparator_offset rows stay open.
+comparator's own draw. It also passes with the mismatch removed from the
+cross-coupled pair alone (XCP1, XCP2, XCN1 and XCN2), and still fails with it
+removed from the dp and dm reset switches alone. The pair's threshold draws in
+that sample are within one sigma (4.6 mV between XCN1 and XCN2, 1.9 mV between
+XCP1 and XCP2), yet they outweigh an input of 11 mV. In the column's
+successive decisions the latch is therefore referred to the input far more
+strongly than the single decisions from an operating point of
+``comparator_offset`` and ``column_threshold`` show, and the offset row
+underestimates the comparator in service. Buffering op and om from the NOR
+latch made the sample worse (16 wrong codes) and was not kept. The next step
+is an offset bench that makes repeated decisions, as the SAR does, and a
+comparator with more gain ahead of its latch. The mismatch and
+comparator_offset rows stay open.
 
 2 Run times
 ===========
