@@ -113,15 +113,17 @@ gave 0.18 mV per mV), a longer input pair lowers gm/ID, and longer latch
 devices slow the regeneration, so each of these made the offset worse. Only a
 lower tail current helped, and only a little. At ss_1v08_0c the offset run
 gives a sigma of 1.284 mV over 30 samples and 1.335 mV over 100 samples of the
-same seeds, and the row is held on 100 samples. A larger pair would take more
+same seeds (1.334 mV once the input lines float), and the row is held on 100
+samples. A larger pair would take more
 of the sum line's capacitance, which already misses its allowance (note 1.9).
 
 The plan confirms the offset at ss_1v08_0c alone, where the integration gain
 was expected to be lowest. The same 100-sample run at every corner shows the
 opposite, as the table below gives (``comparator_offset``, schematic). The
-offset grows with the supply, because the input pair then runs at a higher
-overdrive and a lower gm/ID, and the latch's share referred to the input
-grows with it. The row now runs at every corner. At ff_1v32_85c three sigma
+offset grows with the supply. The likely cause, not isolated by a run, is
+that the pair's source sits near VDDA while its gates stay at VRST, so the
+pair runs at a higher overdrive and a lower gm/ID and the latch's share
+referred to the input grows. The row now runs at every corner. At ff_1v32_85c three sigma
 is 0.36 count against the 0.205 count line of the error budget, so the
 comparator needs more than a resizing: a tail current that does not rise with
 the supply, or a preamplifier ahead of the latch.
