@@ -62,6 +62,8 @@ def held_in_power_down(tmp_path, current):
     pd, supply = header.index("v(pd)"), header.index("i(vvdda)")
     rows = [text[0]]
     for line in text[1:]:
+        if line.startswith("#"):
+            continue
         fields = line.split()
         fields[pd] = "1.2"
         fields[supply] = f"{-current(float(fields[0]) * 1e9) * 1e-9:.9e}"
