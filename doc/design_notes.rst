@@ -309,5 +309,6 @@ all                                            166                    5463.5
 A transfer or function run takes under 3 minutes at every corner, within the
 plan's bound. The mismatch samples of ``transfer`` take 61% of the whole.
 ``.ci/run`` on a clean clone of the revision that carries the replica plate
-holders took 12.0 minutes in all, with 86.9 minutes of user CPU time, against
-the aim of 30 minutes.
+holders took 12.0 minutes in all, with 86.9 minutes of user CPU time. With the
+comparator's offset row at every corner (500 more short runs) it took 14.5
+minutes, with 107.1 minutes of user CPU time, against the aim of 30 minutes.

@@ -117,7 +117,7 @@ spec/values.csv.
 | converter_leakage | <= 20 nA | block_leakage | schematic |  |  | 19.27 |  |  |
 | kickback_residue | -0.052 to 0.052 counts | column_threshold | schematic | -0.01476 | -0.00552 | -0.0491 | -0.03582 | -0.00975 |
 | comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.5634 | 0.9556 | 0.4101 | 0.6598 | 0.7911 |
-| comparator_offset | <= 1.32 mV | comparator_offset | schematic |  | 1.334 (sigma of 100 samples) unmet |  |  |  |
+| comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.334 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
 | comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.04482 | 0.05033 | 0.04471 | 0.04543 | 0.05921 |
 
 The comparator noise row is an estimate from `.noise` at the end of the
