@@ -15,11 +15,10 @@ all: netlists cosim
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-# cim_column.sp and abolut.sp are typed out by their scripts and committed;
-# this target fails when a committed file no longer matches its script.
+# cim_column.sp and abolut.sp are typed out by their script and committed;
+# this target fails when a committed file no longer matches it.
 netlists:
-	$(PYTHON) circuits/make_cim_column.py --check
-	$(PYTHON) circuits/make_abolut.py --check
+	$(PYTHON) circuits/make_netlists.py --check
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -37,12 +37,12 @@ under circuits/, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 | Block | File | Contents |
 |---|---|---|
 | cim_cell | circuits/cim_cell.sp | 6T latch, transmission gate from ACTL to the bottom plate, plate pull-down, one Cu |
-| cim_column | circuits/cim_column.sp | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_cim_column.py) |
+| cim_column | circuits/cim_column.sp | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_netlists.py) |
 | wl_driver | circuits/wl_driver.sp | NAND of ACTQ and EVAL, output stage on a gated rail, power-down header |
 | sum_line | circuits/sum_line.sp | transmission-gate reset switches from VRST to SL and REF, half-unit midpoint reset |
 | cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, plate holders of the REF replica |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a PMOS input pair and a NOR latch on its outputs |
-| abolut | circuits/abolut.sp | analog top (typed out by circuits/make_abolut.py) |
+| abolut | circuits/abolut.sp | analog top (typed out by circuits/make_netlists.py) |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR conversion control, SystemVerilog |
 
 ## 2 Ports
