@@ -18,7 +18,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
-save v(clk) v(pd) v(vdda) i(vvdda) v(xdut.xdrv0.vgate) v(xdut.xdrv15.vgate)
+save v(clk) v(pd) v(vdda) i(vvdda) v(xdut.xdrv0.vgate)
 + v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q) v(xdut.xarray.xrow2.q) v(xdut.xarray.xrow3.q) v(xdut.xarray.xrow4.q) v(xdut.xarray.xrow5.q)
 + v(xdut.xarray.xrow6.q) v(xdut.xarray.xrow7.q) v(xdut.xarray.xrow8.q) v(xdut.xarray.xrow9.q) v(xdut.xarray.xrow10.q) v(xdut.xarray.xrow11.q)
 + v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)

@@ -71,8 +71,11 @@ from the complement of the controller's output through an sg13g2_inv_1, so the
 operating point is solved in power-down and every rail starts at its settled
 level (1.295 V at 200 ns and at 400 ns). The post script takes the larger mean
 of two successive 100 ns windows and prints their difference, which the
-leakage_drift row holds to 2%. The run now reads 48.1 nA with a drift of
-0.13% (``leakage``, schematic, ff_1v32_85c).
+leakage_drift row holds to 2%. The run now reads 48.6 nA with a drift of
+0.08% (``leakage``, schematic, ff_1v32_85c). The first run of the two-window
+post script stopped on its own window check, because ngspice ends a run at
+its stop time only to within rounding, so the check now allows 1 ps past the
+last sample.
 
 1.6 First comparator misread half-count inputs in the column
 ------------------------------------------------------------
@@ -237,6 +240,15 @@ latch made the sample worse (16 wrong codes) and was not kept. The next step
 is an offset bench that makes repeated decisions, as the SAR does, and a
 comparator with more gain ahead of its latch. The mismatch and
 comparator_offset rows stay open.
+
+1.13 Function run stopped once on a time step at ss (open)
+----------------------------------------------------------
+
+In the first whole run, ``function`` at ss_1v08_0c stopped at 276 ns with
+"Timestep too small" and gave no figure. The same run after the replica plate
+holders were added to cdac finished with every code right, and no whole run
+since has stopped. The cause was not found, and no solver option was changed
+for it, so the run can stop again after a later change.
 
 2 Run times
 ===========

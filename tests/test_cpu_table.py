@@ -64,20 +64,16 @@ def test_empty_folder_fails(tmp_path, capsys):
     assert "no bench runs" in capsys.readouterr().err
 
 
-def test_run_without_command_file_fails(tmp_path, capsys):
+@pytest.mark.parametrize("present, message", [
+    ("run.log", "no command file"),
+    ("run.log.cmd", "never ended"),
+])
+def test_run_with_one_file_missing_fails(tmp_path, capsys, present, message):
     folder = tmp_path / "wake" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("x\n")
+    (folder / present).write_text("x\n")
     assert cpu_table.main([str(tmp_path)]) != 0
-    assert "no command file" in capsys.readouterr().err
-
-
-def test_run_that_never_ended_fails(tmp_path, capsys):
-    folder = tmp_path / "wake" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("x\n")
-    assert cpu_table.main([str(tmp_path)]) != 0
-    assert "never ended" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_logs_older_than_the_command_fail(tmp_path, capsys):

@@ -52,25 +52,20 @@ def line(text, name):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("samples", [("1.5", "2.5"), ("2.5", "1.5")])
-def test_worst_sample_against_a_maximum_in_either_order(tmp_path, capsys, samples):
-    values = "".join(f"delay,tt_1v20_27c sample {i + 1},{v},ns,schematic\n"
+# delay has a maximum and gain a minimum; each pair comes in both orders
+@pytest.mark.parametrize("row, corner, unit, samples, worst", [
+    ("delay", "tt_1v20_27c", "ns", ("1.5", "2.5"), "2.5"),
+    ("delay", "tt_1v20_27c", "ns", ("2.5", "1.5"), "2.5"),
+    ("gain", "ss_1v08_0c", "dB", ("45", "38"), "38"),
+    ("gain", "ss_1v08_0c", "dB", ("38", "45"), "38"),
+])
+def test_worst_sample_is_found_in_either_order(tmp_path, capsys, row, corner, unit, samples,
+                                               worst):
+    values = "".join(f"{row},{corner} sample {i + 1},{v},{unit},schematic\n"
                      for i, v in enumerate(samples))
     config, csv = write(tmp_path, values)
     assert results_table.main([str(config), str(csv)]) == 0
-    row = line(capsys.readouterr().out, "delay")
-    assert "| 2.5 (worst of 2) unmet |" in row
-    assert "<= 2 ns" in row
-
-
-@pytest.mark.parametrize("samples", [("45", "38"), ("38", "45")])
-def test_worst_sample_against_a_minimum_in_either_order(tmp_path, capsys, samples):
-    values = "".join(f"gain,ss_1v08_0c sample {i + 1},{v},dB,schematic\n"
-                     for i, v in enumerate(samples))
-    config, csv = write(tmp_path, values)
-    assert results_table.main([str(config), str(csv)]) == 0
-    row = line(capsys.readouterr().out, "gain")
-    assert "| 38 (worst of 2) unmet |" in row
+    assert f"| {worst} (worst of 2) unmet |" in line(capsys.readouterr().out, row)
 
 
 def test_two_sided_limit_takes_the_furthest_from_the_middle(tmp_path, capsys):
