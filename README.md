@@ -74,8 +74,8 @@ than 50 mV below VDDA. The leakage row is run once at that difference.
 
 The table below gives every row of the sign-off configuration with its
 figure at each corner, from the whole run of `signoff run
-signoff/abolut.toml` that `.ci/run` made on a clean clone of these circuits
-and benches. Every analog figure comes from the
+signoff/abolut.toml` that `.ci/run` made on a fresh clone of these circuits
+and benches, with the locked limits beside it. Every analog figure comes from the
 schematic, with estimated wire loads and no extracted layout. The sizer row
 comes from its own command bench, and "not run" marks a part that is not built
 yet. Where a row holds several runs at a corner (mismatch samples), the worst
