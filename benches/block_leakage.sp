@@ -76,7 +76,7 @@ XBOUT  cmpout_load cmpout vbnch 0 sg13g2_buf_1
 .control
 set num_threads=1
 save i(VCELLS) i(VDRV) i(VDACS) i(VSUM) i(VCMP) v(vdda) v(xarray.xrow0.q) v(xarray.xrow1.q)
-tran 1n 300n
+tran 1n 300n 0 1n
 let vsup = v(vdda)[0]
 
 * two windows; the second must agree with the first

@@ -28,7 +28,7 @@ XDUT  wwl bl blb actl sl vdda 0 cim_cell
 .control
 set num_threads=1
 save v(xdut.q) v(xdut.qb) i(VDDA) v(vdda)
-tran 5p 40n
+tran 5p 40n 0 5p
 let vsup = v(vdda)[0]
 
 * writes of one then zero

@@ -82,7 +82,7 @@ let upper = 10
 let bad = 0
 alterparam inject = $&lower
 reset
-tran 20p 15n
+tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
 let last = length(v(xdut.xcmp.om)) - 1
 if v(xdut.xcmp.op)[last] < 0.9*vsup or v(xdut.xcmp.om)[last] > 0.1*vsup
@@ -91,7 +91,7 @@ end
 destroy all
 alterparam inject = $&upper
 reset
-tran 20p 15n
+tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
 let last = length(v(xdut.xcmp.om)) - 1
 if v(xdut.xcmp.om)[last] < 0.9*vsup or v(xdut.xcmp.op)[last] > 0.1*vsup
@@ -112,7 +112,7 @@ while step < 16
   let middle = (lower + upper)/2
   alterparam inject = $&middle
   reset
-  tran 20p 15n
+  tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
   let last = length(v(xdut.xcmp.om)) - 1
   if v(xdut.xcmp.om)[last] > v(xdut.xcmp.op)[last]
@@ -131,7 +131,7 @@ end
 let middle = (lower + upper)/2
 alterparam inject = $&middle
 reset
-tran 20p 15n
+tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
 meas tran line_sl find v(xdut.sl) at=12.4n
 meas tran line_ref find v(xdut.ref) at=12.4n

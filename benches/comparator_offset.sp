@@ -54,7 +54,7 @@ while step < 2
   end
   alter VDIFFP dc = $&half_difference
   alter VDIFFM dc = $&half_difference
-  tran 10p 4.9n
+  tran 10p 4.9n 0 10p
   let vsup = v(vdda)[0]
   let last = length(v(out)) - 1
   let winner = v(xdut.om)[last]
@@ -88,7 +88,7 @@ while step < 14
   let half_difference = middle/2
   alter VDIFFP dc = $&half_difference
   alter VDIFFM dc = $&half_difference
-  tran 10p 4.9n
+  tran 10p 4.9n 0 10p
   let last = length(v(xdut.om)) - 1
   if v(xdut.om)[last] > v(xdut.op)[last]
     let upper = middle

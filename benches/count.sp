@@ -46,7 +46,7 @@ XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 set num_threads=1
 save v(xdut.sl) v(xdut.ref) v(vdda) v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q)
 + v(xdut.xarray.xrow2.q)
-tran 50p 50n
+tran 50p 50n 0 50p
 let vsup = v(vdda)[0]
 let diff = v(xdut.sl) - v(xdut.ref)
 

@@ -14,7 +14,6 @@ abolut function: a weight pattern and its complement written and read by MACs
 
 .control
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
@@ -25,7 +24,7 @@ save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdda) i(vvdd
 + v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
 
 * 128 stimulus lines, one a cycle
-tran 0.5n 640n
+tran 0.5n 640n 0 0.5n
 
 wrdata column.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdda) i(vvdda)
 + v(xdut.sl) v(xdut.ref)

@@ -14,7 +14,6 @@ abolut leakage: VDDA current in power-down with the weights held
 
 .control
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
@@ -26,7 +25,7 @@ save v(clk) v(pd) v(vdda) i(vvdda) v(xdut.xdrv0.vgate)
 * PD is high from the first edge, so the operating point already holds every
 * gated rail at its power-down level. The post script takes the mean current
 * over 200 to 300 ns and requires 300 to 400 ns to agree with it.
-tran 0.5n 400n
+tran 0.5n 400n 0 0.5n
 
 * gated rails over the two windows
 meas tran rail_start find v(xdut.xdrv0.vgate) at=200n

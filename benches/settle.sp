@@ -53,7 +53,7 @@ XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xdut.sl) v(xdut.ref) v(vdda) v(eval) v(dac4) v(rstl) v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow15.q)
-tran 20p 42n
+tran 20p 42n 0 20p
 let vsup = v(vdda)[0]
 let half_supply = vsup/2
 let diff = v(xdut.sl) - v(xdut.ref)

@@ -32,7 +32,6 @@ abolut wake: power-down release to the first correct code
 
 .control
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
@@ -43,7 +42,7 @@ save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdda) i(vvdd
 + v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
 
 * 49 stimulus lines, one a cycle
-tran 0.5n 245n
+tran 0.5n 245n 0 0.5n
 
 wrdata column.dat v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdda) i(vvdda)
 + v(xdut.sl) v(xdut.ref) v(pd)
