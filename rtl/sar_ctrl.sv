@@ -33,6 +33,23 @@ module sar_ctrl (
 
     wire take = ready & start;
 
+    // ---------------------------------------------------------------------------
+    // Reset release
+    // ---------------------------------------------------------------------------
+    // RST_N is asserted asynchronously but released through two flops, so every
+    // other register leaves reset on the same rising edge. An unsynchronised
+    // release inside the recovery window could drop PDA while READY missed the
+    // edge, a state that no START leaves.
+    logic [1:0] reset_sync;
+    wire        rst_sync_n = reset_sync[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
     always_comb begin
         case (step)
             3'd2:    trial = 5'b10000;
@@ -46,8 +63,8 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             pda      <= 1'b1;
             ready    <= 1'b0;
             step     <= 3'd0;
@@ -119,8 +136,8 @@ module sar_ctrl (
     // ---------------------------------------------------------------------------
     // The switches close half a cycle after the plates return, so a falling-edge
     // register stretches the open interval past S+6.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
             hold_reset_open <= 1'b0;
         else
             hold_reset_open <= sampling;

@@ -202,6 +202,55 @@ module sar_ctrl_tb;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Reset released inside the recovery window
+    // ---------------------------------------------------------------------------
+    // PDA low with READY low and the sequence idle is a state that no START
+    // leaves, so it is checked at every edge until the conversion ends.
+    real release_offset[3] = '{-0.001, 0.0, 0.001};
+
+    task automatic release_at_edge(input real offset, input logic [15:0] pattern);
+        int edges = 0;
+        bit seen_valid = 0;
+        logic [4:0] wanted;
+        int sum = popcount(pattern);
+
+        wanted = sum[4:0];
+        rst_n  = 1'b0;
+        pd     = 1'b0;
+        start  = 1'b1;
+        act    = pattern;
+        after_fall;
+        expect_power_down("held in reset");
+        @(posedge clk);
+        #(PERIOD - 0.0001 + offset);
+        rst_n = 1'b1;
+        while (edges < 14 && !seen_valid) begin
+            after_rise;
+            edges++;
+            expect_known("release");
+            checks++;
+            if (!pda && !ready && dut.step == 3'd0 && !valid) begin
+                failures++;
+                $display("FAIL %0t: release at %0.3f ns left PDA and READY low while idle",
+                         $realtime, offset);
+            end
+            if (valid) begin
+                seen_valid = 1;
+                expect_bits("release code", code, wanted);
+            end
+            after_fall;
+            start = ready;
+        end
+        checks++;
+        if (!seen_valid) begin
+            failures++;
+            $display("FAIL %0t: release at %0.3f ns gave no conversion", $realtime, offset);
+        end
+        start = 1'b0;
+        idle(2);
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
     initial begin
@@ -220,9 +269,11 @@ module sar_ctrl_tb;
         after_fall;
         expect_power_down("reset, clocked");
         rst_n = 1'b1;
-        after_rise;
-        expect_power_down("power-down after reset");
-        after_fall;
+        repeat (3) begin
+            after_rise;
+            expect_power_down("power-down after reset");
+            after_fall;
+        end
 
         // Wake with START already high: PDA falls first, the next edge samples
         pd    = 1'b0;
@@ -282,10 +333,21 @@ module sar_ctrl_tb;
         expect_power_down("asynchronous reset");
         after_fall;
         rst_n = 1'b1;
+        repeat (2) begin
+            after_rise;
+            expect_power_down("reset release, synchroniser");
+            after_fall;
+        end
         after_rise;
         expect_bits("after reset pda", pda, 1'b0);
+        expect_bits("after reset ready", ready, 1'b1);
         after_fall;
         convert(spread(3, 1), 1'b0, 1'b0);
+
+        // Release at a rising edge, with PD low and START high: just before,
+        // on and just after the edge, every register must leave reset on one
+        // edge, so PDA and READY change together and the START is taken.
+        foreach (release_offset[k]) release_at_edge(release_offset[k], spread(7, k));
 
         if (failures == 0)
             $display("PASS sar_ctrl: %0d checks", checks);
