@@ -8,9 +8,21 @@ PYTHON  ?= python3
 CONFIG  := signoff/abolut.toml
 CORNER  ?= tt_1v20_27c
 
-.PHONY: all netlists test pytest conversion signoff clean
+.PHONY: all python-packages netlists test pytest conversion crossings halve-step signoff clean
 
-all: netlists cosim
+all: python-packages netlists cosim
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+# Installed once for each change of requirements.txt, so that a fresh machine
+# can run every target as it stands.
+python-packages: build/python-packages.stamp
+
+build/python-packages.stamp: requirements.txt
+	@mkdir -p $(@D)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --requirement requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -25,7 +37,7 @@ netlists:
 # ------------------------------------------------------------------------------
 test: all rtl-test pytest sizing
 
-pytest:
+pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
@@ -35,6 +47,27 @@ pytest:
 conversion: all
 	signoff sim $(CONFIG) transfer --corner $(CORNER) --samples 0
 	@grep '^column: line' build/signoff/abolut.sim.transfer/spec/transfer/$(CORNER)/post.log
+
+# ------------------------------------------------------------------------------
+# Records made outside CI
+# ------------------------------------------------------------------------------
+# Short block benches at the corners that cross the locked ones.
+CROSSING_CORNERS := ss_1v32_0c,ff_1v08_85c,ss_1v08_0c_bcs,ff_1v32_85c_wcs
+CROSSING_BENCHES := cell count settle block_leakage comparator_delay column_threshold
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
+
+# Every bench at one corner with its largest time step halved, beside the same
+# run at the step that the decks give.
+HALVE_CORNER ?= $(CORNER)
+BENCHES      ?= function transfer wake leakage cell count settle block_leakage \
+                comparator_delay comparator_offset comparator_noise column_threshold
+
+halve-step: all
+	$(PYTHON) benches/halve_step.py $(CONFIG) --out build/halve_step
+	signoff sim $(CONFIG) $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/full
+	signoff sim build/halve_step/abolut.toml $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/half
 
 signoff: all
 	signoff run $(CONFIG)

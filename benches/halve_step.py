@@ -14,7 +14,7 @@ import re
 import sys
 from pathlib import Path
 
-TRAN = re.compile(r"^(\s*tran\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
+TRAN = re.compile(r"^(\s*\.?tran\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
