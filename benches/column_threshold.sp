@@ -33,10 +33,13 @@ XBLO   lo     0         vbnch 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Every row holds a one and rows 0 to 7 are active, so eight plates are driven
 * through their gates and eight sit on their pull-downs, as in a conversion.
-XDUT vdda 0 vrst hi hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo
-+ eval half hi hi hi dac3 hi rstl cmpclk lo cmpout abolut
+xarray lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi
++ actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12 actl13
++ actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref vdda 0 cim_column
+xperiphery vdda 0 vrst hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo
++ eval half hi hi hi dac3 hi rstl cmpclk lo cmpout
++ actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12 actl13
++ actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref abolut_periphery
 XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -46,37 +49,41 @@ XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 * is stepped once the lines float. The probe on REF only balances the load.
 .param inject = 0
 VINJ   inj 0 PWL(0 0  7n 0  7.05n {inject})
-CINJ   inj     xdut.sl  1f
-CINJR  0       xdut.ref 1f
+CINJ   inj     sl  1f
+CINJR  0       ref 1f
 
-.ic v(xdut.xarray.xrow0.q)={vdd}  v(xdut.xarray.xrow0.qb)=0
-.ic v(xdut.xarray.xrow1.q)={vdd}  v(xdut.xarray.xrow1.qb)=0
-.ic v(xdut.xarray.xrow2.q)={vdd}  v(xdut.xarray.xrow2.qb)=0
-.ic v(xdut.xarray.xrow3.q)={vdd}  v(xdut.xarray.xrow3.qb)=0
-.ic v(xdut.xarray.xrow4.q)={vdd}  v(xdut.xarray.xrow4.qb)=0
-.ic v(xdut.xarray.xrow5.q)={vdd}  v(xdut.xarray.xrow5.qb)=0
-.ic v(xdut.xarray.xrow6.q)={vdd}  v(xdut.xarray.xrow6.qb)=0
-.ic v(xdut.xarray.xrow7.q)={vdd}  v(xdut.xarray.xrow7.qb)=0
-.ic v(xdut.xarray.xrow8.q)={vdd}  v(xdut.xarray.xrow8.qb)=0
-.ic v(xdut.xarray.xrow9.q)={vdd}  v(xdut.xarray.xrow9.qb)=0
-.ic v(xdut.xarray.xrow10.q)={vdd} v(xdut.xarray.xrow10.qb)=0
-.ic v(xdut.xarray.xrow11.q)={vdd} v(xdut.xarray.xrow11.qb)=0
-.ic v(xdut.xarray.xrow12.q)={vdd} v(xdut.xarray.xrow12.qb)=0
-.ic v(xdut.xarray.xrow13.q)={vdd} v(xdut.xarray.xrow13.qb)=0
-.ic v(xdut.xarray.xrow14.q)={vdd} v(xdut.xarray.xrow14.qb)=0
-.ic v(xdut.xarray.xrow15.q)={vdd} v(xdut.xarray.xrow15.qb)=0
+.ic v(xarray.xrow0.q)={vdd}  v(xarray.xrow0.qb)=0
+.ic v(xarray.xrow1.q)={vdd}  v(xarray.xrow1.qb)=0
+.ic v(xarray.xrow2.q)={vdd}  v(xarray.xrow2.qb)=0
+.ic v(xarray.xrow3.q)={vdd}  v(xarray.xrow3.qb)=0
+.ic v(xarray.xrow4.q)={vdd}  v(xarray.xrow4.qb)=0
+.ic v(xarray.xrow5.q)={vdd}  v(xarray.xrow5.qb)=0
+.ic v(xarray.xrow6.q)={vdd}  v(xarray.xrow6.qb)=0
+.ic v(xarray.xrow7.q)={vdd}  v(xarray.xrow7.qb)=0
+.ic v(xarray.xrow8.q)={vdd}  v(xarray.xrow8.qb)=0
+.ic v(xarray.xrow9.q)={vdd}  v(xarray.xrow9.qb)=0
+.ic v(xarray.xrow10.q)={vdd} v(xarray.xrow10.qb)=0
+.ic v(xarray.xrow11.q)={vdd} v(xarray.xrow11.qb)=0
+.ic v(xarray.xrow12.q)={vdd} v(xarray.xrow12.qb)=0
+.ic v(xarray.xrow13.q)={vdd} v(xarray.xrow13.qb)=0
+.ic v(xarray.xrow14.q)={vdd} v(xarray.xrow14.qb)=0
+.ic v(xarray.xrow15.q)={vdd} v(xarray.xrow15.qb)=0
 
 .control
 set num_threads=1
-save v(vdda) v(xdut.sl) v(xdut.ref) v(xdut.xcmp.op) v(xdut.xcmp.om) v(xdut.xarray.xrow0.q)
-+ v(xdut.xarray.xrow15.q)
+save v(vdda) v(sl) v(ref) v(xperiphery.xcmp.op) v(xperiphery.xcmp.om)
++ v(xarray.xrow0.q) v(xarray.xrow1.q) v(xarray.xrow2.q) v(xarray.xrow3.q) v(xarray.xrow4.q) v(xarray.xrow5.q) v(xarray.xrow6.q) v(xarray.xrow7.q)
++ v(xarray.xrow8.q) v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q) v(xarray.xrow12.q) v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
++ v(xarray.xrow0.qb) v(xarray.xrow1.qb) v(xarray.xrow2.qb) v(xarray.xrow3.qb) v(xarray.xrow4.qb) v(xarray.xrow5.qb) v(xarray.xrow6.qb) v(xarray.xrow7.qb)
++ v(xarray.xrow8.qb) v(xarray.xrow9.qb) v(xarray.xrow10.qb) v(xarray.xrow11.qb) v(xarray.xrow12.qb) v(xarray.xrow13.qb) v(xarray.xrow14.qb) v(xarray.xrow15.qb)
 
 * ------------------------------------------------------------------------------
 * Range check
 * ------------------------------------------------------------------------------
 * The residue before the probe is +0.5 count. At -20 V the probe takes SL
 * about one count below REF, at +10 V about one count further above, and each
-* end must decide its own way with both outputs at their rails.
+* end must decide its own way with both outputs at their rails. A threshold
+* outside the range cannot be bracketed, so the run fails.
 let lower = -20
 let upper = 10
 let bad = 0
@@ -84,8 +91,8 @@ alterparam inject = $&lower
 reset
 tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
-let last = length(v(xdut.xcmp.om)) - 1
-if v(xdut.xcmp.op)[last] < 0.9*vsup or v(xdut.xcmp.om)[last] > 0.1*vsup
+let last = length(v(xperiphery.xcmp.om)) - 1
+if v(xperiphery.xcmp.op)[last] < 0.9*vsup or v(xperiphery.xcmp.om)[last] > 0.1*vsup
   let bad = bad + 1
 end
 destroy all
@@ -93,8 +100,8 @@ alterparam inject = $&upper
 reset
 tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
-let last = length(v(xdut.xcmp.om)) - 1
-if v(xdut.xcmp.om)[last] < 0.9*vsup or v(xdut.xcmp.op)[last] > 0.1*vsup
+let last = length(v(xperiphery.xcmp.om)) - 1
+if v(xperiphery.xcmp.om)[last] < 0.9*vsup or v(xperiphery.xcmp.op)[last] > 0.1*vsup
   let bad = bad + 1
 end
 destroy all
@@ -113,9 +120,8 @@ while step < 16
   alterparam inject = $&middle
   reset
   tran 20p 15n 0 20p
-let vsup = v(vdda)[0]
-  let last = length(v(xdut.xcmp.om)) - 1
-  if v(xdut.xcmp.om)[last] > v(xdut.xcmp.op)[last]
+  let last = length(v(xperiphery.xcmp.om)) - 1
+  if v(xperiphery.xcmp.om)[last] > v(xperiphery.xcmp.op)[last]
     let upper = middle
   else
     let lower = middle
@@ -133,23 +139,71 @@ alterparam inject = $&middle
 reset
 tran 20p 15n 0 20p
 let vsup = v(vdda)[0]
-meas tran line_sl find v(xdut.sl) at=12.4n
-meas tran line_ref find v(xdut.ref) at=12.4n
+let line_sl = 0
+let line_ref = 0
+let before_sl = 0
+let before_ref = 0
+meas tran line_sl find v(sl) at=12.4n
+meas tran line_ref find v(ref) at=12.4n
 let threshold_mv = 1e3*(line_sl - line_ref)
 echo "threshold_mv = $&threshold_mv"
 
 * EVAL adds 8.5 counts and DAC3 takes 8 away, so the lines move half a count
-meas tran before_sl find v(xdut.sl) at=9.9n
-meas tran before_ref find v(xdut.ref) at=9.9n
+meas tran before_sl find v(sl) at=9.9n
+meas tran before_ref find v(ref) at=9.9n
 let count_mv = 2*(threshold_mv - 1e3*(before_sl - before_ref))
-let threshold_counts = threshold_mv/count_mv
 echo "count_mv = $&count_mv"
+if count_mv < 5
+  echo "column_threshold: the half-count step is missing"
+  quit 1
+end
+let threshold_counts = threshold_mv/count_mv
 echo "threshold_counts = $&threshold_counts"
 
-* latch check
-meas tran q0 find v(xdut.xarray.xrow0.q) at=14.9n
-meas tran q15 find v(xdut.xarray.xrow15.q) at=14.9n
-let latch_errors = (abs(q0 - vsup) gt 0.1*vsup) + (abs(q15 - vsup) gt 0.1*vsup)
+* ------------------------------------------------------------------------------
+* Latch check
+* ------------------------------------------------------------------------------
+* Every row holds a one, so q must sit within 10% of VDDA of VDDA and qb of VSS.
+meas tran q0 find v(xarray.xrow0.q) at=14.9n
+meas tran q1 find v(xarray.xrow1.q) at=14.9n
+meas tran q2 find v(xarray.xrow2.q) at=14.9n
+meas tran q3 find v(xarray.xrow3.q) at=14.9n
+meas tran q4 find v(xarray.xrow4.q) at=14.9n
+meas tran q5 find v(xarray.xrow5.q) at=14.9n
+meas tran q6 find v(xarray.xrow6.q) at=14.9n
+meas tran q7 find v(xarray.xrow7.q) at=14.9n
+meas tran q8 find v(xarray.xrow8.q) at=14.9n
+meas tran q9 find v(xarray.xrow9.q) at=14.9n
+meas tran q10 find v(xarray.xrow10.q) at=14.9n
+meas tran q11 find v(xarray.xrow11.q) at=14.9n
+meas tran q12 find v(xarray.xrow12.q) at=14.9n
+meas tran q13 find v(xarray.xrow13.q) at=14.9n
+meas tran q14 find v(xarray.xrow14.q) at=14.9n
+meas tran q15 find v(xarray.xrow15.q) at=14.9n
+meas tran qb0 find v(xarray.xrow0.qb) at=14.9n
+meas tran qb1 find v(xarray.xrow1.qb) at=14.9n
+meas tran qb2 find v(xarray.xrow2.qb) at=14.9n
+meas tran qb3 find v(xarray.xrow3.qb) at=14.9n
+meas tran qb4 find v(xarray.xrow4.qb) at=14.9n
+meas tran qb5 find v(xarray.xrow5.qb) at=14.9n
+meas tran qb6 find v(xarray.xrow6.qb) at=14.9n
+meas tran qb7 find v(xarray.xrow7.qb) at=14.9n
+meas tran qb8 find v(xarray.xrow8.qb) at=14.9n
+meas tran qb9 find v(xarray.xrow9.qb) at=14.9n
+meas tran qb10 find v(xarray.xrow10.qb) at=14.9n
+meas tran qb11 find v(xarray.xrow11.qb) at=14.9n
+meas tran qb12 find v(xarray.xrow12.qb) at=14.9n
+meas tran qb13 find v(xarray.xrow13.qb) at=14.9n
+meas tran qb14 find v(xarray.xrow14.qb) at=14.9n
+meas tran qb15 find v(xarray.xrow15.qb) at=14.9n
+compose level values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+compose level_bar values qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
+let off_rail = (abs(level - vsup) gt 0.1*vsup) + (abs(level_bar) gt 0.1*vsup)
+let latch_errors = length(off_rail)*mean(off_rail)
 echo "latch_errors = $&latch_errors"
+if latch_errors > 0
+  echo "column_threshold: a latch has lost its weight"
+  quit 1
+end
 .endc
 .end

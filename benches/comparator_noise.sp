@@ -12,6 +12,11 @@
 * tint long. tint is the time from CLK to dp and dm reaching 0.45 V, 0.23 ns at
 * tt and 0.40 ns at ss in the delay testbench, and the shorter one is taken.
 * Noise that enters during regeneration is left out.
+*
+* The reset kT/C of SL and REF is added. It is taken from a .noise run of a
+* replica of the two lines, each a 1 kOhm feed into a line capacitor of the
+* same size, integrated far past the corner, so it holds the corner's
+* temperature and capacitance.
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -34,6 +39,13 @@ RINM   cm inm 1k noisy=0
 XCINP  inp 0 cap_cmim w=19.3u l=19.3u
 XCINM  inm 0 cap_cmim w=19.3u l=19.3u
 VNOISE inp_pin inp 0 ac 1
+
+* replica lines for the reset kT/C
+VKT    cm ktsource 0 ac 1
+RKTP   ktsource ktp 1k
+RKTM   cm ktm 1k
+XCKTP  ktp 0 cap_cmim w=19.3u l=19.3u
+XCKTM  ktm 0 cap_cmim w=19.3u l=19.3u
 
 * ------------------------------------------------------------------------------
 * Comparator and its load
@@ -71,9 +83,13 @@ destroy all
 * ------------------------------------------------------------------------------
 * The save list is dropped first, because a noise run with one saves nothing.
 delete all
+* The integral stops at the last point of the sweep, so the sweep starts six
+* decades below fstop and ends a little past it, to land a point on fstop.
 let tint = 0.23n
 let fstop = 1/(2*tint)
-noise v(xdut.dp, xdut.dm) VNOISE dec 20 1k $&fstop
+let fstart = 1e-6*fstop
+let fend = 1.0001*fstop
+noise v(xdut.dp, xdut.dm) VNOISE dec 20 $&fstart $&fend
 setplot noise2
 let total = -1
 let total = inoise_total
@@ -82,9 +98,37 @@ if total <= 0
   quit 1
 end
 let noise_uv = 1e6*total
-let noise_counts_3sigma = 3*total/19.3m
+set comparator_uv = "$&noise_uv"
+
+* ------------------------------------------------------------------------------
+* Reset kT/C
+* ------------------------------------------------------------------------------
+* The corner of 1 kOhm and the line is near 0.3 GHz, so 100 GHz holds all but
+* 0.1% of the sigma.
+noise v(ktp, ktm) VKT dec 20 1k 100g
+setplot noise4
+let line_total = -1
+let line_total = onoise_total
+if line_total <= 0
+  echo "comparator_noise: the reset kT/C integral failed"
+  quit 1
+end
+let ktc_uv = 1e6*line_total
+let noise_uv = $comparator_uv
+
+* ------------------------------------------------------------------------------
+* Counts
+* ------------------------------------------------------------------------------
+* A count is taken at its floor of 19.3 mV. The two terms are independent.
+let count_mv = 19.3
+let comparator_counts_3sigma = 3e-3*noise_uv/count_mv
+let ktc_counts_3sigma = 3e-3*ktc_uv/count_mv
+let noise_counts_3sigma = 3e-3*sqrt(noise_uv^2 + ktc_uv^2)/count_mv
 
 echo "noise_uv = $&noise_uv"
+echo "ktc_uv = $&ktc_uv"
+echo "comparator_counts_3sigma = $&comparator_counts_3sigma"
+echo "ktc_counts_3sigma = $&ktc_counts_3sigma"
 echo "noise_counts_3sigma = $&noise_counts_3sigma"
 .endc
 .end
