@@ -77,3 +77,4 @@ clean:
 
 include rtl/rtl.mk
 include sizer/sizer.mk
+include layout/layout.mk

@@ -24,8 +24,4 @@ XPD    bp   qb   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ holds BP at VSS for a
 * unit capacitor, top plate on the sum line
 XCU    SL   bp   cap_cmim w=2.5u l=2.5u                    $ Cu, 9.8 fF: one count of VDDA x Cu / Ctot
 
-* estimated wire loads
-Cq     q    VSS  0.3f
-Cqb    qb   VSS  0.3f
-Cbp    bp   VSS  0.8f                                     $ Metal5 bottom plate over the cell
 .ends cim_cell
