@@ -75,7 +75,11 @@ XBOUT  cmpout_load cmpout vbnch 0 sg13g2_buf_1
 * rails among them, starts from its settled power-down value.
 .control
 set num_threads=1
-save i(VCELLS) i(VDRV) i(VDACS) i(VSUM) i(VCMP) v(vdda) v(xarray.xrow0.q) v(xarray.xrow1.q)
+save i(VCELLS) i(VDRV) i(VDACS) i(VSUM) i(VCMP) v(vdda)
++ v(xarray.xrow0.q) v(xarray.xrow1.q) v(xarray.xrow2.q) v(xarray.xrow3.q)
++ v(xarray.xrow4.q) v(xarray.xrow5.q) v(xarray.xrow6.q) v(xarray.xrow7.q)
++ v(xarray.xrow8.q) v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q)
++ v(xarray.xrow12.q) v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
 tran 1n 300n 0 1n
 let vsup = v(vdda)[0]
 
@@ -107,10 +111,31 @@ echo "converter_na = $&converter_na"
 echo "total_na = $&total_na"
 echo "drift_pct = $&drift_pct"
 
-* latch check
-meas tran q0 find v(xarray.xrow0.q) at=299n
-meas tran q1 find v(xarray.xrow1.q) at=299n
-let latch_errors = (abs(q0 - vsup) gt 0.1*vsup) + (q1 gt 0.1*vsup)
+* latch check, every row within 10% of VDDA of its weight's rail
+meas tran q0  find v(xarray.xrow0.q)  at=299n
+meas tran q1  find v(xarray.xrow1.q)  at=299n
+meas tran q2  find v(xarray.xrow2.q)  at=299n
+meas tran q3  find v(xarray.xrow3.q)  at=299n
+meas tran q4  find v(xarray.xrow4.q)  at=299n
+meas tran q5  find v(xarray.xrow5.q)  at=299n
+meas tran q6  find v(xarray.xrow6.q)  at=299n
+meas tran q7  find v(xarray.xrow7.q)  at=299n
+meas tran q8  find v(xarray.xrow8.q)  at=299n
+meas tran q9  find v(xarray.xrow9.q)  at=299n
+meas tran q10 find v(xarray.xrow10.q) at=299n
+meas tran q11 find v(xarray.xrow11.q) at=299n
+meas tran q12 find v(xarray.xrow12.q) at=299n
+meas tran q13 find v(xarray.xrow13.q) at=299n
+meas tran q14 find v(xarray.xrow14.q) at=299n
+meas tran q15 find v(xarray.xrow15.q) at=299n
+compose weight values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+compose level values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let off_rail = abs(level - weight*vsup) gt 0.1*vsup
+let latch_errors = length(off_rail)*mean(off_rail)
 echo "latch_errors = $&latch_errors"
+if latch_errors > 0
+  echo "block_leakage: a latch has lost its weight"
+  quit 1
+end
 .endc
 .end

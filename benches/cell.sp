@@ -43,5 +43,15 @@ echo "write_errors = $&errors"
 meas tran ileak avg i(VDDA) from=25n to=40n
 let leak = -ileak*1e9
 echo "leak_na = $&leak"
+
+* latch check over the leakage window, the zero held on both nodes
+meas tran q_high  max v(xdut.q)  from=25n to=40n
+meas tran qb_low  min v(xdut.qb) from=25n to=40n
+let latch_errors = (q_high gt 0.1*vsup) + (qb_low lt 0.9*vsup)
+echo "latch_errors = $&latch_errors"
+if latch_errors > 0
+  echo "cell: the latch has lost its weight"
+  quit 1
+end
 .endc
 .end

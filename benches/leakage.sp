@@ -17,10 +17,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(clk) v(pd) v(vdda) i(vvdda) v(xdut.xdrv0.vgate)
-+ v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q) v(xdut.xarray.xrow2.q) v(xdut.xarray.xrow3.q) v(xdut.xarray.xrow4.q) v(xdut.xarray.xrow5.q)
-+ v(xdut.xarray.xrow6.q) v(xdut.xarray.xrow7.q) v(xdut.xarray.xrow8.q) v(xdut.xarray.xrow9.q) v(xdut.xarray.xrow10.q) v(xdut.xarray.xrow11.q)
-+ v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
+save v(clk) v(bridge_code0) v(bridge_code1) v(bridge_code2) v(bridge_code3)
++ v(bridge_code4) v(bridge_valid) v(bridge_ready) v(bridge_pda_n) v(pd) v(vdda) i(vvdda)
++ i(vsense_bl) i(vsense_blb) v(xperiphery.xdrv0.vgate) v(xarray.xrow0.q)
++ v(xarray.xrow1.q) v(xarray.xrow2.q) v(xarray.xrow3.q) v(xarray.xrow4.q)
++ v(xarray.xrow5.q) v(xarray.xrow6.q) v(xarray.xrow7.q) v(xarray.xrow8.q)
++ v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q) v(xarray.xrow12.q)
++ v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
 
 * PD is high from the first edge, so the operating point already holds every
 * gated rail at its power-down level. The post script takes the mean current
@@ -28,14 +31,31 @@ save v(clk) v(pd) v(vdda) i(vvdda) v(xdut.xdrv0.vgate)
 tran 0.5n 400n 0 0.5n
 
 * gated rails over the two windows
-meas tran rail_start find v(xdut.xdrv0.vgate) at=200n
-meas tran rail_stop find v(xdut.xdrv0.vgate) at=400n
+meas tran rail_start find v(xperiphery.xdrv0.vgate) at=200n
+meas tran rail_stop find v(xperiphery.xdrv0.vgate) at=400n
 let rail_drift_mv = 1e3*abs(rail_stop - rail_start)
 echo "rail_drift_mv = $&rail_drift_mv"
 
-wrdata column.dat v(clk) v(pd) v(vdda) i(vvdda)
-+ v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow1.q) v(xdut.xarray.xrow2.q) v(xdut.xarray.xrow3.q) v(xdut.xarray.xrow4.q) v(xdut.xarray.xrow5.q)
-+ v(xdut.xarray.xrow6.q) v(xdut.xarray.xrow7.q) v(xdut.xarray.xrow8.q) v(xdut.xarray.xrow9.q) v(xdut.xarray.xrow10.q) v(xdut.xarray.xrow11.q)
-+ v(xdut.xarray.xrow12.q) v(xdut.xarray.xrow13.q) v(xdut.xarray.xrow14.q) v(xdut.xarray.xrow15.q)
+* probes under plain names, which stay when an extracted array renames its nets
+let latch0  = v(xarray.xrow0.q)
+let latch1  = v(xarray.xrow1.q)
+let latch2  = v(xarray.xrow2.q)
+let latch3  = v(xarray.xrow3.q)
+let latch4  = v(xarray.xrow4.q)
+let latch5  = v(xarray.xrow5.q)
+let latch6  = v(xarray.xrow6.q)
+let latch7  = v(xarray.xrow7.q)
+let latch8  = v(xarray.xrow8.q)
+let latch9  = v(xarray.xrow9.q)
+let latch10 = v(xarray.xrow10.q)
+let latch11 = v(xarray.xrow11.q)
+let latch12 = v(xarray.xrow12.q)
+let latch13 = v(xarray.xrow13.q)
+let latch14 = v(xarray.xrow14.q)
+let latch15 = v(xarray.xrow15.q)
+wrdata column.dat v(clk) v(bridge_code0) v(bridge_code1) v(bridge_code2) v(bridge_code3)
++ v(bridge_code4) v(bridge_valid) v(bridge_ready) v(bridge_pda_n) v(pd) v(vdda) i(vvdda)
++ i(vsense_bl) i(vsense_blb) latch0 latch1 latch2 latch3 latch4 latch5 latch6 latch7
++ latch8 latch9 latch10 latch11 latch12 latch13 latch14 latch15
 .endc
 .end

@@ -27,36 +27,43 @@ XBLO   lo   0       vbnch 0 sg13g2_buf_1
 XBACT  act  vbnch   vbnch 0 sg13g2_buf_1
 
 * column with every weight one and every row active
-XDUT vdda 0 vrst hi hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ act act act act act act act act act act act act act act act act
-+ eval half hi hi hi hi dac4 rstl lo lo cmpout abolut
+xarray lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi
++ actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12 actl13
++ actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref vdda 0 cim_column
+xperiphery vdda 0 vrst act act act act act act act act act act act act act act act act
++ eval half hi hi hi hi dac4 rstl lo lo cmpout
++ actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12 actl13
++ actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref abolut_periphery
 XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 
-.ic v(xdut.xarray.xrow0.q)={vdd}  v(xdut.xarray.xrow0.qb)=0
-.ic v(xdut.xarray.xrow1.q)={vdd}  v(xdut.xarray.xrow1.qb)=0
-.ic v(xdut.xarray.xrow2.q)={vdd}  v(xdut.xarray.xrow2.qb)=0
-.ic v(xdut.xarray.xrow3.q)={vdd}  v(xdut.xarray.xrow3.qb)=0
-.ic v(xdut.xarray.xrow4.q)={vdd}  v(xdut.xarray.xrow4.qb)=0
-.ic v(xdut.xarray.xrow5.q)={vdd}  v(xdut.xarray.xrow5.qb)=0
-.ic v(xdut.xarray.xrow6.q)={vdd}  v(xdut.xarray.xrow6.qb)=0
-.ic v(xdut.xarray.xrow7.q)={vdd}  v(xdut.xarray.xrow7.qb)=0
-.ic v(xdut.xarray.xrow8.q)={vdd}  v(xdut.xarray.xrow8.qb)=0
-.ic v(xdut.xarray.xrow9.q)={vdd}  v(xdut.xarray.xrow9.qb)=0
-.ic v(xdut.xarray.xrow10.q)={vdd} v(xdut.xarray.xrow10.qb)=0
-.ic v(xdut.xarray.xrow11.q)={vdd} v(xdut.xarray.xrow11.qb)=0
-.ic v(xdut.xarray.xrow12.q)={vdd} v(xdut.xarray.xrow12.qb)=0
-.ic v(xdut.xarray.xrow13.q)={vdd} v(xdut.xarray.xrow13.qb)=0
-.ic v(xdut.xarray.xrow14.q)={vdd} v(xdut.xarray.xrow14.qb)=0
-.ic v(xdut.xarray.xrow15.q)={vdd} v(xdut.xarray.xrow15.qb)=0
+.ic v(xarray.xrow0.q)={vdd}  v(xarray.xrow0.qb)=0
+.ic v(xarray.xrow1.q)={vdd}  v(xarray.xrow1.qb)=0
+.ic v(xarray.xrow2.q)={vdd}  v(xarray.xrow2.qb)=0
+.ic v(xarray.xrow3.q)={vdd}  v(xarray.xrow3.qb)=0
+.ic v(xarray.xrow4.q)={vdd}  v(xarray.xrow4.qb)=0
+.ic v(xarray.xrow5.q)={vdd}  v(xarray.xrow5.qb)=0
+.ic v(xarray.xrow6.q)={vdd}  v(xarray.xrow6.qb)=0
+.ic v(xarray.xrow7.q)={vdd}  v(xarray.xrow7.qb)=0
+.ic v(xarray.xrow8.q)={vdd}  v(xarray.xrow8.qb)=0
+.ic v(xarray.xrow9.q)={vdd}  v(xarray.xrow9.qb)=0
+.ic v(xarray.xrow10.q)={vdd} v(xarray.xrow10.qb)=0
+.ic v(xarray.xrow11.q)={vdd} v(xarray.xrow11.qb)=0
+.ic v(xarray.xrow12.q)={vdd} v(xarray.xrow12.qb)=0
+.ic v(xarray.xrow13.q)={vdd} v(xarray.xrow13.qb)=0
+.ic v(xarray.xrow14.q)={vdd} v(xarray.xrow14.qb)=0
+.ic v(xarray.xrow15.q)={vdd} v(xarray.xrow15.qb)=0
 
 .control
 set num_threads=1
-save v(xdut.sl) v(xdut.ref) v(vdda) v(eval) v(dac4) v(rstl) v(xdut.xarray.xrow0.q) v(xdut.xarray.xrow15.q)
+save v(sl) v(ref) v(vdda) v(eval) v(dac4) v(rstl)
++ v(xarray.xrow0.q) v(xarray.xrow1.q) v(xarray.xrow2.q) v(xarray.xrow3.q)
++ v(xarray.xrow4.q) v(xarray.xrow5.q) v(xarray.xrow6.q) v(xarray.xrow7.q)
++ v(xarray.xrow8.q) v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q)
++ v(xarray.xrow12.q) v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
 tran 20p 42n 0 20p
 let vsup = v(vdda)[0]
 let half_supply = vsup/2
-let diff = v(xdut.sl) - v(xdut.ref)
+let diff = v(sl) - v(ref)
 
 * the count from the step of 16.5 units
 meas tran v_open find diff at=9.5n
@@ -88,10 +95,31 @@ meas tran v_residue find diff at=t_read
 let residue = abs(v_residue)/count
 echo "reset_residue_counts = $&residue"
 
-* latch check
-meas tran q0  find v(xdut.xarray.xrow0.q) at=41n
-meas tran q15 find v(xdut.xarray.xrow15.q) at=41n
-let latch_errors = (abs(q0 - vsup) gt 0.1*vsup) + (abs(q15 - vsup) gt 0.1*vsup)
+* latch check, every row within 10% of VDDA of its weight's rail
+meas tran q0  find v(xarray.xrow0.q)  at=41n
+meas tran q1  find v(xarray.xrow1.q)  at=41n
+meas tran q2  find v(xarray.xrow2.q)  at=41n
+meas tran q3  find v(xarray.xrow3.q)  at=41n
+meas tran q4  find v(xarray.xrow4.q)  at=41n
+meas tran q5  find v(xarray.xrow5.q)  at=41n
+meas tran q6  find v(xarray.xrow6.q)  at=41n
+meas tran q7  find v(xarray.xrow7.q)  at=41n
+meas tran q8  find v(xarray.xrow8.q)  at=41n
+meas tran q9  find v(xarray.xrow9.q)  at=41n
+meas tran q10 find v(xarray.xrow10.q) at=41n
+meas tran q11 find v(xarray.xrow11.q) at=41n
+meas tran q12 find v(xarray.xrow12.q) at=41n
+meas tran q13 find v(xarray.xrow13.q) at=41n
+meas tran q14 find v(xarray.xrow14.q) at=41n
+meas tran q15 find v(xarray.xrow15.q) at=41n
+compose weight values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose level values q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let off_rail = abs(level - weight*vsup) gt 0.1*vsup
+let latch_errors = length(off_rail)*mean(off_rail)
 echo "latch_errors = $&latch_errors"
+if latch_errors > 0
+  echo "settle: a latch has lost its weight"
+  quit 1
+end
 .endc
 .end

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,9 +43,33 @@ def test_worst_of_two_conversions_in_either_order(capsys, name):
     assert figures["errors"] == 0
     assert figures["code_errors"] == 0
     assert figures["conversion_ns"] == pytest.approx(30.9, abs=0.01)
-    assert figures["energy_pj"] == pytest.approx(3.0, rel=0.01)
+    assert figures["energy_pj"] == pytest.approx(3.0, rel=0.005)
     assert figures["sl_ref_mv"] == pytest.approx(7.0, abs=0.05)
     assert figures["first_code_ns"] == pytest.approx(4.5, abs=0.01)
+    assert figures["latch_errors"] == 0
+    assert figures["unknown_outputs"] == 0
+    assert figures["gated_rail_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+# Each conversion draws 30% of its energy in its first nanosecond and 70% in its
+# last, with 5 pJ just outside, so a window 0.1 ns off at either end misses by 3%.
+@pytest.mark.parametrize("shift_start, shift_stop", [(0.1e-9, 0), (0, -0.1e-9), (-0.5e-9, 0),
+                                                     (0, 0.5e-9)])
+def test_energy_window_off_at_either_end_misses(monkeypatch, capsys, shift_start, shift_stop):
+    original = column.Column.energy
+
+    def shifted(self, conversion):
+        power = -self.waves["vdda"] * self.waves["i(vvdda)"]
+        start = conversion.sample + shift_start
+        stop = self.edge(conversion.line + column.CYCLES_PER_CONVERSION) + shift_stop
+        return column.integral(self.time, power, start, stop)
+
+    code, figures, _ = run(capsys, STIMULUS, *data("column_later_worst.dat"))
+    assert figures["energy_pj"] == pytest.approx(3.0, rel=0.005)
+    monkeypatch.setattr(column.Column, "energy", shifted)
+    code, figures, _ = run(capsys, STIMULUS, *data("column_later_worst.dat"))
+    assert figures["energy_pj"] != pytest.approx(3.0, rel=0.005)
+    monkeypatch.setattr(column.Column, "energy", original)
 
 
 def test_wrong_code_counts_and_delays_the_first_good_code(capsys):
@@ -55,11 +80,113 @@ def test_wrong_code_counts_and_delays_the_first_good_code(capsys):
     assert figures["first_code_ns"] == pytest.approx(39.5, abs=0.01)
 
 
-def held_in_power_down(tmp_path, current):
-    """column_later_worst.dat with PD high throughout and a given VDDA current."""
+def test_conversion_time_leaves_out_wrong_codes(capsys):
+    # the slower conversion reads wrong, so the faster one sets the time
+    code, figures, _ = run(capsys, STIMULUS, *data("column_slow_code_wrong.dat"))
+    assert code == 0
+    assert figures["errors"] == 1
+    assert figures["conversion_ns"] == pytest.approx(30.6, abs=0.01)
+
+
+def test_no_conversion_time_when_every_code_is_wrong(capsys):
+    code, figures, out = run(capsys, STIMULUS, *data("column_all_codes_wrong.dat"))
+    assert figures["errors"] == 2
+    assert "conversion_ns" not in figures
+
+
+def test_valid_past_eight_cycles_belongs_to_no_conversion(capsys):
+    # the second conversion goes without VALID and its VALID counts as unexpected
+    code, figures, _ = run(capsys, STIMULUS, *data("column_late_valid.dat"))
+    assert code == 0
+    assert figures["errors"] == 2
+    assert "conversion_ns" not in figures
+
+
+def test_valid_within_eight_cycles_is_timed(capsys):
+    code, figures, _ = run(capsys, STIMULUS, *data("column_slow_valid.dat"))
+    assert code == 0
+    assert figures["errors"] == 0
+    assert figures["conversion_ns"] == pytest.approx(39.5, abs=0.01)
+
+
+def test_wake_counts_from_the_last_release(capsys):
+    code, figures, _ = run(capsys, STIMULUS, *data("column_two_releases.dat"), "--wake")
+    assert code == 0
+    assert figures["first_code_ns"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_charged_gated_rail_at_the_release_fails(capsys):
+    code, figures, err = run(capsys, STIMULUS, *data("column_rail_charged.dat"), "--wake")
+    assert code != 0
+    assert figures["gated_rail_mv"] == pytest.approx(200, abs=0.5)
+    assert "row 3 gated rail" in err
+
+
+def test_run_that_ends_early_fails(capsys, tmp_path):
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    kept = [text[0]] + [line for line in text[1:]
+                        if not line.startswith("#") and float(line.split()[0]) < 80e-9]
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(kept) + "\n")
+    code, figures, err = run(capsys, STIMULUS, "--data", short)
+    assert code != 0 and not figures
+    assert "the run ends" in err
+
+
+# ------------------------------------------------------------------------------
+# Controller outputs
+# ------------------------------------------------------------------------------
+def test_unknown_code_on_the_controller_side_fails(capsys):
+    # the pins read the right code; only the bridge shows the X
+    code, figures, err = run(capsys, STIMULUS, *data("column_unknown_code.dat"))
+    assert code != 0
+    assert figures["errors"] == 0
+    assert figures["unknown_outputs"] == 1
+    assert "bridge_code1" in err
+
+
+@pytest.mark.parametrize("name", ["v(bridge_valid)", "v(bridge_ready)", "v(bridge_pda_n)",
+                                  "v(bridge_code4)"])
+def test_every_controller_output_is_checked(capsys, tmp_path, name):
+    # the output sits at VDDD/2 from 60 to 65 ns
+    text = (CASES / "column_later_worst.dat").read_text().splitlines()
+    index = text[0].split().index(name)
+    rows = [text[0]]
+    for line in text[1:]:
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if 60e-9 <= float(fields[0]) <= 65e-9:
+            fields[index] = "0.6"
+        rows.append(" ".join(fields))
+    broken = tmp_path / "unknown.dat"
+    broken.write_text("\n".join(rows) + "\n")
+    code, figures, err = run(capsys, STIMULUS, "--data", broken)
+    assert code != 0
+    assert figures["unknown_outputs"] == 1
+    assert name[2:-1] in err
+
+
+def test_edge_through_the_band_passes(capsys):
+    code, figures, _ = run(capsys, STIMULUS, *data("column_code_glitch.dat"))
+    assert code == 0
+    assert figures["unknown_outputs"] == 0
+
+
+def test_band_intervals_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.6, 0.6, 1.2, 1.2])
+    # enters 0.24 at 0.4, leaves 0.96 at 2.6
+    assert column.band_intervals(time, values, 0.24, 0.96) == [pytest.approx((0.4, 2.6))]
+    assert column.band_intervals(time, values[::-1], 0.24, 0.96) == [pytest.approx((1.4, 3.6))]
+
+
+def held_in_power_down(tmp_path, current, bl=0.0, blb=0.0):
+    """column_later_worst.dat with PD high throughout, a given VDDA current and bit-line currents."""
     text = (CASES / "column_later_worst.dat").read_text().splitlines()
     header = text[0].split()
     pd, supply = header.index("v(pd)"), header.index("i(vvdda)")
+    sense_bl, sense_blb = header.index("i(vsense_bl)"), header.index("i(vsense_blb)")
     rows = [text[0]]
     for line in text[1:]:
         if line.startswith("#"):
@@ -67,6 +194,8 @@ def held_in_power_down(tmp_path, current):
         fields = line.split()
         fields[pd] = "1.2"
         fields[supply] = f"{-current(float(fields[0]) * 1e9) * 1e-9:.9e}"
+        fields[sense_bl] = f"{bl * 1e-9:.9e}"
+        fields[sense_blb] = f"{blb * 1e-9:.9e}"
         rows.append(" ".join(fields))
     held = tmp_path / "held.dat"
     held.write_text("\n".join(rows) + "\n")
@@ -85,6 +214,15 @@ def test_leakage_is_the_larger_window_mean(capsys, tmp_path, current, drift):
     assert code == 0
     assert figures["supply_na"] == pytest.approx(11.5, rel=1e-3)
     assert figures["drift_pct"] == pytest.approx(drift, rel=1e-3)
+
+
+def test_leakage_adds_the_bit_line_pins(capsys, tmp_path):
+    held = held_in_power_down(tmp_path, lambda ns: 10.0, bl=0.5, blb=0.25)
+    code, figures, _ = run(capsys, STIMULUS, "--data", held, "--leakage", 40, 60, 80)
+    assert code == 0
+    assert figures["supply_na"] == pytest.approx(10.75, rel=1e-4)
+    assert figures["vdda_na"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["bit_line_na"] == pytest.approx(0.75, rel=1e-4)
 
 
 def test_leakage_window_may_end_with_the_run(capsys, tmp_path):
@@ -150,12 +288,21 @@ def test_valid_nobody_expects_counts(capsys, tmp_path):
 # ------------------------------------------------------------------------------
 # Latch check
 # ------------------------------------------------------------------------------
+# 11% off the rail fails and 9% passes, which pins the margin at 10% of VDDA.
 @pytest.mark.parametrize("name, row", [("column_latch_lost.dat", 5),
                                        ("column_latch_zero_lost.dat", 12)])
 def test_latch_off_its_rail_fails_and_names_the_row(capsys, name, row):
-    code, _, err = run(capsys, STIMULUS, *data(name))
+    code, figures, err = run(capsys, STIMULUS, *data(name))
     assert code != 0
+    assert figures["latch_errors"] == 1
     assert f"row {row} latch" in err
+
+
+@pytest.mark.parametrize("name", ["column_latch_kept.dat", "column_latch_zero_kept.dat"])
+def test_latch_within_the_margin_passes(capsys, name):
+    code, figures, _ = run(capsys, STIMULUS, *data(name))
+    assert code == 0
+    assert figures["latch_errors"] == 0
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 * ==============================================================================
 * column_harness.sp
-* Supplies, clock, controller and drivers around abolut
+* Supplies, clock, controller and drivers around the column
 * ==============================================================================
 * The deck defines the d_cosim model column_rtl (column_tb.vvp and its
 * stimulus file), the stop time and the control section.
@@ -211,13 +211,25 @@ XDRIVE_WWL3   wwl3   bridge_drive_wwl3   vbench 0 sg13g2_buf_1
 XDRIVE_WWL2   wwl2   bridge_drive_wwl2   vbench 0 sg13g2_buf_1
 XDRIVE_WWL1   wwl1   bridge_drive_wwl1   vbench 0 sg13g2_buf_1
 XDRIVE_WWL0   wwl0   bridge_drive_wwl0   vbench 0 sg13g2_buf_1
-XDRIVE_BL     bl     bridge_drive_bl     vbench 0 sg13g2_buf_1
-XDRIVE_BLB    blb    bridge_drive_blb    vbench 0 sg13g2_buf_1
+XDRIVE_BL     bl_drive  bridge_drive_bl   vbench 0 sg13g2_buf_1
+XDRIVE_BLB    blb_drive bridge_drive_blb  vbench 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Column
 * ------------------------------------------------------------------------------
-XDUT vdda 0 vrst bl blb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11
-+ wwl12 wwl13 wwl14 wwl15 actq0 actq1 actq2 actq3 actq4 actq5 actq6 actq7 actq8 actq9
-+ actq10 actq11 actq12 actq13 actq14 actq15 eval half dac0 dac1 dac2 dac3 dac4 rstl
-+ cmpclk pda cmpout abolut
+* The array sits at the bench's own level beside the periphery, so that latch
+* probes (xarray.xrow0.q) reach an extracted cim_column as well.
+* BL and BLB come from the bench supply, so their pin current is sensed here
+* and added to the IP's own.
+VSENSE_BL   bl_drive  bl  0
+VSENSE_BLB  blb_drive blb 0
+
+xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14
++ wwl15 bl blb actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11
++ actl12 actl13 actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref vdda 0
++ cim_column
+
+xperiphery vdda 0 vrst actq0 actq1 actq2 actq3 actq4 actq5 actq6 actq7 actq8 actq9 actq10
++ actq11 actq12 actq13 actq14 actq15 eval half dac0 dac1 dac2 dac3 dac4 rstl cmpclk pda
++ cmpout actl0 actl1 actl2 actl3 actl4 actl5 actl6 actl7 actl8 actl9 actl10 actl11 actl12
++ actl13 actl14 actl15 db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref abolut_periphery

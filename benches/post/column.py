@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
 # column.py
-# Codes, latency, energy and latch check of whole-column runs
+# Codes, latency, energy and checks of whole-column runs
 # ==============================================================================
 
 import argparse
@@ -20,6 +20,15 @@ TIME_TOLERANCE = 1e-12
 
 # Conversions must deliver VALID within this many cycles of their sample edge
 WINDOW_CYCLES = 8
+
+# A controller output may sit between 20% and 80% of VDDD only while it switches
+MID_RAIL_LOW = 0.2
+MID_RAIL_HIGH = 0.8
+MID_RAIL_TIME = 0.2e-9
+
+# Controller outputs read on the bridge side, before any kit buffer
+CONTROLLER_OUTPUTS = [f"bridge_code{bit}" for bit in range(5)] + [
+    "bridge_valid", "bridge_ready", "bridge_pda_n"]
 
 
 class ColumnError(Exception):
@@ -98,7 +107,11 @@ def column_name(name):
 
 
 def latch_node(row):
-    return f"xdut.xarray.xrow{row}.q"
+    return f"latch{row}"
+
+
+def rail_node(row):
+    return f"rail{row}"
 
 
 def read_waveforms(path, required):
@@ -141,6 +154,27 @@ def crossings(time, values, level, rising):
     v0, v1 = values[index], values[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def band_intervals(time, values, low, high):
+    """Intervals in which values lie strictly between low and high, ends interpolated."""
+    inside = (values > low) & (values < high)
+    changes = np.diff(np.concatenate(([0], inside.astype(np.int8), [0])))
+    intervals = []
+    for first, stop in zip(np.nonzero(changes == 1)[0], np.nonzero(changes == -1)[0]):
+        intervals.append((band_edge(time, values, first - 1, first, low, high),
+                          band_edge(time, values, stop, stop - 1, low, high)))
+    return intervals
+
+
+def band_edge(time, values, outside, inside, low, high):
+    """Instant between two samples, one in the band and one not, at which the band is left."""
+    if outside < 0 or outside >= len(time):
+        return float(time[inside])
+    level = low if values[outside] <= low else high
+    v0, v1 = values[outside], values[inside]
+    t0, t1 = time[outside], time[inside]
+    return float(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
 
 
 def value_at(time, values, instant):
@@ -216,9 +250,52 @@ class Column:
                 wanted = "a rail"
             else:
                 continue
-            failures.append(f"row {row} latch at {level:.3f} V at {instant * 1e9:.2f} ns, "
-                            f"expected {wanted} (VDDA {supply:.3f} V)")
+            failures.append((row, f"row {row} latch at {level:.3f} V at {instant * 1e9:.2f} ns, "
+                                  f"expected {wanted} (VDDA {supply:.3f} V)"))
         return failures
+
+    def rail_failures(self, instant):
+        """Gated driver rails must still sit at VSS when power-down is released."""
+        margin = RAIL_MARGIN * value_at(self.time, self.waves["vdda"], instant)
+        failures = []
+        for row in range(ROWS):
+            level = value_at(self.time, self.waves[rail_node(row)], instant)
+            if level > margin:
+                failures.append(f"row {row} gated rail at {level:.3f} V at the release, "
+                                f"{instant * 1e9:.2f} ns, expected VSS")
+        return failures
+
+    def highest_rail(self, instant):
+        return max(value_at(self.time, self.waves[rail_node(row)], instant) for row in range(ROWS))
+
+    # --------------------------------------------------------------------------
+    # Controller outputs
+    # --------------------------------------------------------------------------
+    def check_start(self):
+        """End of the first cycle with RST_N low; from time 0 if the stimulus never resets."""
+        for index, line in enumerate(self.lines):
+            if not line.rst_n:
+                return self.edge(index) + self.period
+        return float(self.time[0])
+
+    def unknown_outputs(self):
+        """An X leaves its bridge at VDDD/2; an output held mid-rail longer than an edge fails."""
+        start = self.check_start()
+        low, high = MID_RAIL_LOW * self.logic_high, MID_RAIL_HIGH * self.logic_high
+        failures = []
+        for name in CONTROLLER_OUTPUTS:
+            for begin, end in band_intervals(self.time, self.waves[name], low, high):
+                if end > start and end - max(begin, start) > MID_RAIL_TIME:
+                    failures.append(f"{name} between {low:.2f} and {high:.2f} V from "
+                                    f"{begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+                    break
+        return failures
+
+    def check_coverage(self):
+        """The run must reach the rising edge of the last stimulus line."""
+        if len(self.edges) < len(self.lines):
+            raise ColumnError(f"the run ends at {self.time[-1] * 1e9:.2f} ns, before rising edge "
+                              f"{len(self.lines) - 1} of CLK that the stimulus plays")
 
     # --------------------------------------------------------------------------
     # Conversions
@@ -266,13 +343,26 @@ class Column:
         power = -self.waves["vdda"] * self.waves["i(vvdda)"]
         return integral(self.time, power, start, stop)
 
-    def supply_current(self, start, stop):
+    def mean_current(self, name, start, stop, sign):
         # ngspice ends a run at its stop time to within rounding
         end = self.time[-1] + TIME_TOLERANCE
         if start < self.time[0] or stop > end or stop <= start:
             raise ColumnError(f"leakage window {start * 1e9:g} to {stop * 1e9:g} ns "
                               f"lies outside the run")
-        return -integral(self.time, self.waves["i(vvdda)"], start, stop) / (stop - start)
+        return sign * integral(self.time, self.waves[name], start, stop) / (stop - start)
+
+    def supply_current(self, start, stop):
+        """VDDA current plus the current into the BL and BLB pins from the bench supply."""
+        return self.vdda_current(start, stop) + self.bit_line_current(start, stop)
+
+    def vdda_current(self, start, stop):
+        # VVDDA sources the current, so i(vvdda) is negative
+        return self.mean_current("i(vvdda)", start, stop, -1)
+
+    def bit_line_current(self, start, stop):
+        # the sense sources carry the current from the drivers into the pins
+        return (self.mean_current("i(vsense_bl)", start, stop, 1)
+                + self.mean_current("i(vsense_blb)", start, stop, 1))
 
     def check_power_down(self, start, stop):
         """PD must be high at its pin over the whole window, which also shows the stimulus played."""
@@ -296,11 +386,15 @@ class Column:
 # Main
 # ------------------------------------------------------------------------------
 def required_columns(args):
-    columns = ["clk", "vdda", "i(vvdda)"] + [latch_node(row) for row in range(ROWS)]
+    columns = ["clk", "vdda", "i(vvdda)"] + CONTROLLER_OUTPUTS + [latch_node(row) for row in range(ROWS)]
     if args.leakage is None:
-        columns += ["valid"] + [f"code{bit}" for bit in range(5)] + ["xdut.sl", "xdut.ref"]
+        columns += ["valid"] + [f"code{bit}" for bit in range(5)] + ["sl", "ref"]
+    else:
+        columns += ["i(vsense_bl)", "i(vsense_blb)"]
     if args.wake or args.leakage is not None:
         columns.append("pd")
+    if args.wake:
+        columns += [rail_node(row) for row in range(ROWS)]
     return columns
 
 
@@ -310,34 +404,28 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def measure(args):
-    lines = read_stimulus(args.stimulus)
-    data = args.data
-    if data is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise ColumnError("SIGNOFF_DIR is not set and no --data was given")
-        data = Path(folder) / "column.dat"
-    column = Column(lines, read_waveforms(data, required_columns(args)))
+def measure_leakage(column, windows):
+    start, middle, stop = (value * 1e-9 for value in windows)
+    if not start < middle < stop:
+        raise ColumnError("leakage windows must be given in time order")
+    column.check_power_down(start, stop)
+    first = column.supply_current(start, middle)
+    second = column.supply_current(middle, stop)
+    if first <= 0 or second <= 0:
+        raise ColumnError("VDDA current in power-down is not positive")
 
-    failures = []
-    if args.leakage is not None:
-        start, middle, stop = (value * 1e-9 for value in args.leakage)
-        if not start < middle < stop:
-            raise ColumnError("leakage windows must be given in time order")
-        column.check_power_down(start, stop)
-        first = column.supply_current(start, middle)
-        second = column.supply_current(middle, stop)
-        if first <= 0 or second <= 0:
-            raise ColumnError("VDDA current in power-down is not positive")
+    # A supply still settling shows up as a change between the two windows;
+    # the larger of the two is the figure.
+    figure("supply_na", max(first, second) * 1e9)
+    figure("drift_pct", abs(second / first - 1) * 100)
+    later = second > first
+    window = (middle, stop) if later else (start, middle)
+    figure("vdda_na", column.vdda_current(*window) * 1e9)
+    figure("bit_line_na", column.bit_line_current(*window) * 1e9)
+    return column.latch_failures(stop), []
 
-        # A supply still settling shows up as a change between the two windows;
-        # the larger of the two is the figure.
-        figure("supply_na", max(first, second) * 1e9)
-        figure("drift_pct", abs(second / first - 1) * 100)
-        failures += column.latch_failures(stop)
-        return failures
 
+def measure_conversions(column, wake):
     expected, unexpected, rises = column.conversions()
     for conversion in expected:
         read = "none" if conversion.code is None else str(conversion.code)
@@ -349,30 +437,58 @@ def measure(args):
         print(f"column: VALID at {rise * 1e9:.2f} ns belongs to no expected conversion")
 
     errors = sum(not conversion.correct for conversion in expected) + len(unexpected)
-    arrived = [conversion for conversion in expected if conversion.valid is not None]
     figure("errors", errors)
     figure("code_errors", errors)
-    if len(arrived) == len(expected):
-        figure("conversion_ns", max(c.valid - c.sample for c in arrived) * 1e9)
+
+    # Only right codes are timed. A conversion that never ends, or no right
+    # code at all, leaves no figure, so the row fails.
+    correct = [conversion for conversion in expected if conversion.correct]
+    missing = sum(conversion.valid is None for conversion in expected)
+    if missing:
+        print(f"column: {missing} conversions never raised VALID, no conversion time")
+    elif not correct:
+        print("column: no conversion read its own code, no conversion time")
     else:
-        # A conversion that never ends has no latency to print, so the row fails.
-        print(f"column: {len(expected) - len(arrived)} conversions never raised VALID, "
-              f"no conversion time")
+        figure("conversion_ns", max(c.valid - c.sample for c in correct) * 1e9)
     figure("energy_pj", max(column.energy(c) for c in expected) * 1e12)
-    residue = [value_at(column.time, column.waves["xdut.sl"], c.sample)
-               - value_at(column.time, column.waves["xdut.ref"], c.sample) for c in expected]
+    residue = [value_at(column.time, column.waves["sl"], c.sample)
+               - value_at(column.time, column.waves["ref"], c.sample) for c in expected]
     figure("sl_ref_mv", max(abs(value) for value in residue) * 1e3)
 
-    if args.wake:
-        correct = [conversion for conversion in expected if conversion.correct]
+    rails = []
+    if wake:
         if not correct:
             raise ColumnError("no conversion after the release reads its own code")
-        first = correct[0]
-        figure("first_code_ns", (first.sample - column.release(expected[0].sample)) * 1e9)
+        release = column.release(expected[0].sample)
+        figure("first_code_ns", (correct[0].sample - release) * 1e9)
+        figure("gated_rail_mv", column.highest_rail(release) * 1e3)
+        rails = column.rail_failures(release)
 
+    latches = []
     for rise in rises:
-        failures += column.latch_failures(float(rise))
-    return failures
+        latches += column.latch_failures(float(rise))
+    return latches, rails
+
+
+def measure(args):
+    lines = read_stimulus(args.stimulus)
+    data = args.data
+    if data is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ColumnError("SIGNOFF_DIR is not set and no --data was given")
+        data = Path(folder) / "column.dat"
+    column = Column(lines, read_waveforms(data, required_columns(args)))
+    column.check_coverage()
+
+    if args.leakage is not None:
+        latches, rails = measure_leakage(column, args.leakage)
+    else:
+        latches, rails = measure_conversions(column, args.wake)
+    figure("latch_errors", len({row for row, _ in latches}))
+    unknown = column.unknown_outputs()
+    figure("unknown_outputs", len(unknown))
+    return [message for _, message in latches] + rails + unknown
 
 
 def main(argv=None):
@@ -381,10 +497,11 @@ def main(argv=None):
     parser.add_argument("--data", type=Path,
                         help="wrdata file (default: column.dat in $SIGNOFF_DIR)")
     parser.add_argument("--wake", action="store_true",
-                        help="also time the release of PD to the first correct code")
+                        help="also time the release of PD to the first correct code and "
+                             "check the gated rails at the release")
     parser.add_argument("--leakage", nargs=3, type=float, metavar=("FROM_NS", "THEN_NS", "TO_NS"),
-                        help="mean VDDA current over two successive windows instead of "
-                             "conversions")
+                        help="mean VDDA and bit-line current over two successive windows "
+                             "instead of conversions")
     args = parser.parse_args(argv)
 
     try:
@@ -395,7 +512,7 @@ def main(argv=None):
     for failure in failures:
         print(f"column: {failure}", file=sys.stderr)
     if failures:
-        print(f"column: {len(failures)} latch nodes off their rails", file=sys.stderr)
+        print(f"column: {len(failures)} checks failed", file=sys.stderr)
         return 1
     return 0
 
