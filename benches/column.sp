@@ -15,7 +15,8 @@
 * RSTL opens at 5 ns. EVAL and HALF rise and the DAC takes code N at 10 ns; the
 * settling window ends at 12.45 ns, where CMPCLK would rise. DAC0 then moves one
 * unit at 13 ns, towards VDDA when bit 0 of N is set and away from it otherwise,
-* and the step read at 15.45 ns is the count of this run.
+* and the step read at 15.45 ns is the count of this run. The post script
+* turns the two readings of each sum into its distance from half a count.
 .param sum = 16
 .param bit0 = {floor(sum/1)  - 2*floor(sum/2)}
 .param bit1 = {floor(sum/2)  - 2*floor(sum/4)}
@@ -131,7 +132,6 @@ save v(vdda) v(sl) v(ref) v(xcol.xrow0.q) v(xcol.xrow1.q) v(xcol.xrow2.q) v(xcol
 * ------------------------------------------------------------------------------
 * Sums 0 to 16
 * ------------------------------------------------------------------------------
-let worst = 0
 let latch_errors = 0
 let index = 0
 while index <= 16
@@ -142,18 +142,7 @@ while index <= 16
   let diff = v(sl) - v(ref)
   meas tran window find diff at=12.45n
   meas tran stepped find diff at=15.45n
-  let bit = index - 2*floor(index/2)
-  let count = (stepped - window)*(2*bit - 1)
-  if count < 0.005*vsup
-    echo "column: sum $&index gives a unit step of $&count V, no count"
-    quit 1
-  end
-  let residue = window/count
-  let distance = abs(residue - 0.5)
-  echo "column: sum $&index residue $&residue counts, count $&count V"
-  if distance > worst
-    let worst = distance
-  end
+  echo "column: sum $&index window $&window stepped $&stepped"
 
   * latch check at the end of the run
   let last = length(v(vdda)) - 1
@@ -180,6 +169,5 @@ if latch_errors > 0
   echo "column: $&latch_errors latch nodes off their rail"
   quit 1
 end
-echo "centring_counts = $&worst"
 .endc
 .end
