@@ -75,16 +75,16 @@ CONTROL_PORTS = ([f"ACTQ{i}" for i in range(ROWS)]
                  + ["EVAL", "HALF", "DAC0", "DAC1", "DAC2", "DAC3", "DAC4", "RSTL", "CMPCLK", "PDA", "CMPOUT"])
 
 
-def periphery_body(net):
-    """Drivers, DAC, reset switches, comparator and wire loads; net() names the array nets."""
-    db = " ".join(net(f"DB{k}") for k in range(5))
-    hmid, hmidr, sl, ref = net("HMID"), net("HMIDR"), net("SL"), net("REF")
+def periphery_body():
+    """Drivers, DAC, reset switches, comparator and wire loads."""
+    db = " ".join(f"DB{k}" for k in range(5))
+    hmid, hmidr, sl, ref = "HMID", "HMIDR", "SL", "REF"
     yield "* activation wordline drivers"
     for i in range(ROWS):
-        yield f"{'xdrv' + str(i):<7s} ACTQ{i} EVAL PDA {net(f'ACTL{i}')} VDDA VSS wl_driver"
+        yield f"{'xdrv' + str(i):<7s} ACTQ{i} EVAL PDA ACTL{i} VDDA VSS wl_driver"
     yield ""
     yield "* DAC and half-unit plate drivers, replica plate holders"
-    yield (f"xdac   DAC0 DAC1 DAC2 DAC3 DAC4 HALF {db} {net('DBH')} {net('RPC')} {net('RPD')}"
+    yield (f"xdac   DAC0 DAC1 DAC2 DAC3 DAC4 HALF {db} DBH RPC RPD"
            " VDDA VSS cdac")
     yield ""
     yield "* reset switches"
@@ -123,14 +123,12 @@ def abolut_lines():
     for start in range(0, len(ARRAY_NETS), 16):
         yield "+ " + " ".join(ARRAY_NETS[start:start + 16])
     yield ""
-    yield from periphery_body(lambda name: name)
+    yield from periphery_body()
     yield ".ends abolut_periphery"
     yield ""
     yield "* ------------------------------------------------------------------------------"
     yield "* Top"
     yield "* ------------------------------------------------------------------------------"
-    yield "* The periphery is typed out here too, so that its nets keep their names"
-    yield "* (xcmp, sl, ref) one level below the top."
     yield ".subckt abolut VDDA VSS VRST BL BLB"
     yield "+ " + " ".join(wwl)
     yield "+ " + " ".join(CONTROL_PORTS[:ROWS])
@@ -141,7 +139,13 @@ def abolut_lines():
     yield "+ " + " ".join(actl)
     yield "+ db0 db1 db2 db3 db4 dbh hmid hmidr rpc rpd sl ref VDDA VSS cim_column"
     yield ""
-    yield from periphery_body(lambda name: name.lower())
+    yield "* drivers, DAC, reset switches and comparator"
+    yield "xperiphery VDDA VSS VRST"
+    for start in range(0, len(CONTROL_PORTS), 16):
+        yield "+ " + " ".join(CONTROL_PORTS[start:start + 16])
+    for start in range(0, len(ARRAY_NETS), 16):
+        yield "+ " + " ".join(name.lower() for name in ARRAY_NETS[start:start + 16])
+    yield "+ abolut_periphery"
     yield ".ends abolut"
 
 
