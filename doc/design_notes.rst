@@ -82,16 +82,16 @@ last sample.
 
 With the first-cut comparator, ``transfer`` at tt_1v20_27c returned 10 of 17
 codes one too high. Each wrong code came from a trial whose residue was minus
-half a count (about -12 mV). At that input both latch outputs hovered near
-0.55 V for about 1.5 ns after CMPCLK rose and then resolved either way, so a
-decision that should have taken a fraction of a nanosecond arrived at the
-capturing edge undecided. The comparator was then sized with the sizer for
-its decision time, offset and leakage (sizer/queries/strongarm.toml): a
-smaller tail switch (2.88 um against 4 um), smaller reset switches on dp, dm,
-op and om, and a retuned cross-coupled pair. The sized comparator resolves the
-same -12 mV residue in the column in about 0.4 ns, and ``transfer`` has no
-wrong code at tt_1v20_27c and ss_1v08_0c. The run that would separate the
-contribution of each change was not made.
+half a count (about -12 mV), where both latch outputs seemed to hover near
+0.55 V for about 1.5 ns after CMPCLK rose. The comparator was then sized with
+the sizer for its decision time, offset and leakage (sizer/queries/strongarm.toml).
+
+The cause was the simulator setting, not the comparator. The whole-column
+decks ran at ``xtrtol=7`` with a 0.5 ns largest step, and ngspice resolved the
+latch across a single step (note 1.14). Rerun at trtol = 1 with the first-cut
+comparator in today's column, ``transfer`` at tt_1v20_27c reads every code
+right (schematic). The sizing stands for its other reasons, decision time at
+1 mV and leakage.
 
 1.7 Comparator energy above its budget line
 -------------------------------------------
@@ -204,51 +204,39 @@ sf_1v08_0c      +0.056 count      -0.036 count
 fs_1v08_85c     +0.002 count      -0.010 count
 ==============  ================  ================
 
-1.12 Comparator offset larger in the column than alone (open)
---------------------------------------------------------------
+A rerun at trtol = 1 with the replica plates tied to VSS (through a 40 um
+NMOS, a scratch variant) gives -9.82 mV (-0.45 count) at tt_1v20_27c and
+-13.3 mV (-0.57 count) at ff_1v32_85c in ``column_threshold``, and ``transfer``
+at ff_1v32_85c reads 7 codes wrong, so the cause stands at the new settings.
 
-The mismatch row runs ``transfer`` with 20 fixed-seed samples at tt_1v20_27c.
-Sample 4 reads 7 of the 17 sums one low. Every wrong code comes from a trial
-at plus half a count (about +11 mV), where the latch regenerates the wrong
-way although dm leads dp at the start of the decision. The other 19 samples
-read every code.
+1.12 Mismatch sample read low in the column
+-------------------------------------------
 
-``column_threshold`` over 12 samples at tt_1v20_27c spreads the comparator's
-threshold inside the column from -3.6 to +3.1 mV, a sigma of 2.2 mV. The same
-run with every comparator device free of mismatch (mm_ok=0) gives 0.19 mV, so
-the spread is the comparator's own mismatch. Alone on its bench the same
-comparator gives 1.22 mV over 12 samples at tt_1v20_27c and 1.33 mV over 100
-samples at ss_1v08_0c, whether its 560 fF input lines are fed through
-1 kOhm or float, and 1.73 mV over 100 samples at tt_1v20_27c (note 1.8). Over
-40 samples the column's spread is 2.1 mV at tt_1v20_27c, so most of the gap
-was the small first sample of the comparator alone. Larger NOR-latch devices and larger reset switches in the
-comparator left every sample within 0.3 mV, so neither is the cause. A run
-with 216 fF of extra capacitance on each line, which makes both lines stiff at
-the speed of the kick, left the spread at 2.1 mV, so soft lines are not the
-cause. Sample 4 of ``transfer`` passes with every comparator device free of
-mismatch and every other draw unchanged, so its wrong codes come from the
-comparator's own draw. It also passes with the mismatch removed from the
-cross-coupled pair alone (XCP1, XCP2, XCN1 and XCN2), and still fails with it
-removed from the dp and dm reset switches alone. The pair's threshold draws in
-that sample are within one sigma (4.6 mV between XCN1 and XCN2, 1.9 mV between
-XCP1 and XCP2), yet they outweigh an input of 11 mV. In the column's
-successive decisions the latch is therefore referred to the input far more
-strongly than the single decisions from an operating point of
-``comparator_offset`` and ``column_threshold`` show, and the offset row
-underestimates the comparator in service. Buffering op and om from the NOR
-latch made the sample worse (16 wrong codes) and was not kept. The next step
-is an offset bench that makes repeated decisions, as the SAR does, and a
-comparator with more gain ahead of its latch. The mismatch and
-comparator_offset rows stay open.
+The mismatch row runs ``transfer`` with 20 fixed-seed samples at
+tt_1v20_27c. Sample 4 read 7 of the 17 sums one low, every wrong code from a
+trial at plus half a count, where the latch seemed to regenerate the wrong way
+although dm led dp at the start of the decision. Runs with parts of the
+comparator made free of mismatch pointed at the cross-coupled pair, whose draws
+in that sample are within one sigma, and suggested that the latch weighed far
+more in successive decisions than the single-decision offset bench showed.
 
-1.13 Function run stopped once on a time step at ss (open)
-----------------------------------------------------------
+That conclusion came from the simulator setting. At ``xtrtol=7`` with a
+0.5 ns largest step a decision could be resolved across one 150 ps step (note
+1.14). Rerun at trtol = 1 with the same comparator, seeds and draws, samples 1
+to 5 of ``transfer`` at tt_1v20_27c, sample 4 among them, read every code
+right (schematic). The comparator's real offset in that sample (+5.5 mV at tt,
++11.4 mV at ff_1v32_85c) is still large, which note 1.8 and the offset row
+cover. The threshold after a decision of either sign is now held by the
+``comparator_history`` row.
+
+1.13 Function run stopped once on a time step at ss
+----------------------------------------------------
 
 In the first whole run, ``function`` at ss_1v08_0c stopped at 276 ns with
 "Timestep too small" and gave no figure. The same run after the replica plate
-holders were added to cdac finished with every code right, and no whole run
-since has stopped. The cause was not found, and no solver option was changed
-for it, so the run can stop again after a later change.
+holders were added to cdac finished with every code right, and so does a rerun
+at trtol = 1 (schematic). The cause was not found, and no solver option was
+changed for it.
 
 2 Run times
 ===========
