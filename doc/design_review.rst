@@ -15,7 +15,9 @@ requirements and the plan. They worked concrete failing cases through it by
 reading and arithmetic, without simulation (DR1 to DR9). A second reading of
 the plan and the specification added three more cases (R1 to R3), each of
 which was then checked with the shortest run that shows it, or, for a part not
-built yet, written into that part's pending row. Each finding is kept below
+built yet, written into that part's pending row. A review of the first landed
+column (its netlists, decks and waveforms, a whole run on a clean clone and
+reruns of single benches) added L1 to L13. Each finding is kept below
 with its severity, the fix now in the design, and the bench or run that covers
 it.
 Runs are named as ``bench`` at a corner; every bench is a deck under benches/
@@ -121,7 +123,10 @@ names that part, and the part stands in signoff/pending.
      - serious
      - The flow's constraints limit CMPCLK to 0.35 ns after CLK falls and give
        CMPOUT an input delay of 1.90 ns from the falling edge, at the slow
-       corner.
+       corner. This fix is replaced: a bound from the CLK port cannot hold once
+       the clock tree balances the gate with the registers, so the flow will
+       put a generated clock on cmpclk and give CMPOUT an input delay of
+       1.55 ns from its rising edge.
      - the flow (not built yet)
    * - R3
      - VDDA and VDDD may each lie anywhere in 1.08 to 1.32 V; 0.24 V of
@@ -131,3 +136,114 @@ names that part, and the part stands in signoff/pending.
        than 50 mV below VDDA (port table of the README).
      - ``leakage`` with VDDD at 1.27 V and VDDA at 1.32 V, ff_1v32_85c (row
        leakage_supply_split)
+   * - L1
+     - With ``xtrtol=7`` and a 0.5 ns largest step the whole-column decks
+       resolved latch decisions across single 150 ps steps. Mismatch sample 4
+       of ``transfer`` read 7 codes low, and notes 1.6, 1.11 and 1.12 drew
+       conclusions from such runs.
+     - serious
+     - trtol = 1 for every bench in the configuration's [spice] options, no
+       xtrtol, an explicit largest step in every transient. The notes were
+       rerun at the new settings and corrected.
+     - ``comparator_history`` at every corner (row comparator_history); the
+       halved-step record (``make halve-step``) in the design notes; samples 1
+       to 5 of ``transfer`` at tt_1v20_27c with the old comparator, all codes
+       right
+   * - L2
+     - The comparator's offset grows with the supply (2.72 mV sigma at ff), so
+       the error budget sums to 0.574 count at ff_1v32_85c.
+     - serious
+     - See the comparator notes and the pending row.
+     - ``comparator_offset`` over 100 samples at every corner (row
+       comparator_offset); ``column_threshold`` over 20 samples at ff_1v32_85c
+       (row column_threshold_mismatch); ``transfer`` with 20 samples at
+       tt_1v20_27c (row mismatch)
+   * - L3
+     - count, settle, column_threshold and block_leakage echoed latch errors
+       that no row held, and checked 2 or 3 of the 16 rows; cell had no check
+       over its leakage window.
+     - serious
+     - Every deck checks all 16 latches and quits when one is off its rail,
+       and rows hold each count at zero.
+     - rows count_latches, settle_latches, block_leakage_latches, cell_latch,
+       function_latches, transfer_latches, wake_latches, leakage_latches and
+       the latch check of ``column_threshold``; tests/test_bench_measures.py
+   * - L4
+     - The count row read the cell step with the input pair in triode at zero
+       VDS.
+     - serious
+     - ``count`` holds dp and dm at 0.45 V from the rise of CMPCLK, so the
+       pair is saturated as at the start of integration.
+     - ``count`` at every corner (row count)
+   * - L5
+     - The leakage figures left out the BL and BLB pin current (8.5 nA at
+       ff_1v32_85c).
+     - moderate
+     - The harness senses BL and BLB, and the leakage figure is the VDDA
+       current plus the bit-line pin current.
+     - ``leakage`` at ff_1v32_85c (rows leakage and leakage_supply_split);
+       tests/test_column_post.py
+   * - L6
+     - An unknown CODE left the dac_bridge at VDDD/2, which a kit buffer turned
+       into a clean 0, so an all-X CODE read as a right sum 0.
+     - moderate
+     - The post script reads CODE, VALID, READY and PDA before their buffers
+       and fails on any level between 20% and 80% of VDDD for over 0.2 ns.
+     - rows function_controller, transfer_controller, wake_controller and
+       leakage_controller; tests/test_column_post.py
+   * - L7
+     - conversion_ns was printed when codes were wrong, so conversion_time
+       passed with every code wrong.
+     - moderate
+     - conversion_ns counts only conversions whose code is right, and no
+       figure is printed when none is.
+     - ``transfer`` (row conversion_time); tests/test_column_post.py
+   * - L8
+     - The measurements inside the decks and several gaps of the post script
+       (energy window, rail margin, late VALID, two PD falls, a run that ends
+       early) had no known-answer test.
+     - moderate
+     - Known-answer tests of every deck's measurement lines on synthetic
+       waveforms and of the comparator decks on ideal stand-ins, and post
+       script cases for each gap, where a known offset, a swapped sign and a
+       factor of 2 each fail.
+     - tests/test_bench_measures.py, tests/test_comparator_benches.py,
+       tests/test_column_post.py
+   * - L9
+     - An asynchronous RST_N release inside the recovery window with PD low
+       could leave PDA low and READY low, a state no START leaves.
+     - serious
+     - RST_N is released through a two-flop synchroniser on CLK, and the reset
+       state is the power-down state.
+     - tests/rtl/sar_ctrl_tb.sv (releases just before, on and just after a
+       rising edge)
+   * - L10
+     - The noise row held the comparator alone, while its budget line also
+       carries the reset kT/C of SL and REF.
+     - minor
+     - ``comparator_noise`` adds the kT/C of both lines to the .noise
+       estimate.
+     - ``comparator_noise`` at every corner (row comparator_noise)
+   * - L11
+     - ``wake`` did not save the gated rails, so nothing showed them still at
+       VSS at the release.
+     - minor
+     - ``wake`` saves the 16 gated rails and the post script reads them at the
+       last PD fall.
+     - ``wake`` at every corner (row wake_rails_discharged)
+   * - L12
+     - At trtol = 1 a transfer run takes about 4 to 5 CPU minutes, and an
+       extraction that slows the whole-column runs by more than about 45%
+       takes CI past 30 minutes.
+     - serious
+     - The extracted column was timed as soon as the GDS existed, and the CPU
+       table is kept current.
+     - the run-time table in the design notes
+   * - L13
+     - The extracted column is flat, and signoff renames probes only below an
+       instance written in the deck, so probes through the abolut level break.
+     - serious
+     - abolut is one cim_column and one abolut_periphery, and every deck that
+       probes the array places both at its own level.
+     - every whole-column deck and ``count``, ``settle``,
+       ``block_leakage`` and ``column_threshold`` on the extracted column
