@@ -53,7 +53,7 @@ conversion: all
 # ------------------------------------------------------------------------------
 # Short block benches at the corners that cross the locked ones.
 CROSSING_CORNERS := ss_1v32_0c,ff_1v08_85c,ss_1v08_0c_bcs,ff_1v32_85c_wcs
-CROSSING_BENCHES := cell count settle block_leakage comparator_delay column_threshold
+CROSSING_BENCHES := cell count settle block_leakage comparator_delay comparator_history column_threshold
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
@@ -62,7 +62,7 @@ crossings: all
 # run at the step that the decks give.
 HALVE_CORNER ?= $(CORNER)
 BENCHES      ?= function transfer wake leakage cell count settle block_leakage \
-                comparator_delay comparator_offset comparator_noise column_threshold
+                comparator_delay comparator_offset comparator_noise comparator_history column_threshold
 
 halve-step: all
 	$(PYTHON) benches/halve_step.py $(CONFIG) --out build/halve_step
