@@ -5,7 +5,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -16,8 +15,7 @@ BENCHES = ROOT / "benches"
 VDD = 1.2
 ROWS = 16
 
-pytestmark = [pytest.mark.ngspice,
-              pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")]
+pytestmark = pytest.mark.ngspice
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,8 +16,7 @@ VDD = 1.2
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 
-pytestmark = [pytest.mark.ngspice,
-              pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")]
+pytestmark = pytest.mark.ngspice
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
