@@ -34,11 +34,21 @@ COL_PITCH   = 4.2        # TopMetal1 plates 2.52 wide keep 1.68 apart
 UNIT        = 2.5        # Cu, 2.5 um square
 MIM_Y       = 1.15       # MIM bottom edge above the row's base
 ARRAY_X     = 10.5       # MIM left edge of column 0
-COLUMNS     = 6        # of units; a seventh holds only a REF strap
+COLUMNS     = 6        # of units
+# Columns are drawn in slot order: the three SL columns side by side, an empty
+# slot, then the three REF columns. Alternating SL and REF straps coupled
+# 37 fF between the two lines, which counts twice against the sum-line step;
+# the empty slot leaves 1.6 fF, where a VSS strap in it would load SL by 4.5 fF.
+SLOT        = {1: 0, 3: 1, 5: 2, 6: 3, 0: 4.5, 2: 5.5, 4: 6.5}
+EMPTY_COLUMN = 6          # slot 3, left empty between the SL and the REF columns
+SL_COLUMNS   = (1, 3, 5)
+REF_COLUMNS  = (0, 2, 4)
 CELL_COLUMN = 1
 VIA4_Y      = 1.8        # bottom-plate via above the MIM's bottom edge
-TRACK_X     = [-0.35 + 0.45 * k for k in range(7)]   # Metal4 tracks under a column
-BOTTOM      = -3.8       # end of the Metal4 tracks below the array
+LINE_PITCH  = 0.42       # Metal4 lines under a column, signal and VSS alternating
+FIRST_LINE  = -0.45      # first line from the MIM's left edge
+LINES       = 10
+BOTTOM      = -5.3       # end of the Metal4 lines below the array
 GAP_SHIELD  = 0.6        # Metal5 shield between two rows of plates
 
 # Device origins in a row (x of each PCell, y of its active's bottom edge)
@@ -59,6 +69,10 @@ ACTL_Y   = (3.55, 3.75)   # Metal2
 VDD_X    = (8.0, 8.5)     # Metal4 supply lines through every row
 VSS_X    = (8.8, 9.3)
 STRIP_END = 9.5
+
+def line_x(index):
+    return FIRST_LINE + LINE_PITCH * index
+
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -216,10 +230,10 @@ def cell_row(y0, dummy):
         box(cut, X_PD + 0.61, Y(2.855), X_PD + 0.80, Y(3.045))
     box("metal2", X_PD + 0.455, Y(2.805), X_PD + 0.955, Y(3.095))
     # under the replica column on Metal3, up to the cell's own unit
-    x = column_x(CELL_COLUMN) + TRACK_X[0]
+    x = column_x(CELL_COLUMN) + line_x(0)
     box("metal3", X_PD + 0.56, Y(BP_Y[0]), x + 0.15, Y(BP_Y[1]))
     box("via3", x - 0.095, Y(2.855), x + 0.095, Y(3.045))
-    box("metal4", x - 0.19, Y(2.76), x + 0.19, Y(3.14))
+    box("metal4", x - 0.1, Y(2.57), x + 0.1, Y(3.33))
 
     # supplies
     stack(sum(VSS_X) / 2, Y(0.13))
@@ -250,15 +264,28 @@ for r in (4, 11):
     PAIRS[r] = ("DB2", "DB2")
 PAIRS[8] = ("DB1", "DB1")
 
-# Metal4 track of each bottom-plate net in its column
+# Metal4 lines under each column alternate signal and VSS, so every bottom-plate
+# net has a VSS line on each side. A DAC net on a bare neighbour moves it through
+# tens of fF and slows both. The even lines that reach a plate lie within its
+# Metal5; HMID shares a line with DB1 above DB1's last unit.
 TRACKS = {
-    0: {"RPC": 0, "VSS": 6},
-    1: {"VSS": 6},
-    2: {"RPD": 0, "VSS": 6},
-    3: {"DB4": 0, "DB3": 1, "DB2": 2, "DB1": 3, "DB0": 4, "VSS": 6},
-    4: {"RPD": 0, "HMIDR": 4, "VSS": 6},
-    5: {"DB4": 0, "DB3": 1, "DB2": 2, "DB1": 3, "HMID": 4, "DBH": 5, "VSS": 6},
+    0: {"RPC": 0},
+    1: {},
+    2: {"RPD": 0},
+    3: {"DB4": 0, "DB3": 2, "DB1": 4, "DB2": 6, "DB0": 8},
+    4: {"RPD": 0, "HMIDR": 4},
+    5: {"DB4": 0, "DB3": 2, "DB1": 4, "HMID": 4, "DB2": 6, "DBH": 8},
 }
+VSS_LINES   = (1, 3, 5, 7, 9)
+VSS_VIAS    = (1, 3, 5, 7)   # the last line lies between two columns' Metal5
+BUSES       = [("VSS", -1.0), ("DB4", -1.45), ("VSS", -1.9), ("DB3", -2.35), ("VSS", -2.8),
+               ("DB2", -3.25), ("VSS", -3.7), ("DB1", -4.15), ("VSS", -4.6), ("RPD", -5.05)]
+
+
+def line_of(column, net):
+    if net == "VSS":
+        return VSS_LINES[1]
+    return 0 if column == CELL_COLUMN else TRACKS[column][net]
 
 
 def unit_plan():
@@ -284,14 +311,14 @@ def unit_plan():
 
 
 def column_x(column):
-    return ARRAY_X + COL_PITCH * column
+    return ARRAY_X + COL_PITCH * SLOT[column]
 
 
 def unit(column, row, top_net, bottom_net):
     x, y = column_x(column), row * ROW_PITCH + MIM_Y
     pcell("cmim", x, y, w="2.5u", l="2.5u")
-    track = 0 if column == CELL_COLUMN else TRACKS[column][bottom_net]
-    via("via4", "metal4", "metal5", x + TRACK_X[track], y + VIA4_Y, lower_pad=False, upper_pad=False)
+    via("via4", "metal4", "metal5", x + line_x(line_of(column, bottom_net)), y + VIA4_Y,
+        lower_pad=False, upper_pad=False)
     outward = -1 if row == 0 else 1
 
     # top plate on VSS through its own bottom plate, past the array's edge
@@ -306,8 +333,8 @@ def unit(column, row, top_net, bottom_net):
     if top_net != bottom_net and top_net not in ("SL", "REF"):
         edge = y if outward < 0 else y + UNIT
         near, far = edge + outward * 0.84, edge + outward * 1.56
-        track_x = x + TRACK_X[TRACKS[column][top_net]]
-        box("metal5", x + 0.75, near, max(x + 1.75, track_x + 0.25), far)
+        track_x = x + line_x(line_of(column, top_net))
+        box("metal5", min(x + 0.75, track_x - 0.25), near, max(x + 1.75, track_x + 0.25), far)
         tv = (near + far) / 2
         box("topvia1", x + 1.04, tv - 0.21, x + 1.46, tv + 0.21)
         box("topmetal1", x - 0.01, edge, x + UNIT + 0.01, tv + outward * 0.63)
@@ -319,34 +346,7 @@ def array():
     for (column, row), (top_net, bottom_net) in sorted(plan.items()):
         unit(column, row, top_net, bottom_net)
 
-    # Metal5 shields on VSS across the gaps between rows. Without them the
-    # bottom-plate tracks see the neighbouring REF straps through the gaps, and
-    # a DAC step moves REF by about a tenth of a count.
-    for column in range(COLUMNS):
-        x = column_x(column)
-        for row in range(ROWS + 1):
-            y = row * ROW_PITCH + MIM_Y + UNIT + 0.6 + 0.25
-            box("metal5", x - 0.6, y, x + UNIT + 0.6, y + GAP_SHIELD)
-            track = TRACK_X[TRACKS[column]["VSS"]]
-            via("via4", "metal4", "metal5", x + track, y + GAP_SHIELD / 2, lower_pad=False, upper_pad=False)
-
-    # top-plate straps down each column over rows 1 to 16, and a last REF strap
-    # with no units under it, so that every SL unit has a REF strap on each side
-    for column in range(COLUMNS + 1):
-        x = column_x(column)
-        box("topmetal1", x - 0.01, ROW_PITCH + MIM_Y - 0.01, x + UNIT + 0.01, ROWS * ROW_PITCH + MIM_Y + UNIT + 0.01)
-
-    # SL and REF joined across columns on TopMetal2
-    for net, row, columns in (("SL", ROWS, (1, 3, 5)), ("REF", 1, (0, 2, 4, 6))):
-        y = row * ROW_PITCH + MIM_Y + 1.25
-        for column in columns:
-            x = column_x(column) + 1.25
-            box("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-        left, right = column_x(columns[0]) + 0.25, column_x(columns[-1]) + 2.25
-        box("topmetal2", left, y - 1.0, right, y + 1.0)
-        label("topmetal2", net, left + 1.0, y, left, y - 1.0, left + 2.0, y + 1.0)
-
-    # Metal4 tracks of the bottom-plate nets
+    # reach of each bottom-plate line
     reach = {}
     for (column, row), (top_net, bottom_net) in plan.items():
         for net in (bottom_net, top_net):
@@ -356,30 +356,105 @@ def array():
                     y = row * ROW_PITCH + MIM_Y + (UNIT + 1.2 if row else -1.2)
                 low, high = reach.get((column, net), (y, y))
                 reach[(column, net)] = (min(low, y), max(high, y))
-    for column in TRACKS:
-        low, high = reach[(column, "VSS")]
-        reach[(column, "VSS")] = (low, max(high, ROWS * ROW_PITCH + MIM_Y + UNIT + 0.85 + GAP_SHIELD / 2))
+
+    # Beside a half-unit midpoint the lines carry the lower unit's plate net
+    # instead of VSS. Capacitance from the midpoint to VSS shrinks the half
+    # unit's charge, while the same capacitance to the lower plate restores it.
+    def vss_spans(column, index):
+        spans = [(BOTTOM - 0.15, (ROWS + 1) * ROW_PITCH + MIM_Y + UNIT + 1.35)]
+        for net in ("HMID", "HMIDR"):
+            if (column, net) in reach and abs(TRACKS[column][net] - index) == 1:
+                low, high = reach[(column, net)]
+                low, high = low - 0.45, high + 0.45
+                spans = [piece for start, end in spans
+                         for piece in ((start, min(end, low)), (max(start, high), end)) if piece[1] - piece[0] > 1.0]
+        return spans
+
+    # Metal5 shields on VSS across the gaps between rows of the REF columns.
+    # Without them the bottom-plate tracks see the REF straps through the gaps,
+    # and a DAC step moves REF. The SL columns go without: there a shield would
+    # load SL by 4 fF, while the DAC lines see SL in their own columns anyway.
+    for column in REF_COLUMNS:
+        x = column_x(column)
+        for row in range(ROWS + 1):
+            y = row * ROW_PITCH + MIM_Y + UNIT + 0.6 + 0.25
+            box("metal5", x - 0.6, y, x + UNIT + 0.6, y + GAP_SHIELD)
+            for index in VSS_VIAS:
+                middle = y + GAP_SHIELD / 2
+                if any(start + 0.2 < middle < end - 0.2 for start, end in vss_spans(column, index)):
+                    via("via4", "metal4", "metal5", x + line_x(index), middle, lower_pad=False, upper_pad=False)
+
+    # top-plate straps down each column over rows 1 to 16
+    # Between two rows the SL and REF straps narrow to TopMetal1's least width,
+    # 1.64 um, over the VSS gap shields, which they would otherwise load.
+    for column in range(COLUMNS):
+        x = column_x(column)
+        box("topmetal1", x + 0.43, ROW_PITCH + MIM_Y, x + 2.07, ROWS * ROW_PITCH + MIM_Y + UNIT)
+
+    # SL and REF joined across columns on TopMetal2
+    for net, row, columns in (("SL", ROWS, SL_COLUMNS), ("REF", 1, REF_COLUMNS)):
+        y = row * ROW_PITCH + MIM_Y + 1.25
+        for column in columns:
+            x = column_x(column) + 1.25
+            box("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+        left = min(column_x(column) for column in columns) + 0.25
+        right = max(column_x(column) for column in columns) + 2.25
+        box("topmetal2", left, y - 1.0, right, y + 1.0)
+        label("topmetal2", net, left + 1.0, y, left, y - 1.0, left + 2.0, y + 1.0)
+
     for (column, net), (low, high) in reach.items():
-        x = column_x(column) + TRACK_X[TRACKS[column][net]]
+        x = column_x(column) + line_x(TRACKS[column][net])
         if net not in ("HMID", "HMIDR"):
             low = BOTTOM
         box("metal4", x - 0.1, low - 0.15, x + 0.1, high + 0.15)
 
-    # nets used twice joined on Metal3 below the array
-    buses = [("VSS", -1.0), ("DB4", -1.5), ("DB3", -2.0), ("DB2", -2.5), ("DB1", -3.0), ("RPD", -3.5)]
-    for net, y in buses:
-        xs = [column_x(column) + TRACK_X[TRACKS[column][net]]
-              for column in TRACKS if net in TRACKS[column]]
+    # midpoint lines flanked by the lower plate's net
+    for (column, row), (top_net, bottom_net) in plan.items():
+        if top_net in ("HMID", "HMIDR"):
+            low, high = reach[(column, top_net)]
+            for index in (TRACKS[column][top_net] - 1, TRACKS[column][top_net] + 1):
+                x = column_x(column) + line_x(index)
+                box("metal4", x - 0.1, low - 0.15, x + 0.1, high + 0.15)
+                via("via4", "metal4", "metal5", x, row * ROW_PITCH + MIM_Y + VIA4_Y, lower_pad=False, upper_pad=False)
+
+    # VSS lines between them, over the whole height of every line
+    for column in TRACKS:
+        for index in VSS_LINES:
+            x = column_x(column) + line_x(index)
+            for start, end in vss_spans(column, index):
+                box("metal4", x - 0.1, start, x + 0.1, end)
+
+    # nets used twice joined on Metal2 below the array, VSS between them;
+    # Metal2 keeps the buses two levels from the Metal4 lines that cross them
+    for net, y in BUSES:
         if net == "VSS":
-            xs.append(sum(VSS_X) / 2)
+            xs = [column_x(column) + line_x(index) for column in TRACKS for index in VSS_LINES]
+            if y == BUSES[0][1]:
+                xs.append(sum(VSS_X) / 2)
+        else:
+            xs = [column_x(column) + line_x(TRACKS[column][net]) for column in TRACKS if net in TRACKS[column]]
         for x in xs:
             box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box("metal3", min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
+            box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if net != "VSS":
+                # 0.2 um wide, so that the pads under neighbouring lines keep
+                # 0.21 um apart; 0.72 um tall for Metal3's least area
+                box("metal3", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+            elif x == sum(VSS_X) / 2:
+                box("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        box("metal2", min(xs) - 0.15, y - 0.1, max(xs) + 0.15, y + 0.1)
+
+    # one Metal3 strip under each VSS line joins its vias to every VSS bus
+    vss_buses = [y for net, y in BUSES if net == "VSS"]
+    for column in TRACKS:
+        for index in VSS_LINES:
+            x = column_x(column) + line_x(index)
+            box("metal3", x - 0.1, min(vss_buses) - 0.145, x + 0.1, max(vss_buses) + 0.145)
 
     # port labels on the track ends
     ends = {"DB4": 3, "DB3": 3, "DB2": 3, "DB1": 3, "DB0": 3, "DBH": 5, "RPC": 0, "RPD": 2}
     for net, column in ends.items():
-        x = column_x(column) + TRACK_X[TRACKS[column][net]]
+        x = column_x(column) + line_x(TRACKS[column][net])
         label("metal4", net, x, BOTTOM + 0.1, x - 0.1, BOTTOM, x + 0.1, BOTTOM + 0.2)
     for net, column, row in (("HMID", 5, ROWS + 1), ("HMIDR", 4, 0)):
         x = column_x(column) + 1.25
