@@ -8,33 +8,41 @@
 
 * first stage
 * PMOS at 0.3 um length: these sit off with the full supply across them while
-* the DAC rests at VDDA, and the long device leaks a tenth as much.
-XFP4   nd4  DAC4 VDD  VDD  sg13_lv_pmos w=0.80u l=0.30u  $ gate load of the 16-unit stage, 3.4 um
-XFN4   nd4  DAC4 VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
-XFP3   nd3  DAC3 VDD  VDD  sg13_lv_pmos w=0.40u l=0.30u
-XFN3   nd3  DAC3 VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XFP2   nd2  DAC2 VDD  VDD  sg13_lv_pmos w=0.30u l=0.30u
-XFN2   nd2  DAC2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XFP1   nd1  DAC1 VDD  VDD  sg13_lv_pmos w=0.30u l=0.30u
-XFN1   nd1  DAC1 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XFP0   nd0  DAC0 VDD  VDD  sg13_lv_pmos w=0.30u l=0.30u
+* the DAC rests at VDDA, and the long device leaks a tenth as much. Each stage
+* keeps the 16-unit stage's first ratio of 0.24 um (PMOS) and 0.12 um (NMOS)
+* per um of plate-driver gate.
+XFP4   nd4  DAC4 VDD  VDD  sg13_lv_pmos w=1.47u l=0.30u  $ plate-driver gate of 6.2 um
+XFN4   nd4  DAC4 VSS  VSS  sg13_lv_nmos w=0.73u l=0.13u
+XFP3   nd3  DAC3 VDD  VDD  sg13_lv_pmos w=0.91u l=0.30u  $ 3.9 um
+XFN3   nd3  DAC3 VSS  VSS  sg13_lv_nmos w=0.46u l=0.13u
+XFP2   nd2  DAC2 VDD  VDD  sg13_lv_pmos w=0.60u l=0.30u  $ 2.5 um
+XFN2   nd2  DAC2 VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XFP1   nd1  DAC1 VDD  VDD  sg13_lv_pmos w=0.39u l=0.30u  $ 1.7 um
+XFN1   nd1  DAC1 VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XFP0   nd0  DAC0 VDD  VDD  sg13_lv_pmos w=0.30u l=0.30u  $ minimum for the last two
 XFN0   nd0  DAC0 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XFPH   ndh  HALF VDD  VDD  sg13_lv_pmos w=0.30u l=0.30u
 XFNH   ndh  HALF VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
-* plate drivers, scaled with the units they switch
-XDP4   DB4  nd4  VDD  VDD  sg13_lv_pmos w=2.50u l=0.13u  $ 16 units: 1.1 kOhm settles 1/128 count in 2 ns at ss (sizer query cdac.XDP4)
-XDN4   DB4  nd4  VSS  VSS  sg13_lv_nmos w=0.88u l=0.13u  $ the trial edge, 1.1 kOhm as XDP4 (sizer query cdac.XDN4)
-XDP3   DB3  nd3  VDD  VDD  sg13_lv_pmos w=1.25u l=0.13u  $ 8 units, half the 16-unit widths
-XDN3   DB3  nd3  VSS  VSS  sg13_lv_nmos w=0.44u l=0.13u
-XDP2   DB2  nd2  VDD  VDD  sg13_lv_pmos w=0.62u l=0.13u  $ 4 units
-XDN2   DB2  nd2  VSS  VSS  sg13_lv_nmos w=0.22u l=0.13u
-XDP1   DB1  nd1  VDD  VDD  sg13_lv_pmos w=0.32u l=0.13u  $ 2 units
-XDN1   DB1  nd1  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum from here down
-XDP0   DB0  nd0  VDD  VDD  sg13_lv_pmos w=0.16u l=0.13u  $ 1 unit
-XDN0   DB0  nd0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XDPH   DBH  ndh  VDD  VDD  sg13_lv_pmos w=0.16u l=0.13u  $ half unit, two Cu in series
-XDNH   DBH  ndh  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+* plate drivers
+* Each pair holds the RC of the 16-unit stage's first sizing, 1.1 kOhm into
+* 160 fF, on its own plate net: its units plus the extracted wiring of the
+* first drawn column (DB4 136 fF, DB3 103 fF, DB2 81 fF, DB1 58 fF, DB0 10 fF,
+* DBH 50 fF) and the estimate below. The column as drawn now, with VSS lines
+* between the plate lines, gives 113, 90, 74, 54, 9 and 49 fF, so the drivers
+* keep some margin. Sizer queries cdac.XDN4 to cdac.XDPH.
+XDP4   DB4  nd4  VDD  VDD  sg13_lv_pmos w=4.67u l=0.13u  $ 16 units, 297 fF: 595 Ohm
+XDN4   DB4  nd4  VSS  VSS  sg13_lv_nmos w=1.52u l=0.13u  $ the trial edge, 595 Ohm as XDP4
+XDP3   DB3  nd3  VDD  VDD  sg13_lv_pmos w=2.86u l=0.13u  $ 8 units, 183 fF: 963 Ohm
+XDN3   DB3  nd3  VSS  VSS  sg13_lv_nmos w=0.99u l=0.13u
+XDP2   DB2  nd2  VDD  VDD  sg13_lv_pmos w=1.87u l=0.13u  $ 4 units, 121 fF: 1.46 kOhm
+XDN2   DB2  nd2  VSS  VSS  sg13_lv_nmos w=0.69u l=0.13u
+XDP1   DB1  nd1  VDD  VDD  sg13_lv_pmos w=1.19u l=0.13u  $ 2 units, 78 fF: 2.26 kOhm
+XDN1   DB1  nd1  VSS  VSS  sg13_lv_nmos w=0.46u l=0.13u
+XDP0   DB0  nd0  VDD  VDD  sg13_lv_pmos w=0.28u l=0.13u  $ 1 unit, 20 fF: 8.8 kOhm
+XDN0   DB0  nd0  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, below 8.8 kOhm
+XDPH   DBH  ndh  VDD  VDD  sg13_lv_pmos w=0.83u l=0.13u  $ half unit, two Cu in series, 55 fF: 3.2 kOhm
+XDNH   DBH  ndh  VSS  VSS  sg13_lv_nmos w=0.33u l=0.13u
 
 * replica plate holders
 * The plates on SL sit behind their drivers' on-resistance, so a comparator
@@ -42,11 +50,16 @@ XDNH   DBH  ndh  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 * plates rest on VDDA through the same resistance, so the kick is common to
 * both lines. PMOS holders track the plate paths, which are PMOS at the first
 * trial (DAC plates at VDDA, active cells through XTGP and the driver).
+* XRPD first held the DAC's 31.5 units through 560 Ohm, the first 1.1 kOhm
+* 16-unit driver scaled to 31.5 units. With the drivers resized for the drawn
+* wiring, the plates on SL answer faster than that, and the column's threshold
+* sat at +0.11 to +0.14 count; 360 Ohm gave +0.04 and 300 Ohm -0.013 to
+* +0.005 count over the five corners.
 XRPC   RPC  VSS  VDD  VDD  sg13_lv_pmos w=8.02u l=0.13u  $ 350 Ohm, a cell plate path over 16 (sizer query cdac.XRPC)
-XRPD   RPD  VSS  VDD  VDD  sg13_lv_pmos w=4.97u l=0.13u  $ 560 Ohm, XDP4 scaled to 31.5 units (sizer query cdac.XRPD)
+XRPD   RPD  VSS  VDD  VDD  sg13_lv_pmos w=9.37u l=0.13u  $ 300 Ohm, set in column_threshold on the drawn column (sizer query cdac.XRPD)
 
-* estimated wire loads
-Cdb4   DB4  VSS  4.0f                                    $ plate strap across 16 units
+* estimated wire loads from the drivers to the column's pins
+Cdb4   DB4  VSS  4.0f
 Cdb3   DB3  VSS  2.0f
 Cdb2   DB2  VSS  1.0f
 Cdb1   DB1  VSS  0.6f
