@@ -64,10 +64,14 @@ HALVE_CORNER ?= $(CORNER)
 BENCHES      ?= function transfer wake leakage cell count settle block_leakage \
                 comparator_delay comparator_offset comparator_noise comparator_history column_threshold
 
+# A row that misses does not stop the record; the comparison fails when a figure
+# is missing from either run.
 halve-step: all
 	$(PYTHON) benches/halve_step.py $(CONFIG) --out build/halve_step
-	signoff sim $(CONFIG) $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/full
-	signoff sim build/halve_step/abolut.toml $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/half
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/full
+	-signoff sim build/halve_step/abolut.toml $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/half
+	$(PYTHON) benches/halve_step.py --compare build/halve_step/full/spec/values.csv build/halve_step/half/spec/values.csv > build/halve_step/compare.txt
+	cat build/halve_step/compare.txt
 
 signoff: all
 	signoff run $(CONFIG)

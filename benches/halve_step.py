@@ -10,6 +10,7 @@ sim` on it and on the original give figures that can be set side by side.
 """
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -47,11 +48,59 @@ def halve_deck(text):
     return "\n".join(lines) + "\n"
 
 
+def read_values(path):
+    """{(row, where): value} of a run's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no values file {path}")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path}: not a values file")
+        values = {}
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise ValueError(f"{path}:{number}: {len(fields)} fields")
+            try:
+                values[(fields[0], fields[1])] = float(fields[2])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: '{fields[2]}' is not a number") from None
+    return values
+
+
+def compare(full, half):
+    """Lines of row, place, figure at the decks' step, at half the step, and
+    the change in percent of the larger magnitude. A figure in one run and not
+    the other is an error."""
+    full, half = read_values(full), read_values(half)
+    missing = sorted(set(full) ^ set(half))
+    if missing:
+        raise ValueError("figures in one run only: " + ", ".join(f"{row} at {where}" for row, where in missing))
+    lines = []
+    for key in sorted(full):
+        a, b = full[key], half[key]
+        scale = max(abs(a), abs(b))
+        change = 0.0 if scale == 0 else 100.0 * (b - a) / scale
+        lines.append(f"{key[0]:<28} {key[1]:<32} {a:>12.6g} {b:>12.6g} {change:>+8.2f} %")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("config", type=Path)
+    parser.add_argument("config", type=Path, nargs="?")
     parser.add_argument("--out", type=Path, default=Path("build/halve_step"))
+    parser.add_argument("--compare", type=Path, nargs=2, metavar=("FULL", "HALF"),
+                        help="print the figures of two runs' spec/values.csv side by side")
     args = parser.parse_args(argv)
+    if args.compare:
+        try:
+            print("\n".join(compare(*args.compare)))
+        except ValueError as error:
+            print(f"halve_step: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.config is None:
+        parser.error("a configuration or --compare is needed")
 
     text = args.config.read_text()
     for deck in sorted(set(re.findall(r'^deck\s*=\s*"([^"]+)"', text, re.MULTILINE))):

@@ -97,7 +97,28 @@ def cell(row, entries):
     return text
 
 
-def render(rows, values):
+EXTRACTED_MARK = "extracted by Magic"
+
+
+def extracted_benches(runs):
+    """Benches whose run folders under runs/ simulated an extracted cell.
+
+    signoff writes the leaf netlists of each run into cells.spice and labels
+    every figure of a deck that mixes a drawn cell with schematic blocks as
+    schematic, so the run folders tell which benches saw the drawn column.
+    """
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise TableError(f"no run folder {runs}")
+    found = set()
+    for bench in sorted(path for path in runs.iterdir() if path.is_dir()):
+        netlists = sorted(bench.glob("*/cells.spice"))
+        if any(EXTRACTED_MARK in path.read_text(errors="replace") for path in netlists):
+            found.add(bench.name)
+    return found
+
+
+def render(rows, values, extracted=frozenset()):
     lines = ["| Row | Limit | Run | Source | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
@@ -107,6 +128,8 @@ def render(rows, values):
                          f"not run | " + " | ".join("" for _ in CORNERS) + " |")
             continue
         sources = sorted({entry[2] for entries in values[name].values() for entry in entries})
+        if row["figure"].split(".")[0] in extracted:
+            sources = ["extracted column" if source == "schematic" else source for source in sources]
         label = name
         cells = [cell(row, values[name].get(corner, [])) for corner in CORNERS]
         lines.append(f"| {label} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
@@ -118,9 +141,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", type=Path, help="signoff configuration")
     parser.add_argument("values", type=Path, help="spec/values.csv of a run")
+    parser.add_argument("--runs", type=Path,
+                        help="the run's spec folder; benches that simulated an extracted cell "
+                             "are labelled 'extracted column'")
     args = parser.parse_args(argv)
     try:
-        print(render(read_rows(args.config), read_values(args.values)))
+        extracted = extracted_benches(args.runs) if args.runs else frozenset()
+        print(render(read_rows(args.config), read_values(args.values), extracted))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

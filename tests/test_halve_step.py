@@ -60,3 +60,41 @@ def test_missing_deck_fails(tmp_path, monkeypatch):
     (tmp_path / "abolut.toml").write_text('[[bench]]\nname = "one"\ndeck = "benches/none.sp"\n')
     with pytest.raises(FileNotFoundError):
         main(["abolut.toml", "--out", "copy"])
+
+
+# ------------------------------------------------------------------------------
+# Side-by-side figures
+# ------------------------------------------------------------------------------
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(HEADER + text)
+    return path
+
+
+def test_compare_gives_the_change_of_each_figure(tmp_path):
+    full = values(tmp_path, "full.csv", "count,tt_1v20_27c,20.0,mV,schematic\ndelay,tt_1v20_27c,1.0,ns,schematic\n")
+    half = values(tmp_path, "half.csv", "delay,tt_1v20_27c,2.0,ns,schematic\ncount,tt_1v20_27c,20.0,mV,schematic\n")
+    lines = halve_step.compare(full, half)
+    assert lines[0].split()[:2] == ["count", "tt_1v20_27c"] and lines[0].endswith("+0.00 %")
+    assert lines[1].split()[:2] == ["delay", "tt_1v20_27c"] and lines[1].endswith("+50.00 %")
+    # the other order gives the sign of the change
+    assert halve_step.compare(half, full)[1].endswith("-50.00 %")
+
+
+def test_compare_fails_on_a_figure_in_one_run_only(tmp_path):
+    full = values(tmp_path, "full.csv", "count,tt_1v20_27c,20.0,mV,schematic\n")
+    half = values(tmp_path, "half.csv", "")
+    assert main(["--compare", str(full), str(half)]) == 1
+
+
+@pytest.mark.parametrize("text", ["count,tt_1v20_27c,fast,mV,schematic\n", "count,tt_1v20_27c\n"])
+def test_compare_fails_on_a_garbled_file(tmp_path, text):
+    full = values(tmp_path, "full.csv", text)
+    assert main(["--compare", str(full), str(full)]) == 1
+
+
+def test_compare_fails_on_a_missing_file(tmp_path):
+    assert main(["--compare", str(tmp_path / "none.csv"), str(tmp_path / "none.csv")]) == 1

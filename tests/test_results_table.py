@@ -104,3 +104,31 @@ def test_wrong_header_fails(tmp_path, capsys):
     csv.write_text("name,value\ndelay,1\n")
     assert results_table.main([str(config), str(csv)]) != 0
     assert "not a values file" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Extracted column
+# ------------------------------------------------------------------------------
+def runs_folder(tmp_path, extracted):
+    runs = tmp_path / "spec"
+    for bench, text in (("bench", "* cim_column, extracted by Magic\n" if extracted else "* schematic\n"),
+                        ("other", "* schematic\n")):
+        folder = runs / bench / "tt_1v20_27c"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
+    return runs
+
+
+@pytest.mark.parametrize("extracted, label", [(True, "extracted column"), (False, "schematic")])
+def test_a_bench_that_simulated_the_drawn_column_is_labelled_extracted(tmp_path, capsys, extracted,
+                                                                       label):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,schematic\n")
+    runs = runs_folder(tmp_path, extracted)
+    assert results_table.main([str(config), str(csv), "--runs", str(runs)]) == 0
+    assert f"| delay | <= 2 ns | bench | {label} |" in line(capsys.readouterr().out, "delay")
+
+
+def test_a_missing_run_folder_fails(tmp_path, capsys):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,schematic\n")
+    assert results_table.main([str(config), str(csv), "--runs", str(tmp_path / "none")]) == 1
+    assert "no run folder" in capsys.readouterr().err
