@@ -117,8 +117,7 @@ devices slow the regeneration, so each of these made the offset worse. Only a
 lower tail current helped, and only a little. At ss_1v08_0c the offset run
 gives a sigma of 1.284 mV over 30 samples and 1.335 mV over 100 samples of the
 same seeds (1.334 mV once the input lines float), and the row is held on 100
-samples. A larger pair would take more
-of the sum line's capacitance, which already misses its allowance (note 1.9).
+samples.
 
 The plan confirms the offset at ss_1v08_0c alone, where the integration gain
 was expected to be lowest. The same 100-sample run at every corner shows the
@@ -141,19 +140,34 @@ sf_1v08_0c      1.55 mV
 fs_1v08_85c     1.58 mV
 ==============  ==============
 
-1.9 Count below its floor with the input pair in inversion
----------------------------------------------------------
+The kit's W and L draws are part of the offset: in the sample that read low in
+the column (note 1.12) the input pair's L draws are -5.5 and +3.0 nm at
+L = 0.21 um, and their current-factor share grows with the overdrive. Even a
+tail whose current did not follow the supply would leave every corner at the
+ss figure, 1.33 mV, still above 1.32 mV, so the pair would have to grow as
+well. Halving the sigma at ff by area alone takes about four times the pair's
+6.9 um2, and its channel already loads SL by about 47 fF of the 19.3 mV floor;
+the count on the drawn column is 19.34 mV at sf_1v08_0c (note 1.16), so any
+larger pair puts the count below its floor. The row stays open in
+signoff/pending with its figures. What is left for it is a change that does
+not grow the pair, such as cancelling the comparator's offset in the reset
+phase; it has not been tried.
+
+1.9 Count read with the input pair in triode
+--------------------------------------------
 
 The first ``count`` bench stepped a cell with CMPCLK low, where the input pair
 is off, and read 20.77 mV at ss_1v08_0c. The error budget's floor of 19.3 mV
 holds at the decision instant, when the pair is in inversion and its gate
-capacitance adds to SL. The bench now takes a second cell step with CMPCLK
-high, and the count row reads that step. It gives 19.26 mV at ss_1v08_0c,
-18.79 mV at sf_1v08_0c and 18.96 mV at fs_1v08_85c (``count``, schematic).
-At sf_1v08_0c the sum line carries about 98 fF beyond its 47.5 units against
-the 83 fF allowance: about 51 fF with the pair off (wiring, reset switches and
-the pair's overlap and depletion charge) and about 47 fF more from the pair's
-channel. The row stays open.
+capacitance adds to SL. The bench then took a second cell step 8 ns after
+CMPCLK rose and read 18.79 mV at sf_1v08_0c, but at that instant dp, dm and
+the tail have all risen to VDDA, and the pair is in triode with no VDS, which
+gives it more gate capacitance than it has at the start of integration. The
+count row now reads the second step with dp and dm held at 0.45 V through
+100 Ohm, so the pair is saturated as it is when the decision starts. On the
+schematic column without wire loads it gives 21.86 mV at tt_1v20_27c,
+20.09 mV at ss_1v08_0c, 23.54 mV at ff_1v32_85c, 19.69 mV at sf_1v08_0c and
+19.87 mV at fs_1v08_85c (``count``). Note 1.16 gives the drawn column.
 
 1.10 Noise estimate first read at the wrong operating point
 -----------------------------------------------------------
@@ -238,6 +252,159 @@ holders were added to cdac finished with every code right, and so does a rerun
 at trtol = 1 (schematic). The cause was not found, and no solver option was
 changed for it.
 
+1.14 Latch decisions resolved across one time step
+--------------------------------------------------
+
+The whole-column decks ran with ``set xtrtol=7`` and a 0.5 ns largest step.
+ngspice lowers trtol to 1 by itself only in decks that hold XSPICE devices,
+and with trtol at 7 the truncation-error control let a StrongARM decision be
+resolved across a single step of about 150 ps. Mismatch sample 4 of
+``transfer`` at tt_1v20_27c read 7 codes low at those settings and every code
+right with xtrtol removed. Every bench now takes trtol = 1 from the
+configuration's [spice] options, no deck sets xtrtol, and every transient
+gives its own largest step. The ``comparator_history`` bench makes a +20 mV
+decision and then bisects the threshold of the next decision, and again after
+-20 mV; its row holds the difference within 0.5 mV (0.126 to 0.297 mV over
+the five corners, schematic comparator). Section 3 records the halved-step
+reruns.
+
+1.15 Leakage figures without the bit-line pins
+----------------------------------------------
+
+The leakage rows took the VDDA current alone, while the harness fed BL and
+BLB from the bench supply, so the current into the cells' write ports was not
+counted: 8.50 nA at ff_1v32_85c beside 48.60 nA on VDDA. The harness now
+senses BL and BLB, and the leakage figure is their sum, 57.10 nA, with
+70.68 nA when VDDD sits 50 mV below VDDA (``leakage``, schematic column).
+
+1.16 Drawn column: coupling between the column's lines
+------------------------------------------------------
+
+The first drawn column passed DRC and LVS, but its extracted netlist missed
+four rows. Its six unit columns alternated SL and REF, so that every SL unit
+had a REF strap on each side, and the TopMetal1 straps, 2 um thick and
+1.68 um apart, coupled SL to REF by 36.9 fF of the 63.6 fF of wiring on SL.
+Coupling between the two inputs counts about twice against the sum-line step,
+since REF follows SL by the coupling's share. The DAC's bottom-plate lines ran
+side by side on Metal4, 0.25 um apart, and coupled 21 to 33 fF to each other.
+The count read 16.96 mV at sf_1v08_0c against 19.3 mV, the step of one cell
+against one DAC unit 1.23 to 1.41% against 1%, the 16 plates settled in
+1.97 ns at ss_1v08_0c against 1.5 ns, the DAC in 2.41 ns at sf_1v08_0c
+against 2 ns, and centring reached 1.13 counts at ss_1v08_0c against 0.1.
+
+The plate lines were mended first. Under every column the Metal4 lines now
+alternate signal and VSS at a 0.42 um pitch, the buses below the array moved
+to Metal2 with VSS between them, and each plate driver pair was resized for
+its own net's units and extracted wiring (sizer queries cdac.XDN4 to
+cdac.XDPH). Centring fell to 0.036 to 0.040 counts over the five corners and
+the settling rows passed (1.36 ns and 1.89 ns at ss_1v08_0c), but the count
+stayed at 16.92 mV at sf_1v08_0c and the unit step at 1.20%, since SL and REF
+still coupled by 36.9 fF. Four attempts on the straps followed, each
+extracted and run in ``count`` at sf_1v08_0c, the corner with the least
+margin:
+
+====================================================  ===========  ==========
+Layout                                                SL wiring    count
+====================================================  ===========  ==========
+SL and REF columns alternating                        64.7 fF      16.92 mV
+SL columns together, a VSS strap, REF columns         35.9 fF      19.07 mV
+the same, straps narrowed to 1.64 um between rows     36.0 fF      (not run)
+no VSS strap, no gap shields under the SL straps      30.7 fF      19.30 mV
+REF columns a further 2.1 um from the SL columns      30.5 fF      19.34 mV
+====================================================  ===========  ==========
+
+With the SL columns side by side, SL couples to REF by 0.8 fF, and the unit
+step sits at -0.18%. The outer column of each group now has a neighbour on one
+side only. Each binary group keeps half its units in each DAC column, so every
+group sees the same mix of neighbours, while the cells' column lies at the
+array's edge; the unit-step row holds what that costs. The narrowed straps made no difference with the shields
+in place and save 0.4 fF without them, so they stay. The VSS strap and the
+shields under the SL straps loaded SL by 4.5 and 4.3 fF, while the DAC lines
+that they kept from SL lie in SL's own columns, so they went. The last layout
+meets every row on the extracted column (``count``, ``settle`` and
+``column`` at every corner); section 3 has the figures. The drawn column is
+41.31 x 92.53 um, 3822 um2.
+
+1.17 Metal3 landing pads too close under the plate lines
+--------------------------------------------------------
+
+With the buses moved to Metal2, each crossing with a Metal4 line got a
+0.38 um square Metal3 pad, the least area of Metal3 as a square. Pads under
+neighbouring lines, 0.42 um apart, broke the 0.21 um Metal3 space (M3.b, 72
+violations in the kit's deck). The pads under signal lines are now 0.2 um
+wide and 0.72 um tall, which keeps the least area and 0.22 um between them,
+and one Metal3 strip under each VSS line joins its vias to every VSS bus.
+
+1.18 Replica line out of step with the resized DAC drivers
+----------------------------------------------------------
+
+On the drawn column with the SL columns side by side and the resized DAC
+drivers, the comparator flipped at +0.137 count at tt_1v20_27c and +0.107 to
++0.137 count over the five corners against the 0.052 count of the kickback
+line (``column_threshold``, extracted column). The 16-unit plate driver now
+holds its plate through 595 Ohm, where the replica holder XRPD had been
+scaled from the first 1.1 kOhm driver to 560 Ohm, so the plates on SL answered
+the comparator's kick faster than those of REF, and REF rose further. Without
+the Metal5 gap shields under the REF straps as well, REF lost 4.8 fF to VSS
+and the threshold rose to +0.160 count at tt_1v20_27c, so the shields stay
+under REF. XRPD at 360 Ohm, the DAC's plate time constant of 176 ps over
+31.5 units and the 180 fF of drawn RPD wiring, gave +0.040 count at
+tt_1v20_27c and +0.037 count at ff_1v32_85c; at 300 Ohm the five corners lie
+between -0.013 and +0.005 count (``column_threshold``, extracted column), and
+that is the size now.
+
+1.19 DAC drivers over the converter's leakage line
+--------------------------------------------------
+
+The plate drivers resized for the drawn wiring (note 1.16) leak twice as much
+in power-down. ``block_leakage`` at ff_1v32_85c gives 16.39 nA for cdac
+against 8.5 nA with the first drivers, and the converter line (DAC drivers,
+reset switches and comparator) reads 27.16 nA against its 20 nA. In power-down
+the DAC plates rest at VDDA, so the NMOS plate drivers are off with the full
+supply across them; the kit's lv NMOS at that corner leaks 1.88 nA per um at
+L = 0.13 um and more at longer L (5.4 nA per um at 0.2 um), so a longer device
+does not help. The half unit's plate rests at VSS, where its 0.83 um PMOS
+driver is off and leaks 4.26 nA per um. Attempts, each an operating point of
+cdac alone in the power-down state of ``block_leakage`` (scratch decks):
+
+=========================================================  ===============
+Change                                                      cdac leakage
+=========================================================  ===============
+as drawn                                                    16.83 nA
+every driver and first stage scaled by 0.8 / 0.6 / 0.5      14.11 / 11.50 / 10.22 nA
+half-unit PMOS driver at L = 0.3 um, 2.0 um wide            14.09 nA
+NMOS footer of 4 um under the plate drivers, off in power-down   8.89 nA
+the footer and the half-unit PMOS at L = 0.3 um             7.85 nA
+=========================================================  ===============
+
+The line leaves cdac 9.2 nA beside the reset switches (4.20 nA) and the
+comparator (6.58 nA). Scaling the drivers cannot reach it before the DAC stops
+settling in time, since even half the widths leak 10.2 nA. A footer switched
+off in power-down meets it in the block, but it needs the power-down signal
+in cdac, and every trial's plate current would then pass through one shared
+source node that moves by about 0.4 V at the 16-unit edge, which the settling
+rows have not seen. The converter line stays open in signoff/pending with its
+figure; the specification's leakage row, which holds the whole column, is met.
+
+1.20 Mismatch sample stopped on a time step at the start
+--------------------------------------------------------
+
+On the drawn column, mismatch sample 6 of ``transfer`` at tt_1v20_27c stopped
+at 0.847 ns with "Timestep too small ... trouble with node vrst" and gave no
+figure, so the mismatch row could not be measured. Nothing switches near that
+time, and the stop did not move when VRST's capacitance was raised from 5 fF to
+100 fF, its source resistance lowered to 900 Ohm, the Newton iteration limit
+raised or the largest step set to 0.45 ns. It depends on the sequence of steps
+that the run starts with: a print step (the first argument of ``tran``) of
+0.2, 0.3 or 0.4 ns instead of 0.5 ns, a largest step of 0.25 ns, Gear
+integration, trapezoidal damping of xmu = 0.49, or d_cosim made reversible
+each let the run go on. The last three change the solver or the co-simulation
+and were only diagnostic; d_cosim must stay irreversible, since the Verilog
+simulation cannot be run back. ``transfer`` now runs with a print step of
+0.1 ns and the same 0.5 ns largest step. Sample 6 then runs through with
+every code right (scratch run of the same deck). The cause inside ngspice was
+not found; the other whole-column decks keep their print step of 0.5 ns.
+
 2 Run times
 ===========
 
@@ -312,3 +479,107 @@ plan's bound. The mismatch samples of ``transfer`` take 61% of the whole.
 holders took 12.0 minutes in all, with 86.9 minutes of user CPU time. With the
 comparator's offset row at every corner (500 more short runs) it took 14.5
 minutes, with 107.1 minutes of user CPU time, against the aim of 30 minutes.
+
+3 Records made outside CI
+=========================
+
+3.1 Crossing corners
+--------------------
+
+``make crossings`` runs the short block benches (cell, count, settle,
+block_leakage, comparator_delay, comparator_history, column_threshold) at four
+corners that cross the locked ones: ss at 1.32 V and 0 C, ff at 1.08 V and
+85 C, ss at 1.08 V and 0 C with best-case passives, and ff at 1.32 V and 85 C
+with worst-case passives (benches/crossings.toml, nominal devices, extracted
+column). The table gives its figures from one run of the drawn column as it
+now stands; every latch check of these benches read 0.
+
+====================  ========================  ============  ============  ===============  ================
+Row                   Limit                     ss_1v32_0c    ff_1v08_85c   ss_1v08_0c_bcs   ff_1v32_85c_wcs
+====================  ========================  ============  ============  ===============  ================
+count                 >= 19.3 mV                23.91         19.06         19.24            23.78
+unit_match            -1 to 1 %                 -0.165        -0.2005       -0.1984          -0.167
+plate_settle          <= 1.5 ns                 0.8152        1.056         0.8567           0.8698
+dac_settle            <= 2 ns                   0.9086        1.299         1.375            1.081
+reset_residue         <= 0.0078 counts          2.449e-06     5.826e-06     6.063e-05        4.374e-06
+cell_leakage          <= 2 nA                   0.004962      0.7398        0.001516         0.8694
+cells_leakage         <= 40 nA                  0.08136       11.81         0.02328          13.98
+driver_leakage        <= 20 nA                  0.145         16.47         0.04918          19.28
+converter_leakage     <= 20 nA                  0.234         22.75         0.1106           27.61
+kickback_residue      -0.052 to 0.052 counts    0.03183       -0.01834      0.0006047        0.001971
+comparator_decision   <= 1.1 ns                 0.5391        0.5776        0.9604           0.4098
+comparator_history    -0.5 to 0.5 mV            0.2563        0.1746        0.127            0.2966
+====================  ========================  ============  ============  ===============  ================
+
+Two rows miss at these corners. The count falls below its floor at 1.08 V
+with fast devices and hot (19.06 mV at ff_1v08_85c) and with slow devices and
+best-case passives (19.24 mV at ss_1v08_0c_bcs). The count scales with VDDA,
+and at the locked corners its least is 19.34 mV at sf_1v08_0c, 0.2% above the
+floor, so these crossings take it below; the cause of the shift at each
+crossing was not isolated by a run. The converter's leakage line misses at both fast
+corners, as it does at the locked ff corner (note 1.19). Both stay listed
+here; neither corner is a row of the specification. Every other row holds.
+
+3.2 Halved time step
+--------------------
+
+``make halve-step`` runs every bench at tt_1v20_27c twice, once at the largest
+steps that the decks give and once with each transient's largest step halved
+(benches/halve_step.py writes the halved copies and sets the figures of the
+two runs side by side). It was run on the drawn column as it now stands, with
+nominal devices; ``transfer`` was run again at both steps after its print step
+changed (note 1.20), and its figures are those of that rerun, which match the
+first to every printed digit. The rows that hold mismatch samples
+(comparator_offset, mismatch, column_threshold_mismatch) were not part of the
+record, since the target runs without samples; no corner other than
+tt_1v20_27c was run.
+
+==========================  =============  =============  ==========
+Row                         Decks' step    Half step      Change
+==========================  =============  =============  ==========
+block_leakage_latches       0              0              +0.00 %
+cell_latch                  0              0              +0.00 %
+cell_leakage                0.0181234      0.0181234      +0.00 %
+cell_write                  0              0              +0.00 %
+cells_leakage               0.293772       0.293771       -0.00 %
+column_threshold_latches    0              0              +0.00 %
+comparator_decision         0.564022       0.567542       +0.62 %
+comparator_history          0.223389       0.223389       +0.00 %
+comparator_noise            0.0503751      0.0503751      +0.00 %
+conversion_time             30.4962        30.4955        -0.00 %
+converter_leakage           0.876392       0.876391       -0.00 %
+count                       21.4703        21.4702        -0.00 %
+count_latches               0              0              +0.00 %
+dac_settle                  1.05841        1.05951        +0.10 %
+driver_leakage              0.545779       0.545783       +0.00 %
+energy                      2.76415        2.76335        -0.03 %
+energy_stretch              2.76415        2.76335        -0.03 %
+function                    0              0              +0.00 %
+function_controller         0              0              +0.00 %
+function_latches            0              0              +0.00 %
+function_typical            0              0              +0.00 %
+kickback_residue            0.00532345     0.00535903     +0.66 %
+leakage                     1.78633        1.78633        +0.00 %
+leakage_controller          0              0              +0.00 %
+leakage_drift               0.000315301    0.000206797    -34.41 %
+leakage_latches             0              0              +0.00 %
+leakage_supply_split        1.64381        1.6438         -0.00 %
+mac_transfer                0              0              +0.00 %
+plate_settle                0.82327        0.8238         +0.06 %
+reset_residue               4.34814e-07    9.45948e-08    -78.24 %
+settle_latches              0              0              +0.00 %
+transfer_controller         0              0              +0.00 %
+transfer_latches            0              0              +0.00 %
+unit_match                  -0.180191      -0.180217      -0.01 %
+wake_controller             0              0              +0.00 %
+wake_latches                0              0              +0.00 %
+wake_rails_discharged       0.679184       0.679172       -0.00 %
+wake_up                     6.99883        7.00121        +0.03 %
+wake_up_stretch             6.99883        7.00121        +0.03 %
+==========================  =============  =============  ==========
+
+Every figure stays within 0.7% of its value at the decks' steps, and every
+code, latch and controller check reads the same. Two figures move further in
+proportion but not in substance: leakage_drift reads 0.0003% and 0.0002% against
+its 2%, and reset_residue 4.3e-7 and 9.5e-8 counts against its 0.0078, both
+at the level of the solver's tolerance.

@@ -44,9 +44,9 @@ names that part, and the part stands in signoff/pending.
      - serious
      - PMOS input pair, Cu of 2.5 um square (9.8 fF), SL capacitance budgeted
        line by line with the input device in inversion.
-     - ``count`` at every corner (row count, 19.3 mV or more at the decision
-       instant, still open at ss, sf and fs); ``transfer`` at every corner
-       (row mac_transfer)
+     - ``count`` at every corner on the extracted column (row count, 19.3 mV
+       or more with the input pair saturated, 19.34 mV at sf_1v08_0c);
+       ``transfer`` at every corner (row mac_transfer)
    * - DR2
      - The offset budget held only the input pair; the latch pair adds 1.0 to
        3.5 mV referred to the input.
@@ -153,7 +153,10 @@ names that part, and the part stands in signoff/pending.
      - The comparator's offset grows with the supply (2.72 mV sigma at ff), so
        the error budget sums to 0.574 count at ff_1v32_85c.
      - serious
-     - See the comparator notes and the pending row.
+     - None yet. A tail whose current does not follow the supply would still
+       leave 1.33 mV at every corner, and a pair large enough for the budget
+       would put the count below its floor (design notes, 1.8); the row stands
+       in signoff/pending with its figures.
      - ``comparator_offset`` over 100 samples at every corner (row
        comparator_offset); ``column_threshold`` over 20 samples at ff_1v32_85c
        (row column_threshold_mismatch); ``transfer`` with 20 samples at

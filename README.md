@@ -37,7 +37,7 @@ under circuits/, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 | Block | File | Contents |
 |---|---|---|
 | cim_cell | circuits/cim_cell.sp | 6T latch, transmission gate from ACTL to the bottom plate, plate pull-down, one Cu |
-| cim_column | circuits/cim_column.sp | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_netlists.py) |
+| cim_column | circuits/cim_column.sp, layout/cim_column.py | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_netlists.py); drawn, and simulated from its extracted netlist |
 | wl_driver | circuits/wl_driver.sp | NAND of ACTQ and EVAL, output stage on a gated rail, power-down header |
 | sum_line | circuits/sum_line.sp | transmission-gate reset switches from VRST to SL and REF, half-unit midpoint reset |
 | cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, plate holders of the REF replica |
@@ -56,7 +56,7 @@ The IP's ports are listed below. Digital inputs are synchronous to CLK.
 | VSS | ground | shared |
 | VRST | analog input | reset level of SL and REF, 0.40 V, from a source of 1 kOhm or less |
 | CLK | input | 200 MHz |
-| RST_N | input | asynchronous reset of the SAR control, active low |
+| RST_N | input | reset of the SAR control, active low; asserted at once, released through a two-flop synchroniser on CLK, and the reset state is the power-down state |
 | PD | input | power-down, active high; the weights are held and can be rewritten |
 | START | input | requests a conversion; taken at a rising edge while READY is high |
 | ACT[15:0] | input | activations, registered at the sample edge |
@@ -70,73 +70,47 @@ No level shifter sits between the two supplies. The power-down signal PDA is
 driven from VDDD and turns off PMOS devices on VDDA, so VDDD must not fall more
 than 50 mV below VDDA. The leakage row is run once at that difference.
 
-## 3 Results
+## 3 Layout
 
-The table below gives every row of the sign-off configuration with its
-figure at each corner, from the whole run of `signoff run
-signoff/abolut.toml` that `.ci/run` made on a fresh clone of these circuits
-and benches, with the locked limits beside it. Every analog figure comes from the
-schematic, with estimated wire loads and no extracted layout. The sizer row
-comes from its own command bench, and "not run" marks a part that is not built
-yet. Where a row holds several runs at a corner (mismatch samples), the worst
-is given. The table was written by doc/results_table.py from that run's
-spec/values.csv.
+layout/cim_column.py is a KLayout script that draws cim_column on SG13G2: the
+16 rows of cim_cell, a dummy row at each end, and one array of identical
+2.5 um MIM units that holds the cells' units, the DAC, the half unit and the
+REF replica, with a row of dummy units above and below. The three SL columns
+(the cells' units and two DAC columns) lie side by side and the three REF
+columns beyond an empty slot, so that the two inputs of the comparator couple
+by 0.8 fF. Each binary DAC group is split between the two DAC columns in
+mirrored rows, so that a linear gradient cancels. Under every column the
+Metal4 plate lines alternate with VSS lines. Every port is labelled on metal.
+The drawn column is 41.31 x 92.53 um, 3822 um2.
 
-| Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
-|---|---|---|---|---|---|---|---|---|
-| function_typical | <= 0 codes | function | schematic | 0 |  |  |  |  |
-| function | <= 0 codes | function | schematic | 0 | 0 | 0 | 0 | 0 |
-| mac_transfer | <= 0 codes | transfer | schematic | 0 | 0 | 0 | 0 | 0 |
-| mismatch | <= 0 codes | transfer | schematic | 7 (worst of 20) unmet |  |  |  |  |
-| conversion_time | <= 40 ns | transfer | schematic |  | 30.58 |  |  |  |
-| wake_up | <= 20 ns | wake | schematic | 7.004 | 6.918 | 7.036 | 6.975 | 6.991 |
-| wake_up_stretch | <= 10 ns | wake | schematic | 7.004 | 6.918 | 7.036 | 6.975 | 6.991 |
-| leakage | <= 100 nA | leakage | schematic |  |  | 48.6 |  |  |
-| energy | <= 4 pJ | transfer | schematic | 2.103 |  |  |  |  |
-| energy_stretch | <= 2.5 pJ | transfer | schematic | 2.103 |  |  |  |  |
-| model | <= 0.25 counts | model | not run |  |  |  |  |  |
-| sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
-| logic_bench | <= 0 checks | logic | not run |  |  |  |  |  |
-| logic_reset | <= 0 outputs | logic | not run |  |  |  |  |  |
-| flow_routed | <= 0 violations | flow | not run |  |  |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | not run |  |  |  |  |  |
-| leakage_drift | <= 2 % | leakage | schematic |  |  | 0.0757 |  |  |
-| leakage_supply_split | <= 100 nA | leakage | schematic |  |  | 62.18 (vdd_logic=1.27) |  |  |
-| cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
-| cell_leakage | <= 2 nA | cell | schematic |  |  | 0.8694 |  |  |
-| count | >= 19.3 mV | count | schematic | 20.88 | 19.26 unmet | 22.43 | 18.79 unmet | 18.96 unmet |
-| unit_match | -1 to 1 % | count | schematic | 0.001043 | -0.0004833 | -0.004803 | 0.0002548 | -0.0009415 |
-| plate_settle | <= 1.5 ns | settle | schematic | 0.848 | 1.316 | 0.7136 | 0.8773 | 1.114 |
-| dac_settle | <= 2 ns | settle | schematic | 1.009 | 1.458 | 0.9061 | 1.377 | 1.219 |
-| reset_residue | <= 0.0078 counts | settle | schematic | 2.099e-06 | 4.393e-05 | 1.124e-06 | 2.547e-05 | 9.294e-06 |
-| cells_leakage | <= 40 nA | block_leakage | schematic |  |  | 14.14 |  |  |
-| driver_leakage | <= 20 nA | block_leakage | schematic |  |  | 19.28 |  |  |
-| converter_leakage | <= 20 nA | block_leakage | schematic |  |  | 19.27 |  |  |
-| kickback_residue | -0.052 to 0.052 counts | column_threshold | schematic | -0.01476 | -0.00552 | -0.0491 | -0.03582 | -0.00975 |
-| comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.5634 | 0.9556 | 0.4101 | 0.6598 | 0.7911 |
-| comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.334 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
-| comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.04482 | 0.05033 | 0.04471 | 0.04543 | 0.05921 |
+```
+make layout          # writes build/layout/cim_column.gds (never committed)
+make layout-png      # redraws doc/cim_column_layout.png from it
+```
 
-The comparator noise row is an estimate from `.noise` at the end of the
-integration phase, because ngspice has no periodic noise analysis and its
-devices are silent in a transient. The open rows are listed with their
-reasons in signoff/pending. In short,
-the count at the decision instant is 0.5 to 2.6% below its floor at the slow
-corners, the comparator's offset is over its 1.32 mV budget at every corner
-(from 1.33 mV at ss to 2.72 mV at ff, 100 samples each), and one of the 20
-mismatch samples reads seven codes one low. The model, the
-logic bench, the reset test, the flow, the column layout and the planted
-faults are not built yet.
+`signoff run signoff/cim_column.toml` runs the kit's DRC deck, LVS and
+capacitance extraction on it and the bench `column`, which drives the
+extracted column through the schematic wordline drivers, DAC and reset
+switches with the comparator as its load and holds SL - REF within 0.1 count
+of half a count at every sum and corner. layout/rules.py is the project's own
+rule script for LU.b (every N+ active outside an n-well within 20 um of a
+substrate tie) and the wide-metal spacing rules; it also checks the port
+labels against the extracted netlist. signoff/abolut.toml simulates the
+extracted column in every deck that holds it.
 
-## 4 Getting started
+![cim_column layout](doc/cim_column_layout.png)
+
+## 4 Results
+
+RESULTS
+
+## 5 Getting started
 
 The project needs ngspice 45 with its Icarus co-simulation library (ivlng),
-Icarus Verilog, GNU make, Python 3 with the packages of requirements.txt, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. signoff judges the benches and prints a verdict as its last line.
+Icarus Verilog, KLayout, Magic and Netgen, GNU make, Python 3 with the
+packages of requirements.txt (every make target installs them when
+requirements.txt is newer than its stamp), the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges the benches and prints a verdict as its last line.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list (signoff/pending), which also names every part not built
 yet.
@@ -156,10 +130,18 @@ make test
 ```
 
 CI runs `.ci/run`, which installs the Python packages, checks the tools, runs
-`make test` and then `signoff run signoff/abolut.toml` whole. Every package
-named by the specification was available, so nothing stands in for one.
+`make test`, and then runs `signoff run` whole on signoff/abolut.toml and
+signoff/cim_column.toml. Every package named by the specification was
+available, so nothing stands in for one.
 
-## 5 Documents
+Two records are made outside CI, each a make target whose results are kept in
+doc/design_notes.rst (section 3): `make crossings` runs each block's short
+benches at the corners that cross the locked ones (slow and cold at high
+supply, fast and hot at low supply, and the passives against the
+transistors), and `make halve-step` runs every bench at one corner with its
+largest time step halved beside the same run at the decks' steps.
+
+## 6 Documents
 
 | Document | Contents |
 |---|---|
