@@ -322,7 +322,9 @@ in place and save 0.4 fF without them, so they stay. The VSS strap and the
 shields under the SL straps loaded SL by 4.5 and 4.3 fF, while the DAC lines
 that they kept from SL lie in SL's own columns, so they went. The last layout
 meets every row on the extracted column (``count``, ``settle`` and
-``column`` at every corner); section 3 has the figures. The drawn column is
+``column`` at every corner); the README's results tables have the figures:
+the least count is 19.34 mV at sf_1v08_0c, the unit step -0.17 to -0.20%, and
+centring 0.038 to 0.044 count. The drawn column is
 41.31 x 92.53 um, 3822 um2.
 
 1.17 Metal3 landing pads too close under the plate lines
@@ -359,7 +361,8 @@ that is the size now.
 The plate drivers resized for the drawn wiring (note 1.16) leak twice as much
 in power-down. ``block_leakage`` at ff_1v32_85c gives 16.39 nA for cdac
 against 8.5 nA with the first drivers, and the converter line (DAC drivers,
-reset switches and comparator) reads 27.16 nA against its 20 nA. In power-down
+reset switches and comparator) reads 27.16 nA against its 20 nA, and 27.61 nA
+with the larger replica holder of note 1.18. In power-down
 the DAC plates rest at VDDA, so the NMOS plate drivers are off with the full
 supply across them; the kit's lv NMOS at that corner leaks 1.88 nA per um at
 L = 0.13 um and more at longer L (5.4 nA per um at 0.2 um), so a longer device
@@ -367,15 +370,15 @@ does not help. The half unit's plate rests at VSS, where its 0.83 um PMOS
 driver is off and leaks 4.26 nA per um. Attempts, each an operating point of
 cdac alone in the power-down state of ``block_leakage`` (scratch decks):
 
-=========================================================  ===============
-Change                                                      cdac leakage
-=========================================================  ===============
-as drawn                                                    16.83 nA
-every driver and first stage scaled by 0.8 / 0.6 / 0.5      14.11 / 11.50 / 10.22 nA
-half-unit PMOS driver at L = 0.3 um, 2.0 um wide            14.09 nA
-NMOS footer of 4 um under the plate drivers, off in power-down   8.89 nA
-the footer and the half-unit PMOS at L = 0.3 um             7.85 nA
-=========================================================  ===============
+==============================================================  ======================
+Change                                                          cdac leakage
+==============================================================  ======================
+as drawn                                                        16.83 nA
+every driver and first stage scaled by 0.8, 0.6, 0.5            14.11, 11.50, 10.22 nA
+half-unit PMOS driver at L = 0.3 um, 2.0 um wide                14.09 nA
+NMOS footer of 4 um under the plate drivers, off in power-down  8.89 nA
+the footer and the half-unit PMOS at L = 0.3 um                 7.85 nA
+==============================================================  ======================
 
 The line leaves cdac 9.2 nA beside the reset switches (4.20 nA) and the
 comparator (6.58 nA). Scaling the drivers cannot reach it before the DAC stops
@@ -408,77 +411,92 @@ not found; the other whole-column decks keep their print step of 0.5 ns.
 2 Run times
 ===========
 
-The first whole run of ``signoff run signoff/abolut.toml`` took 11.4 minutes
-on 8 cores, with 86.5 minutes of user CPU time. The table below gives the time
-of every bench run by corner, with the mismatch samples of a corner counted
-together. It was written by doc/cpu_table.py from the run folders of that run.
-Each run is one ngspice thread, and the run had a core for each of its
-parallel runs, so the times are close to CPU times. The transfer row at
-tt_1v20_27c holds the nominal run and the 20 samples of the mismatch row, and
-the comparator_offset row the 100 samples of its offset row. No planted fault
-existed yet, so none was timed. The build and tests (``make test``) took 64 s
-on a clean build, 57 s of it filling the sizer's tables at three corners.
+The table below gives the time of every bench run by corner in the whole run
+of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone,
+on 8 cores, of the revision whose circuits, layout and benches are those here, with the mismatch samples of a corner counted
+together. It was written by doc/cpu_table.py from that run's folders. Each run
+is one ngspice thread, and the run had a core for each of its parallel runs,
+so the times are close to CPU times. Every deck that holds the column
+simulates its extracted netlist. The transfer row at tt_1v20_27c holds the
+nominal run and the 20 samples of the mismatch row, the column_threshold row
+at ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and the
+comparator_offset rows the 100 samples of the offset row. The planted DAC
+fault's settle runs are not in the table.
 
-=================  ==========================  ====  ===============  ============
-Bench              Corner                      Runs  Longest run (s)  All runs (s)
-=================  ==========================  ====  ===============  ============
-block_leakage      ff_1v32_85c                 1     2.1              2.1
-cell               ff_1v32_85c                 1     2.3              2.3
-cell               fs_1v08_85c                 1     2.4              2.4
-cell               sf_1v08_0c                  1     2.0              2.0
-cell               ss_1v08_0c                  1     2.9              2.9
-cell               tt_1v20_27c                 1     2.5              2.5
-comparator_delay   ff_1v32_85c                 1     5.4              5.4
-comparator_delay   fs_1v08_85c                 1     4.9              4.9
-comparator_delay   sf_1v08_0c                  1     4.6              4.6
-comparator_delay   ss_1v08_0c                  1     4.6              4.6
-comparator_delay   tt_1v20_27c                 1     4.4              4.4
-comparator_noise   ff_1v32_85c                 1     0.2              0.2
-comparator_noise   fs_1v08_85c                 1     0.2              0.2
-comparator_noise   sf_1v08_0c                  1     0.2              0.2
-comparator_noise   ss_1v08_0c                  1     0.3              0.3
-comparator_noise   tt_1v20_27c                 1     0.2              0.2
-comparator_offset  ss_1v08_0c                  100   4.5              316.8
-count              ff_1v32_85c                 1     5.0              5.0
-count              fs_1v08_85c                 1     4.5              4.5
-count              sf_1v08_0c                  1     4.9              4.9
-count              ss_1v08_0c                  1     4.9              4.9
-count              tt_1v20_27c                 1     5.2              5.2
-function           ff_1v32_85c                 1     130.3            130.3
-function           fs_1v08_85c                 1     135.3            135.3
-function           sf_1v08_0c                  1     140.0            140.0
-function           ss_1v08_0c                  1     71.0             71.0
-function           tt_1v20_27c                 1     143.6            143.6
-leakage            ff_1v32_85c                 1     51.5             51.5
-leakage            ff_1v32_85c_vdd_logic_1.27  1     51.8             51.8
-settle             ff_1v32_85c                 1     8.2              8.2
-settle             fs_1v08_85c                 1     8.4              8.4
-settle             sf_1v08_0c                  1     8.4              8.4
-settle             ss_1v08_0c                  1     8.2              8.2
-settle             tt_1v20_27c                 1     8.5              8.5
-sizer              ff_1v32_85c                 1     25.0             25.0
-sizer              ss_1v08_0c                  1     25.1             25.1
-sizer              tt_1v20_27c                 1     26.9             26.9
-transfer           ff_1v32_85c                 1     162.3            162.3
-transfer           fs_1v08_85c                 1     155.5            155.5
-transfer           sf_1v08_0c                  1     156.2            156.2
-transfer           ss_1v08_0c                  1     166.8            166.8
-transfer           tt_1v20_27c                 21    175.6            3347.7
-wake               ff_1v32_85c                 1     51.7             51.7
-wake               fs_1v08_85c                 1     48.2             48.2
-wake               sf_1v08_0c                  1     45.9             45.9
-wake               ss_1v08_0c                  1     56.6             56.6
-wake               tt_1v20_27c                 1     49.9             49.9
-all                                            166                    5463.5
-=================  ==========================  ====  ===============  ============
+==================  ==========================  ====  ===============  ============
+Bench               Corner                      Runs  Longest run (s)  All runs (s)
+==================  ==========================  ====  ===============  ============
+block_leakage       ff_1v32_85c                 1     1.6              1.6
+cell                ff_1v32_85c                 1     1.6              1.6
+cell                fs_1v08_85c                 1     1.6              1.6
+cell                sf_1v08_0c                  1     1.9              1.9
+cell                ss_1v08_0c                  1     1.8              1.8
+cell                tt_1v20_27c                 1     1.5              1.5
+column_threshold    ff_1v32_85c                 21    79.7             1574.0
+column_threshold    fs_1v08_85c                 1     65.5             65.5
+column_threshold    sf_1v08_0c                  1     70.2             70.2
+column_threshold    ss_1v08_0c                  1     79.8             79.8
+column_threshold    tt_1v20_27c                 1     77.4             77.4
+comparator_delay    ff_1v32_85c                 1     3.9              3.9
+comparator_delay    fs_1v08_85c                 1     4.1              4.1
+comparator_delay    sf_1v08_0c                  1     4.5              4.5
+comparator_delay    ss_1v08_0c                  1     3.8              3.8
+comparator_delay    tt_1v20_27c                 1     4.2              4.2
+comparator_history  ff_1v32_85c                 1     8.7              8.7
+comparator_history  fs_1v08_85c                 1     9.5              9.5
+comparator_history  sf_1v08_0c                  1     8.8              8.8
+comparator_history  ss_1v08_0c                  1     9.1              9.1
+comparator_history  tt_1v20_27c                 1     9.6              9.6
+comparator_noise    ff_1v32_85c                 1     0.2              0.2
+comparator_noise    fs_1v08_85c                 1     0.2              0.2
+comparator_noise    sf_1v08_0c                  1     0.2              0.2
+comparator_noise    ss_1v08_0c                  1     0.3              0.3
+comparator_noise    tt_1v20_27c                 1     0.2              0.2
+comparator_offset   ff_1v32_85c                 100   2.8              242.8
+comparator_offset   fs_1v08_85c                 100   2.9              248.7
+comparator_offset   sf_1v08_0c                  100   2.9              249.5
+comparator_offset   ss_1v08_0c                  100   3.1              256.4
+comparator_offset   tt_1v20_27c                 100   2.9              232.1
+count               ff_1v32_85c                 1     4.4              4.4
+count               fs_1v08_85c                 1     5.5              5.5
+count               sf_1v08_0c                  1     4.4              4.4
+count               ss_1v08_0c                  1     4.5              4.5
+count               tt_1v20_27c                 1     5.6              5.6
+function            ff_1v32_85c                 1     182.3            182.3
+function            fs_1v08_85c                 1     181.4            181.4
+function            sf_1v08_0c                  1     189.6            189.6
+function            ss_1v08_0c                  1     196.7            196.7
+function            tt_1v20_27c                 1     186.0            186.0
+leakage             ff_1v32_85c                 1     56.1             56.1
+leakage             ff_1v32_85c_vdd_logic_1.27  1     61.5             61.5
+settle              ff_1v32_85c                 1     7.3              7.3
+settle              fs_1v08_85c                 1     6.7              6.7
+settle              sf_1v08_0c                  1     6.9              6.9
+settle              ss_1v08_0c                  1     8.3              8.3
+settle              tt_1v20_27c                 1     7.3              7.3
+sizer               ff_1v32_85c                 1     18.0             18.0
+sizer               ss_1v08_0c                  1     18.6             18.6
+sizer               tt_1v20_27c                 1     18.7             18.7
+transfer            ff_1v32_85c                 1     228.5            228.5
+transfer            fs_1v08_85c                 1     235.6            235.6
+transfer            sf_1v08_0c                  1     244.1            244.1
+transfer            ss_1v08_0c                  1     270.9            270.9
+transfer            tt_1v20_27c                 21    255.1            5143.1
+wake                ff_1v32_85c                 1     68.6             68.6
+wake                fs_1v08_85c                 1     64.8             64.8
+wake                sf_1v08_0c                  1     70.3             70.3
+wake                ss_1v08_0c                  1     67.9             67.9
+wake                tt_1v20_27c                 1     66.6             66.6
+all                                             596                    10804.2
+==================  ==========================  ====  ===============  ============
 
-
-A transfer or function run takes under 3 minutes at every corner, within the
-plan's bound. The mismatch samples of ``transfer`` take 61% of the whole.
-``.ci/run`` on a clean clone of the revision that carries the replica plate
-holders took 12.0 minutes in all, with 86.9 minutes of user CPU time. With the
-comparator's offset row at every corner (500 more short runs) it took 14.5
-minutes, with 107.1 minutes of user CPU time, against the aim of 30 minutes.
+The runs add up to 180 CPU minutes, against 107 on the schematic before the
+column was drawn. A transfer run takes 3.8 to 4.5 minutes on the extracted
+column and a function run about 3.1 minutes; a column_threshold run takes
+65 to 80 seconds, so its 20 samples at ff_1v32_85c cost 26 CPU minutes. The
+whole of ``.ci/run`` (tests, this run and ``signoff run
+signoff/cim_column.toml``, whose five column runs take 77 to 82 seconds each)
+took 25.4 minutes on the clean clone, within the aim of 30 minutes.
 
 3 Records made outside CI
 =========================

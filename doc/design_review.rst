@@ -55,8 +55,9 @@ names that part, and the part stands in signoff/pending.
      - ``comparator_offset`` over 100 fixed-seed mismatch samples at every
        corner, since the offset proved worst at ff, not ss (row
        comparator_offset, still open); ``transfer`` with 20
-       mismatch samples at tt_1v20_27c (row mismatch, still open, because the
-       comparator spreads more inside the column than alone)
+       mismatch samples at tt_1v20_27c on the extracted column (row mismatch,
+       every code right); ``column_threshold`` with 20 samples at ff_1v32_85c
+       (row column_threshold_mismatch, still open)
    * - DR3
      - XSPICE defaults (1 ns delays, a 0/X/1 threshold band) make the
        comparator round trip 2.7 to 3.7 ns against a 2.5 ns half cycle, so

@@ -102,7 +102,95 @@ extracted column in every deck that holds it.
 
 ## 4 Results
 
-RESULTS
+The tables below give every row of the two sign-off configurations with its
+figure at each corner, from the whole runs of `signoff run
+signoff/abolut.toml` and `signoff run signoff/cim_column.toml` that `.ci/run`
+made on a fresh clone of the commit before the one that wrote these tables
+(its circuits, layout and benches are those here), with the limits beside
+them. In the
+Source column, "extracted column" marks a bench that simulated cim_column from
+its extracted layout with the other blocks (wordline drivers, DAC, reset
+switches, comparator and kit buffers) as schematics; "schematic" marks a bench
+that holds no column (the cell alone and the comparator benches); "layout" marks
+the drawn column's own rows; the sizer row comes from its own command bench,
+and "not run" marks a part that is not built yet. Where a row holds several
+runs at a corner (mismatch samples), the worst is given. The tables were
+written by doc/results_table.py from those runs' spec/values.csv and run
+folders.
+
+| Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | <= 0 codes | function | extracted column | 0 |  |  |  |  |
+| function | <= 0 codes | function | extracted column | 0 | 0 | 0 | 0 | 0 |
+| mac_transfer | <= 0 codes | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
+| mismatch | <= 0 codes | transfer | extracted column | 0 (worst of 20) |  |  |  |  |
+| conversion_time | <= 40 ns | transfer | extracted column |  | 30.55 |  |  |  |
+| wake_up | <= 20 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
+| wake_up_stretch | <= 10 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
+| leakage | <= 100 nA | leakage | extracted column |  |  | 65.26 |  |  |
+| energy | <= 4 pJ | transfer | extracted column | 2.764 |  |  |  |  |
+| energy_stretch | <= 2.5 pJ | transfer | extracted column | 2.764 unmet |  |  |  |  |
+| model | <= 0.25 counts | model | not run |  |  |  |  |  |
+| sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
+| logic_bench | <= 0 checks | logic | not run |  |  |  |  |  |
+| logic_reset | <= 0 outputs | logic | not run |  |  |  |  |  |
+| flow_routed | <= 0 violations | flow | not run |  |  |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | not run |  |  |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | not run |  |  |  |  |  |
+| leakage_drift | <= 2 % | leakage | extracted column |  |  | 0.05633 |  |  |
+| leakage_supply_split | <= 100 nA | leakage | extracted column |  |  | 80.34 (vdd_logic=1.27) |  |  |
+| cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
+| cell_leakage | <= 2 nA | cell | schematic |  |  | 0.8694 |  |  |
+| count | >= 19.3 mV | count | extracted column | 21.47 | 19.74 | 23.11 | 19.34 | 19.51 |
+| unit_match | -1 to 1 % | count | extracted column | -0.1802 | -0.165 | -0.2005 | -0.1802 | -0.1808 |
+| plate_settle | <= 1.5 ns | settle | extracted column | 0.8233 | 1.182 | 0.8431 | 0.9899 | 1.043 |
+| dac_settle | <= 2 ns | settle | extracted column | 1.058 | 1.491 | 0.9952 | 1.438 | 1.281 |
+| reset_residue | <= 0.0078 counts | settle | extracted column | 4.348e-07 | 7.401e-05 | 4.857e-06 | 1.329e-05 | 2.579e-05 |
+| cells_leakage | <= 40 nA | block_leakage | extracted column |  |  | 13.98 |  |  |
+| driver_leakage | <= 20 nA | block_leakage | extracted column |  |  | 19.28 |  |  |
+| converter_leakage | <= 20 nA | block_leakage | extracted column |  |  | 27.61 unmet |  |  |
+| count_latches | <= 0 rows | count | extracted column | 0 | 0 | 0 | 0 | 0 |
+| settle_latches | <= 0 rows | settle | extracted column | 0 | 0 | 0 | 0 | 0 |
+| block_leakage_latches | <= 0 rows | block_leakage | extracted column |  |  | 0 |  |  |
+| cell_latch | <= 0 nodes | cell | schematic | 0 | 0 | 0 | 0 | 0 |
+| function_latches | <= 0 rows | function | extracted column | 0 | 0 | 0 | 0 | 0 |
+| transfer_latches | <= 0 rows | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
+| wake_latches | <= 0 rows | wake | extracted column | 0 | 0 | 0 | 0 | 0 |
+| leakage_latches | <= 0 rows | leakage | extracted column |  |  | 0 |  |  |
+| function_controller | <= 0 outputs | function | extracted column | 0 | 0 | 0 | 0 | 0 |
+| transfer_controller | <= 0 outputs | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
+| wake_controller | <= 0 outputs | wake | extracted column | 0 | 0 | 0 | 0 | 0 |
+| leakage_controller | <= 0 outputs | leakage | extracted column |  |  | 0 |  |  |
+| wake_rails_discharged | <= 100 mV | wake | extracted column | 0.6792 | 0.04109 | 40.34 | 0.418 | 5.408 |
+| comparator_history | -0.5 to 0.5 mV | comparator_history | schematic | 0.2234 | 0.1257 | 0.2966 | 0.1672 | 0.1501 |
+| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | 0.2851 (worst of 20) unmet |  |  |
+| column_threshold_latches | <= 0 nodes | column_threshold | extracted column | 0 | 0 | 0 | 0 | 0 |
+| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | 0.005323 | 0.00283 | 0.0002909 | -0.01251 | 0.003966 |
+| comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.564 | 0.9558 | 0.4095 | 0.6602 | 0.791 |
+| comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.334 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
+| comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.05038 | 0.05513 | 0.05143 | 0.05064 | 0.06498 |
+
+| Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
+|---|---|---|---|---|---|---|---|---|
+| centring | <= 0.1 counts | column | layout | 0.0405 | 0.0376 | 0.0436 | 0.0405 | 0.0405 |
+| tie_distance | <= 0 violations | rules | layout | 0 |  |  |  |  |
+| wide_metal_spacing | <= 0 violations | rules | layout | 0 |  |  |  |  |
+
+The comparator noise row is an estimate from `.noise` at the end of the
+integration phase, with the reset kT/C of SL and REF added, because ngspice
+has no periodic noise analysis and its devices are silent in a transient.
+abolut ends SIGNOFF OPEN: every row that fails stands in signoff/pending with
+its reason, and cim_column ends SIGNOFF PASS. In short, the comparator's
+offset is over its 1.32 mV budget at every corner (from 1.33 mV at ss to
+2.72 mV at ff, 100 samples each), so the in-column threshold of 3 of the 20
+samples at ff_1v32_85c lies outside its share of the error budget, while every
+code of the 20 mismatch samples at tt_1v20_27c is right; the DAC drivers, the
+reset switches and the comparator leak 27.6 nA in power-down against their
+20 nA line, within the column's 100 nA; and the energy of 2.76 pJ misses its
+2.5 pJ stretch goal. The model, the logic bench, the reset test and the flow
+are not built yet.
 
 ## 5 Getting started
 
