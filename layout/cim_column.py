@@ -33,14 +33,14 @@ ROW_PITCH   = 4.8        # one cell row and one row of unit capacitors
 COL_PITCH   = 4.2        # TopMetal1 plates 2.52 wide keep 1.68 apart
 UNIT        = 2.5        # Cu, 2.5 um square
 MIM_Y       = 1.15       # MIM bottom edge above the row's base
-ARRAY_X     = 10.5       # MIM left edge of column 0
+ARRAY_X     = 10.5       # MIM left edge of slot 0
 COLUMNS     = 6        # of units
-# Columns are drawn in slot order: the three SL columns side by side, an empty
-# slot, then the three REF columns. Alternating SL and REF straps coupled
-# 37 fF between the two lines, which counts twice against the sum-line step;
-# the empty slot leaves 1.6 fF, where a VSS strap in it would load SL by 4.5 fF.
-SLOT        = {1: 0, 3: 1, 5: 2, 6: 3, 0: 4.5, 2: 5.5, 4: 6.5}
-EMPTY_COLUMN = 6          # slot 3, left empty between the SL and the REF columns
+# Columns are drawn in slot order: the three SL columns side by side, a gap of
+# two and a half column pitches, then the three REF columns. Alternating SL and
+# REF straps coupled 37 fF between the two lines, which counts twice against
+# the sum-line step; the gap leaves 0.8 fF, where a VSS strap in it would load
+# SL by 4.5 fF.
+SLOT        = {1: 0, 3: 1, 5: 2, 0: 4.5, 2: 5.5, 4: 6.5}
 SL_COLUMNS   = (1, 3, 5)
 REF_COLUMNS  = (0, 2, 4)
 CELL_COLUMN = 1
