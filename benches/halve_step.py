@@ -10,7 +10,6 @@ sim` on it and on the original give figures that can be set side by side.
 """
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -48,24 +47,22 @@ def halve_deck(text):
     return "\n".join(lines) + "\n"
 
 
+# The values.csv reader of the README's results table, so that both read a run
+# the same way.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results_table  # noqa: E402
+
+
 def read_values(path):
     """{(row, where): value} of a run's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no values file {path}")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
-            raise ValueError(f"{path}: not a values file")
-        values = {}
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != 5:
-                raise ValueError(f"{path}:{number}: {len(fields)} fields")
-            try:
-                values[(fields[0], fields[1])] = float(fields[2])
-            except ValueError:
-                raise ValueError(f"{path}:{number}: '{fields[2]}' is not a number") from None
-    return values
+    try:
+        values = results_table.read_values(path)
+    except results_table.TableError as error:
+        raise ValueError(str(error)) from None
+    return {(row, where): value
+            for row, corners in values.items()
+            for entries in corners.values()
+            for where, value, _ in entries}
 
 
 def compare(full, half):
