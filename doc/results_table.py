@@ -21,8 +21,9 @@ class TableError(Exception):
     pass
 
 
-def read_rows(config):
-    """[[spec]] rows of a configuration and of the files it includes, in order."""
+def read_rows(config, key="spec"):
+    """[[spec]] rows (or other tables) of a configuration and of the files it
+    includes, in order."""
     config = Path(config)
     if not config.is_file():
         raise TableError(f"no configuration {config}")
@@ -30,8 +31,13 @@ def read_rows(config):
     rows = []
     include = data.get("include")
     for name in [include] if isinstance(include, str) else include or []:
-        rows += read_rows(Path(name))
-    return rows + data.get("spec", [])
+        rows += read_rows(Path(name), key)
+    return rows + data.get(key, [])
+
+
+def command_benches(config):
+    """Names of the configuration's benches that run a command, not a deck."""
+    return {bench["name"] for bench in read_rows(config, "bench") if "command" in bench}
 
 
 def read_values(path):
@@ -118,7 +124,7 @@ def extracted_benches(runs):
     return found
 
 
-def render(rows, values, extracted=frozenset()):
+def render(rows, values, extracted=frozenset(), commands=frozenset()):
     lines = ["| Row | Limit | Run | Source | " + " | ".join(CORNERS) + " |",
              "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
@@ -128,8 +134,15 @@ def render(rows, values, extracted=frozenset()):
                          f"not run | " + " | ".join("" for _ in CORNERS) + " |")
             continue
         sources = sorted({entry[2] for entries in values[name].values() for entry in entries})
-        if row["figure"].split(".")[0] in extracted:
-            sources = ["extracted column" if source == "schematic" else source for source in sources]
+        bench = row["figure"].split(".")[0]
+        if bench in commands:
+            sources = ["command on the drawn layout" if source == "layout" else source
+                       for source in sources]
+        elif bench in extracted:
+            # signoff labels a deck that mixes a drawn cell with schematic blocks
+            # "schematic", and the drawn cell's own deck "layout"
+            sources = ["extracted column" if source in ("schematic", "layout") else source
+                       for source in sources]
         label = name
         cells = [cell(row, values[name].get(corner, [])) for corner in CORNERS]
         lines.append(f"| {label} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
@@ -147,7 +160,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         extracted = extracted_benches(args.runs) if args.runs else frozenset()
-        print(render(read_rows(args.config), read_values(args.values), extracted))
+        print(render(read_rows(args.config), read_values(args.values), extracted,
+                     command_benches(args.config)))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

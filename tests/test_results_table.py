@@ -132,3 +132,15 @@ def test_a_missing_run_folder_fails(tmp_path, capsys):
     config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,schematic\n")
     assert results_table.main([str(config), str(csv), "--runs", str(tmp_path / "none")]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command, label", [(False, "extracted column"),
+                                            (True, "command on the drawn layout")])
+def test_rows_of_a_drawn_cell_say_how_they_were_made(tmp_path, capsys, command, label):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,layout\n")
+    if command:
+        config.write_text(CONFIG + '\n[[bench]]\nname = "bench"\ncommand = "true"\n')
+    # a command bench is handed the extracted netlist too, so its run folder holds it
+    runs = runs_folder(tmp_path, extracted=True)
+    assert results_table.main([str(config), str(csv), "--runs", str(runs)]) == 0
+    assert f"| delay | <= 2 ns | bench | {label} |" in line(capsys.readouterr().out, "delay")
