@@ -15,6 +15,12 @@ FILL_UNITS = 8
 RULE = "* " + "=" * 78
 
 
+def continued(words, per_line):
+    """SPICE continuation lines of words, per_line to a line."""
+    for start in range(0, len(words), per_line):
+        yield "+ " + " ".join(words[start:start + per_line])
+
+
 def header(name, title, *notes):
     """The banner of a generated netlist, its generator line and its notes."""
     yield RULE
@@ -37,8 +43,7 @@ def cim_column_lines():
                       "and the replica track the cells over the capacitor corner. The column is",
                       "drawn by layout/cim_column.py, so it carries no estimated wire loads.")
     yield ".subckt cim_column"
-    for start in range(0, len(ports), 12):
-        yield "+ " + " ".join(ports[start:start + 12])
+    yield from continued(ports, 12)
     yield ""
     yield "* dummy rows, latch and plate tied to VSS"
     yield "xdummy0  VSS VSS VSS VSS VSS VSS VSS cim_cell"
@@ -121,10 +126,8 @@ def abolut_lines():
     yield "* place it beside their own cim_column, so that probes into the array start"
     yield "* at the bench's level and reach an extracted column."
     yield ".subckt abolut_periphery VDDA VSS VRST"
-    for start in range(0, len(CONTROL_PORTS), 16):
-        yield "+ " + " ".join(CONTROL_PORTS[start:start + 16])
-    for start in range(0, len(ARRAY_NETS), 16):
-        yield "+ " + " ".join(ARRAY_NETS[start:start + 16])
+    yield from continued(CONTROL_PORTS, 16)
+    yield from continued(ARRAY_NETS, 16)
     yield ""
     yield from periphery_body()
     yield ".ends abolut_periphery"
@@ -144,10 +147,8 @@ def abolut_lines():
     yield ""
     yield "* drivers, DAC, reset switches and comparator"
     yield "xperiphery VDDA VSS VRST"
-    for start in range(0, len(CONTROL_PORTS), 16):
-        yield "+ " + " ".join(CONTROL_PORTS[start:start + 16])
-    for start in range(0, len(ARRAY_NETS), 16):
-        yield "+ " + " ".join(name.lower() for name in ARRAY_NETS[start:start + 16])
+    yield from continued(CONTROL_PORTS, 16)
+    yield from continued([name.lower() for name in ARRAY_NETS], 16)
     yield "+ abolut_periphery"
     yield ".ends abolut"
 
