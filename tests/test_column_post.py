@@ -80,33 +80,27 @@ def test_wrong_code_counts_and_delays_the_first_good_code(capsys):
     assert figures["first_code_ns"] == pytest.approx(39.5, abs=0.01)
 
 
-def test_conversion_time_leaves_out_wrong_codes(capsys):
-    # the slower conversion reads wrong, so the faster one sets the time
-    code, figures, _ = run(capsys, STIMULUS, *data("column_slow_code_wrong.dat"))
+# column_slow_code_wrong: the slower conversion reads wrong, so the faster one
+#   sets the time
+# column_all_codes_wrong: no conversion reads right, so none is timed
+# column_late_valid: the second conversion goes without VALID within eight
+#   cycles, and its late VALID counts as unexpected
+# column_slow_valid: VALID within eight cycles is timed
+@pytest.mark.parametrize("waves, errors, conversion_ns", [
+    ("column_slow_code_wrong.dat", 1, 30.6),
+    ("column_all_codes_wrong.dat", 2, None),
+    ("column_late_valid.dat", 2, None),
+    ("column_slow_valid.dat", 0, 39.5),
+])
+def test_conversion_time_counts_only_right_codes_within_eight_cycles(capsys, waves, errors,
+                                                                     conversion_ns):
+    code, figures, _ = run(capsys, STIMULUS, *data(waves))
     assert code == 0
-    assert figures["errors"] == 1
-    assert figures["conversion_ns"] == pytest.approx(30.6, abs=0.01)
-
-
-def test_no_conversion_time_when_every_code_is_wrong(capsys):
-    code, figures, out = run(capsys, STIMULUS, *data("column_all_codes_wrong.dat"))
-    assert figures["errors"] == 2
-    assert "conversion_ns" not in figures
-
-
-def test_valid_past_eight_cycles_belongs_to_no_conversion(capsys):
-    # the second conversion goes without VALID and its VALID counts as unexpected
-    code, figures, _ = run(capsys, STIMULUS, *data("column_late_valid.dat"))
-    assert code == 0
-    assert figures["errors"] == 2
-    assert "conversion_ns" not in figures
-
-
-def test_valid_within_eight_cycles_is_timed(capsys):
-    code, figures, _ = run(capsys, STIMULUS, *data("column_slow_valid.dat"))
-    assert code == 0
-    assert figures["errors"] == 0
-    assert figures["conversion_ns"] == pytest.approx(39.5, abs=0.01)
+    assert figures["errors"] == errors
+    if conversion_ns is None:
+        assert "conversion_ns" not in figures
+    else:
+        assert figures["conversion_ns"] == pytest.approx(conversion_ns, abs=0.01)
 
 
 def test_wake_counts_from_the_last_release(capsys):
