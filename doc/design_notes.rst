@@ -408,6 +408,30 @@ simulation cannot be run back. ``transfer`` now runs with a print step of
 every code right (scratch run of the same deck). The cause inside ngspice was
 not found; the other whole-column decks keep their print step of 0.5 ns.
 
+1.21 Gated-rail row not measured at the release
+-----------------------------------------------
+
+The first run of ``make halve-step`` left the wake_rails_discharged row
+unmeasured: signoff judged the printed 0.68 mV at tt_1v20_27c too small against
+the row's 100 mV limit to be in mV, and asked for the figure to be marked as
+printed. The post script prints gated_rail_mv in mV, and the gated rails sit
+within a few mV of VSS at the release (0.04 to 40 mV over the five corners in
+the CI run), so the wake bench now lists gated_rail_mv under as_printed; the
+row and its limit are unchanged. The same run stopped ``make halve-step``
+after its first half, since make ends a recipe at the first failing command;
+the target now runs both halves and fails only when a figure is missing from
+either.
+
+1.22 Noise integral ending short of its band
+--------------------------------------------
+
+The comparator's noise sweep first ran from 1 kHz to fstop at 20 points a
+decade. ngspice integrates the noise up to the last point of the sweep, which
+need not fall on fstop, so the band's top was not where the deck put it, and
+its bottom left out the noise below 1 kHz. The sweep now starts six decades
+below fstop and ends 0.01% past it, so a point lands on fstop. No figure of
+the first sweep was kept.
+
 2 Run times
 ===========
 

@@ -105,15 +105,16 @@ extracted column in every deck that holds it.
 The tables below give every row of the two sign-off configurations with its
 figure at each corner, from the whole runs of `signoff run
 signoff/abolut.toml` and `signoff run signoff/cim_column.toml` that `.ci/run`
-made on a fresh clone of the commit before the one that wrote these tables
-(its circuits, layout and benches are those here), with the limits beside
-them. In the
+made on a fresh clone whose circuits, layout, benches and configurations are
+those here, with the limits beside them. In the
 Source column, "extracted column" marks a bench that simulated cim_column from
 its extracted layout with the other blocks (wordline drivers, DAC, reset
 switches, comparator and kit buffers) as schematics; "schematic" marks a bench
-that holds no column (the cell alone and the comparator benches); "layout" marks
-the drawn column's own rows; the sizer row comes from its own command bench,
-and "not run" marks a part that is not built yet. Where a row holds several
+that holds no column (the cell alone and the comparator benches); "command on
+the drawn layout" marks the rows of the project's own rule script, which reads
+the GDS; the sizer row comes from its own command bench, and "not run" marks a
+part that is not built yet. No figure comes from the model, which is not built
+yet. Where a row holds several
 runs at a corner (mismatch samples), the worst is given. The tables were
 written by doc/results_table.py from those runs' spec/values.csv and run
 folders.
@@ -174,9 +175,9 @@ folders.
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
-| centring | <= 0.1 counts | column | layout | 0.0405 | 0.0376 | 0.0436 | 0.0405 | 0.0405 |
-| tie_distance | <= 0 violations | rules | layout | 0 |  |  |  |  |
-| wide_metal_spacing | <= 0 violations | rules | layout | 0 |  |  |  |  |
+| centring | <= 0.1 counts | column | extracted column | 0.0405 | 0.0376 | 0.0436 | 0.0405 | 0.0405 |
+| tie_distance | <= 0 violations | rules | command on the drawn layout | 0 |  |  |  |  |
+| wide_metal_spacing | <= 0 violations | rules | command on the drawn layout | 0 |  |  |  |  |
 
 The comparator noise row is an estimate from `.noise` at the end of the
 integration phase, with the reset kT/C of SL and REF added, because ngspice
