@@ -61,8 +61,10 @@ crossings: all
 # Every bench at one corner with its largest time step halved, beside the same
 # run at the step that the decks give.
 HALVE_CORNER ?= $(CORNER)
+# comparator_offset is left out: its only row holds mismatch samples, which the
+# record does not run.
 BENCHES      ?= function transfer wake leakage cell count settle block_leakage \
-                comparator_delay comparator_offset comparator_noise comparator_history column_threshold
+                comparator_delay comparator_noise comparator_history column_threshold
 
 # A row that misses does not stop the record; the comparison fails when a figure
 # is missing from either run.
