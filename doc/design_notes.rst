@@ -437,90 +437,94 @@ the first sweep was kept.
 
 The table below gives the time of every bench run by corner in the whole run
 of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone,
-on 8 cores, of the revision whose circuits, layout and benches are those here, with the mismatch samples of a corner counted
-together. It was written by doc/cpu_table.py from that run's folders. Each run
-is one ngspice thread, and the run had a core for each of its parallel runs,
-so the times are close to CPU times. Every deck that holds the column
-simulates its extracted netlist. The transfer row at tt_1v20_27c holds the
-nominal run and the 20 samples of the mismatch row, the column_threshold row
-at ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and the
-comparator_offset rows the 100 samples of the offset row. The planted DAC
-fault's settle runs are not in the table.
+on 8 cores, of the revision whose circuits, layout and benches are those here,
+with the mismatch samples of a corner counted together. It was written by
+doc/cpu_table.py from that run's folders. Each run is one ngspice thread, and
+the run had a core for each of its parallel runs, so the times are close to
+CPU times. Every deck that holds the column simulates its extracted netlist.
+The transfer row at tt_1v20_27c holds the nominal run and the 20 samples of
+the mismatch row, the column_threshold row at ff_1v32_85c the nominal run and
+the 20 samples of its mismatch row, and the comparator_offset rows the 100
+samples of the offset row. The planted DAC fault's settle runs are not in the
+table.
 
 ==================  ==========================  ====  ===============  ============
 Bench               Corner                      Runs  Longest run (s)  All runs (s)
 ==================  ==========================  ====  ===============  ============
-block_leakage       ff_1v32_85c                 1     1.6              1.6
-cell                ff_1v32_85c                 1     1.6              1.6
-cell                fs_1v08_85c                 1     1.6              1.6
-cell                sf_1v08_0c                  1     1.9              1.9
+block_leakage       ff_1v32_85c                 1     2.2              2.2
+cell                ff_1v32_85c                 1     2.1              2.1
+cell                fs_1v08_85c                 1     2.0              2.0
+cell                sf_1v08_0c                  1     2.0              2.0
 cell                ss_1v08_0c                  1     1.8              1.8
-cell                tt_1v20_27c                 1     1.5              1.5
-column_threshold    ff_1v32_85c                 21    79.7             1574.0
-column_threshold    fs_1v08_85c                 1     65.5             65.5
-column_threshold    sf_1v08_0c                  1     70.2             70.2
-column_threshold    ss_1v08_0c                  1     79.8             79.8
-column_threshold    tt_1v20_27c                 1     77.4             77.4
-comparator_delay    ff_1v32_85c                 1     3.9              3.9
-comparator_delay    fs_1v08_85c                 1     4.1              4.1
-comparator_delay    sf_1v08_0c                  1     4.5              4.5
-comparator_delay    ss_1v08_0c                  1     3.8              3.8
-comparator_delay    tt_1v20_27c                 1     4.2              4.2
-comparator_history  ff_1v32_85c                 1     8.7              8.7
-comparator_history  fs_1v08_85c                 1     9.5              9.5
-comparator_history  sf_1v08_0c                  1     8.8              8.8
-comparator_history  ss_1v08_0c                  1     9.1              9.1
-comparator_history  tt_1v20_27c                 1     9.6              9.6
+cell                tt_1v20_27c                 1     1.8              1.8
+column_threshold    ff_1v32_85c                 21    84.4             1636.4
+column_threshold    fs_1v08_85c                 1     68.7             68.7
+column_threshold    sf_1v08_0c                  1     74.5             74.5
+column_threshold    ss_1v08_0c                  1     79.4             79.4
+column_threshold    tt_1v20_27c                 1     82.7             82.7
+comparator_delay    ff_1v32_85c                 1     4.6              4.6
+comparator_delay    fs_1v08_85c                 1     4.4              4.4
+comparator_delay    sf_1v08_0c                  1     4.6              4.6
+comparator_delay    ss_1v08_0c                  1     4.5              4.5
+comparator_delay    tt_1v20_27c                 1     4.3              4.3
+comparator_history  ff_1v32_85c                 1     11.6             11.6
+comparator_history  fs_1v08_85c                 1     12.4             12.4
+comparator_history  sf_1v08_0c                  1     12.4             12.4
+comparator_history  ss_1v08_0c                  1     12.5             12.5
+comparator_history  tt_1v20_27c                 1     13.0             13.0
 comparator_noise    ff_1v32_85c                 1     0.2              0.2
-comparator_noise    fs_1v08_85c                 1     0.2              0.2
+comparator_noise    fs_1v08_85c                 1     0.3              0.3
 comparator_noise    sf_1v08_0c                  1     0.2              0.2
 comparator_noise    ss_1v08_0c                  1     0.3              0.3
-comparator_noise    tt_1v20_27c                 1     0.2              0.2
-comparator_offset   ff_1v32_85c                 100   2.8              242.8
-comparator_offset   fs_1v08_85c                 100   2.9              248.7
-comparator_offset   sf_1v08_0c                  100   2.9              249.5
-comparator_offset   ss_1v08_0c                  100   3.1              256.4
-comparator_offset   tt_1v20_27c                 100   2.9              232.1
-count               ff_1v32_85c                 1     4.4              4.4
-count               fs_1v08_85c                 1     5.5              5.5
-count               sf_1v08_0c                  1     4.4              4.4
-count               ss_1v08_0c                  1     4.5              4.5
-count               tt_1v20_27c                 1     5.6              5.6
-function            ff_1v32_85c                 1     182.3            182.3
-function            fs_1v08_85c                 1     181.4            181.4
-function            sf_1v08_0c                  1     189.6            189.6
-function            ss_1v08_0c                  1     196.7            196.7
-function            tt_1v20_27c                 1     186.0            186.0
-leakage             ff_1v32_85c                 1     56.1             56.1
-leakage             ff_1v32_85c_vdd_logic_1.27  1     61.5             61.5
-settle              ff_1v32_85c                 1     7.3              7.3
-settle              fs_1v08_85c                 1     6.7              6.7
-settle              sf_1v08_0c                  1     6.9              6.9
-settle              ss_1v08_0c                  1     8.3              8.3
-settle              tt_1v20_27c                 1     7.3              7.3
-sizer               ff_1v32_85c                 1     18.0             18.0
-sizer               ss_1v08_0c                  1     18.6             18.6
-sizer               tt_1v20_27c                 1     18.7             18.7
-transfer            ff_1v32_85c                 1     228.5            228.5
-transfer            fs_1v08_85c                 1     235.6            235.6
-transfer            sf_1v08_0c                  1     244.1            244.1
-transfer            ss_1v08_0c                  1     270.9            270.9
-transfer            tt_1v20_27c                 21    255.1            5143.1
-wake                ff_1v32_85c                 1     68.6             68.6
-wake                fs_1v08_85c                 1     64.8             64.8
-wake                sf_1v08_0c                  1     70.3             70.3
-wake                ss_1v08_0c                  1     67.9             67.9
-wake                tt_1v20_27c                 1     66.6             66.6
-all                                             596                    10804.2
+comparator_noise    tt_1v20_27c                 1     0.3              0.3
+comparator_offset   ff_1v32_85c                 100   4.1              298.0
+comparator_offset   fs_1v08_85c                 100   3.3              288.8
+comparator_offset   sf_1v08_0c                  100   3.1              272.6
+comparator_offset   ss_1v08_0c                  100   3.2              264.2
+comparator_offset   tt_1v20_27c                 100   3.0              245.8
+count               ff_1v32_85c                 1     7.4              7.4
+count               fs_1v08_85c                 1     8.5              8.5
+count               sf_1v08_0c                  1     8.5              8.5
+count               ss_1v08_0c                  1     6.3              6.3
+count               tt_1v20_27c                 1     7.2              7.2
+function            ff_1v32_85c                 1     224.6            224.6
+function            fs_1v08_85c                 1     214.2            214.2
+function            sf_1v08_0c                  1     228.3            228.3
+function            ss_1v08_0c                  1     240.5            240.5
+function            tt_1v20_27c                 1     220.3            220.3
+leakage             ff_1v32_85c                 1     77.0             77.0
+leakage             ff_1v32_85c_vdd_logic_1.27  1     77.6             77.6
+settle              ff_1v32_85c                 1     10.8             10.8
+settle              fs_1v08_85c                 1     8.9              8.9
+settle              sf_1v08_0c                  1     10.9             10.9
+settle              ss_1v08_0c                  1     11.0             11.0
+settle              tt_1v20_27c                 1     13.5             13.5
+sizer               ff_1v32_85c                 1     21.5             21.5
+sizer               ss_1v08_0c                  1     20.1             20.1
+sizer               tt_1v20_27c                 1     20.9             20.9
+transfer            ff_1v32_85c                 1     286.4            286.4
+transfer            fs_1v08_85c                 1     267.1            267.1
+transfer            sf_1v08_0c                  1     298.5            298.5
+transfer            ss_1v08_0c                  1     315.2            315.2
+transfer            tt_1v20_27c                 21    299.0            5585.0
+wake                ff_1v32_85c                 1     63.6             63.6
+wake                fs_1v08_85c                 1     72.7             72.7
+wake                sf_1v08_0c                  1     69.4             69.4
+wake                ss_1v08_0c                  1     72.8             72.8
+wake                tt_1v20_27c                 1     77.4             77.4
+all                                             596                    11954.6
 ==================  ==========================  ====  ===============  ============
 
-The runs add up to 180 CPU minutes, against 107 on the schematic before the
-column was drawn. A transfer run takes 3.8 to 4.5 minutes on the extracted
-column and a function run about 3.1 minutes; a column_threshold run takes
-65 to 80 seconds, so its 20 samples at ff_1v32_85c cost 26 CPU minutes. The
+The runs add up to 199 CPU minutes, against 107 on the schematic before the
+column was drawn. A transfer run takes 4.5 to 5.3 minutes on the extracted
+column and a function run 3.6 to 4.0 minutes; a column_threshold run takes
+69 to 84 seconds, so its 20 samples at ff_1v32_85c cost 27 CPU minutes. The
 whole of ``.ci/run`` (tests, this run and ``signoff run
-signoff/cim_column.toml``, whose five column runs take 77 to 82 seconds each)
-took 25.4 minutes on the clean clone, within the aim of 30 minutes.
+signoff/cim_column.toml``, whose five column runs take 85 to 88 seconds each)
+took 28.0 minutes on the clean clone, within the aim of 30 minutes. An
+earlier clean-clone run of the same circuits and benches took 25.4 minutes
+with 180 CPU minutes, so the run time varies by about 10% from run to run,
+and the margin to 30 minutes is small.
 
 3 Records made outside CI
 =========================
