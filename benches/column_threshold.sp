@@ -113,9 +113,10 @@ end
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
-* Sixteen halvings of the 30 V range leave 0.5 mV of VINJ, under 1 uV on SL.
+* Twelve halvings of the 30 V range leave 7.3 mV of VINJ, about 13 uV (under
+* 0.001 count) on SL.
 let step = 0
-while step < 16
+while step < 12
   let middle = (lower + upper)/2
   alterparam inject = $&middle
   reset

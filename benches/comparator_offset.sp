@@ -79,11 +79,11 @@ end
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
-* Fourteen halvings leave 1.2 uV of the 20 mV range.
+* Eleven halvings leave 10 uV of the 20 mV range, under 1% of the offset's sigma.
 let lower = -range
 let upper = range
 let step = 0
-while step < 14
+while step < 11
   let middle = (lower + upper)/2
   let half_difference = middle/2
   alter VDIFFP dc = $&half_difference

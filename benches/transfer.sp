@@ -12,6 +12,26 @@ abolut transfer: sums 0 to 16 back to back through the whole column
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/transfer.stim"]
 + lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
 
+* Every latch starts at one from the operating point, as the stimulus's preset
+* line says, so the run spends no cycles on writes. The function bench writes
+* through the bit lines.
+.ic v(xarray.xrow0.q)={vdd}  v(xarray.xrow0.qb)=0
+.ic v(xarray.xrow1.q)={vdd}  v(xarray.xrow1.qb)=0
+.ic v(xarray.xrow2.q)={vdd}  v(xarray.xrow2.qb)=0
+.ic v(xarray.xrow3.q)={vdd}  v(xarray.xrow3.qb)=0
+.ic v(xarray.xrow4.q)={vdd}  v(xarray.xrow4.qb)=0
+.ic v(xarray.xrow5.q)={vdd}  v(xarray.xrow5.qb)=0
+.ic v(xarray.xrow6.q)={vdd}  v(xarray.xrow6.qb)=0
+.ic v(xarray.xrow7.q)={vdd}  v(xarray.xrow7.qb)=0
+.ic v(xarray.xrow8.q)={vdd}  v(xarray.xrow8.qb)=0
+.ic v(xarray.xrow9.q)={vdd}  v(xarray.xrow9.qb)=0
+.ic v(xarray.xrow10.q)={vdd} v(xarray.xrow10.qb)=0
+.ic v(xarray.xrow11.q)={vdd} v(xarray.xrow11.qb)=0
+.ic v(xarray.xrow12.q)={vdd} v(xarray.xrow12.qb)=0
+.ic v(xarray.xrow13.q)={vdd} v(xarray.xrow13.qb)=0
+.ic v(xarray.xrow14.q)={vdd} v(xarray.xrow14.qb)=0
+.ic v(xarray.xrow15.q)={vdd} v(xarray.xrow15.qb)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,11 +45,11 @@ save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xarray.xrow8.q) v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q)
 + v(xarray.xrow12.q) v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
 
-* 142 stimulus lines, one a cycle. The first argument also sets the first
+* 126 stimulus lines, one a cycle. The first argument also sets the first
 * steps that ngspice takes: at 0.5 ns, mismatch sample 6 at tt_1v20_27c stopped
 * at 0.85 ns on "Timestep too small"; at 0.1 ns it runs through (design notes,
 * 1.20). The largest step stays 0.5 ns.
-tran 0.1n 710n 0 0.5n
+tran 0.1n 630n 0 0.5n
 
 * probes under plain names, which stay when an extracted array renames its nets
 let latch0  = v(xarray.xrow0.q)

@@ -379,6 +379,48 @@ def test_command_line_exit_status():
 
 
 # ------------------------------------------------------------------------------
+# Weights preset by the deck
+# ------------------------------------------------------------------------------
+def preset_stimulus(tmp_path, preset_lines):
+    # The same weights as the write pulses of column.stim, given as a preset
+    text = STIMULUS.read_text()
+    text = text.replace("1 1 0 0000 00ff 1 0 -", "1 1 0 0000 0000 1 1 -")
+    text = text.replace("1 0 0 0000 ff00 0 1 -", "1 0 0 0000 0000 1 1 -")
+    text = "".join(f"{line}\n" for line in preset_lines) + text
+    path = tmp_path / "preset.stim"
+    path.write_text(text)
+    return path
+
+
+def test_preset_weights_stand_for_the_writes(capsys, tmp_path):
+    stimulus = preset_stimulus(tmp_path, ["# preset 00ff"])
+    code, figures, _ = run(capsys, stimulus, *data("column_later_worst.dat"))
+    assert code == 0
+    assert figures["latch_errors"] == 0
+    code, figures, err = run(capsys, stimulus, *data("column_latch_lost.dat"))
+    assert code != 0 and figures["latch_errors"] == 1
+    assert "row 5 latch" in err
+
+
+def test_preset_against_the_latches_fails(capsys, tmp_path):
+    # Rows 0 to 7 sit at VDDA, so a preset of 0f0f is wrong in rows 4 to 11
+    stimulus = preset_stimulus(tmp_path, ["# preset 0f0f"])
+    code, figures, err = run(capsys, stimulus, *data("column_later_worst.dat"))
+    assert code != 0
+    assert figures["latch_errors"] == 8
+    assert "row 4 latch" in err and "row 11 latch" in err
+
+
+@pytest.mark.parametrize("lines", [["# preset 0ff"], ["# preset 00fg"], ["# preset"],
+                                   ["# preset 00ff", "# preset 00ff"]])
+def test_garbled_preset_fails(capsys, tmp_path, lines):
+    code, figures, err = run(capsys, preset_stimulus(tmp_path, lines),
+                             *data("column_later_worst.dat"))
+    assert code != 0 and not figures
+    assert "preset" in err
+
+
+# ------------------------------------------------------------------------------
 # Committed cases
 # ------------------------------------------------------------------------------
 def test_cases_match_their_script(tmp_path):

@@ -69,7 +69,7 @@ def test_write_during_a_conversion_fails():
 def test_read_before_write_fails():
     stimulus = make_stimulus.Stimulus()
     stimulus.reset()
-    stimulus.idle(1)
+    stimulus.idle(3)
     stimulus.convert([0x0001])
     with pytest.raises(make_stimulus.StimulusError, match="read before written"):
         stimulus.finish()
@@ -88,3 +88,36 @@ def test_unknown_case_fails(tmp_path, capsys):
     with pytest.raises(SystemExit) as error:
         make_stimulus.main([str(tmp_path / "nothing.stim")])
     assert error.value.code != 0
+
+
+# The controller leaves reset two edges after RST_N rises, raises READY at the
+# third and takes a START at the fourth.
+@pytest.mark.parametrize("idle, taken", [(2, False), (3, True)])
+def test_start_after_reset_waits_for_the_synchroniser(idle, taken):
+    stimulus = make_stimulus.Stimulus()
+    stimulus.preset_weights(0x0001)
+    stimulus.reset()
+    stimulus.idle(idle)
+    stimulus.convert([0x0001])
+    if taken:
+        assert stimulus.finish().expected() == [1]
+    else:
+        with pytest.raises(make_stimulus.StimulusError, match="START not taken"):
+            stimulus.finish()
+
+
+def test_preset_weights_give_the_codes_and_a_header_line():
+    stimulus = make_stimulus.Stimulus()
+    stimulus.preset_weights(0x00F0)
+    stimulus.reset()
+    stimulus.idle(3)
+    stimulus.convert([0x0FF0, 0x000F])
+    assert stimulus.finish().expected() == [4, 0]
+    assert "# preset 00f0\n" in stimulus.render("preset")
+
+
+def test_preset_after_the_first_line_fails():
+    stimulus = make_stimulus.Stimulus()
+    stimulus.reset()
+    with pytest.raises(make_stimulus.StimulusError, match="preset"):
+        stimulus.preset_weights(0xFFFF)

@@ -81,6 +81,24 @@ def read_stimulus(path):
     return lines
 
 
+def read_preset(path):
+    """Weights that the deck sets by initial conditions, from a '# preset' line, or None."""
+    preset = None
+    for number, text in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = text.split()
+        if fields[:2] != ["#", "preset"]:
+            continue
+        try:
+            if preset is not None:
+                raise ValueError("a second preset line")
+            if len(fields) != 3 or len(fields[2]) != 4:
+                raise ValueError("not four hex digits")
+            preset = int(fields[2], 16)
+        except ValueError as error:
+            raise ColumnError(f"{path}:{number}: garbled preset ({error}): {text}") from None
+    return preset
+
+
 def weight_writes(lines):
     """(line index, row, weight) for every WWL pulse with the bit lines driven apart."""
     writes = []
@@ -206,8 +224,9 @@ class Conversion:
 
 
 class Column:
-    def __init__(self, lines, waves):
+    def __init__(self, lines, waves, preset=None):
         self.lines = lines
+        self.preset = preset
         self.waves = waves
         self.time = waves["time"]
         self.logic_high = float(np.max(waves["clk"]))
@@ -227,6 +246,8 @@ class Column:
     def weights_before(self, instant):
         """Weight of every row as written by pulses that ended before instant."""
         weights = [None] * ROWS
+        if self.preset is not None:
+            weights = [(self.preset >> row) & 1 for row in range(ROWS)]
         for line, row, weight in self.writes:
             if line < len(self.edges) and self.edges[line] + self.period < instant:
                 weights[row] = weight
@@ -478,7 +499,7 @@ def measure(args):
         if not folder:
             raise ColumnError("SIGNOFF_DIR is not set and no --data was given")
         data = Path(folder) / "column.dat"
-    column = Column(lines, read_waveforms(data, required_columns(args)))
+    column = Column(lines, read_waveforms(data, required_columns(args)), read_preset(args.stimulus))
     column.check_coverage()
 
     if args.leakage is not None:

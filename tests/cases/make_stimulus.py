@@ -64,6 +64,7 @@ class Stimulus:
     def __init__(self):
         self.lines = []
         self.pd = 0
+        self.preset = None
 
     def add(self, **fields):
         self.lines.append(Line(pd=self.pd, **fields))
@@ -79,6 +80,12 @@ class Stimulus:
 
     def power_down(self, pd):
         self.pd = pd
+
+    def preset_weights(self, pattern):
+        """Weights that the deck sets by initial conditions on the latch nodes."""
+        if self.lines:
+            raise StimulusError("weights can be preset only before the first line")
+        self.preset = pattern
 
     def write(self, pattern, order=None):
         """Writes every row, one WWL pulse each, with the bit lines set up a cycle ahead."""
@@ -113,12 +120,20 @@ class Stimulus:
     def finish(self):
         """Replays the controller and the weights, and marks each conversion taken."""
         pda, ready, step = 1, 0, 0
+        synchronised = 2
         weights = [None] * ROWS
+        if self.preset is not None:
+            weights = [(self.preset >> row) & 1 for row in range(ROWS)]
         busy_until = -1
         for index, line in enumerate(self.lines):
             taken = False
+            # RST_N leaves reset through two flops, so the controller stays in
+            # reset for the first two edges that see it high.
             if not line.rst_n:
                 pda, ready, step = 1, 0, 0
+                synchronised = 0
+            elif synchronised < 2:
+                synchronised += 1
             elif line.pd or pda:
                 pda, ready, step = line.pd, int(not line.pd), 0
             elif step == 0:
@@ -160,6 +175,8 @@ class Stimulus:
             "# Line k is in force at the k-th rising edge of CLK, counted from 0.",
             "# rst_n pd start act wwl bl blb expect",
         ]
+        if self.preset is not None:
+            header.append(f"# preset {self.preset:04x}")
         return "\n".join(header + [line.text() for line in self.lines]) + "\n"
 
 
@@ -190,9 +207,11 @@ def function_case():
 
 def transfer_case():
     generator = random.Random(ROW_SEED)
+    # The deck sets every latch to one, so the run spends no cycles on writes
     stimulus = Stimulus()
+    stimulus.preset_weights(0xFFFF)
     stimulus.reset()
-    stimulus.write(0xFFFF)
+    stimulus.idle(3)
     stimulus.convert(varied_rows(total, generator) for total in TRANSFER_ORDER)
     stimulus.idle(2)
     return stimulus.finish()
