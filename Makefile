@@ -8,7 +8,8 @@ PYTHON  ?= python3
 CONFIG  := signoff/abolut.toml
 CORNER  ?= tt_1v20_27c
 
-.PHONY: all python-packages netlists test pytest conversion crossings halve-step signoff clean
+.PHONY: all python-packages netlists test pytest conversion crossings halve-step energy-split \
+        signoff clean
 
 all: python-packages netlists cosim
 
@@ -74,6 +75,10 @@ halve-step: all
 	-signoff sim build/halve_step/abolut.toml $(BENCHES) --corner $(HALVE_CORNER) --samples 0 -j 4 --out build/halve_step/half
 	$(PYTHON) benches/halve_step.py --compare build/halve_step/full/spec/values.csv build/halve_step/half/spec/values.csv > build/halve_step/compare.txt
 	cat build/halve_step/compare.txt
+
+# Energy of one conversion split by block, at the typical corner
+energy-split: all
+	signoff sim benches/records.toml energy --corner $(CORNER) --samples 0 --out build/energy
 
 signoff: all
 	signoff run $(CONFIG)
