@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
 # results_table.py
-# Results table of the README from a sign-off run
+# Results tables of the README and datasheet from a run
 # ==============================================================================
 """Print the rows of a signoff configuration with the figures of one run."""
 
@@ -124,18 +124,28 @@ def extracted_benches(runs):
     return found
 
 
-def render(rows, values, extracted=frozenset(), commands=frozenset()):
-    lines = ["| Row | Limit | Run | Source | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|---|" + "---|" * len(CORNERS)]
+# Command benches that make their figures from something other than a deck
+COMMAND_SOURCES = {
+    "model": "model against extracted column",
+    "logic": "RTL in Icarus",
+    "flow": "routed control",
+}
+
+
+def table(rows, values, extracted=frozenset(), commands=frozenset()):
+    """Header and one list of cells a row."""
+    header = ["Row", "Limit", "Run", "Source"] + list(CORNERS)
+    body = []
     for row in rows:
         name = row["name"]
+        bench = row["figure"].split(".")[0]
         if name not in values:
-            lines.append(f"| {name} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
-                         f"not run | " + " | ".join("" for _ in CORNERS) + " |")
+            body.append([name, limit_text(row), bench, "not run"] + ["" for _ in CORNERS])
             continue
         sources = sorted({entry[2] for entries in values[name].values() for entry in entries})
-        bench = row["figure"].split(".")[0]
-        if bench in commands:
+        if bench in commands and bench in COMMAND_SOURCES:
+            sources = [COMMAND_SOURCES[bench]]
+        elif bench in commands:
             sources = ["command on the drawn layout" if source == "layout" else source
                        for source in sources]
         elif bench in extracted:
@@ -143,10 +153,24 @@ def render(rows, values, extracted=frozenset(), commands=frozenset()):
             # "schematic", and the drawn cell's own deck "layout"
             sources = ["extracted column" if source in ("schematic", "layout") else source
                        for source in sources]
-        label = name
         cells = [cell(row, values[name].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {label} | {limit_text(row)} | {row['figure'].split('.')[0]} | "
-                     f"{', '.join(sources)} | " + " | ".join(cells) + " |")
+        body.append([name, limit_text(row), bench, ", ".join(sources)] + cells)
+    return header, body
+
+
+def render(rows, values, extracted=frozenset(), commands=frozenset()):
+    header, body = table(rows, values, extracted, commands)
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in body]
+    return "\n".join(lines)
+
+
+def render_rst(rows, values, extracted=frozenset(), commands=frozenset()):
+    header, body = table(rows, values, extracted, commands)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {text}" if text else "     -" for text in cells[1:]]
     return "\n".join(lines)
 
 
@@ -157,10 +181,13 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path,
                         help="the run's spec folder; benches that simulated an extracted cell "
                              "are labelled 'extracted column'")
+    parser.add_argument("--format", choices=("markdown", "rst"), default="markdown",
+                        help="a Markdown table for the README or a list-table for the datasheet")
     args = parser.parse_args(argv)
     try:
         extracted = extracted_benches(args.runs) if args.runs else frozenset()
-        print(render(read_rows(args.config), read_values(args.values), extracted,
+        writer = render_rst if args.format == "rst" else render
+        print(writer(read_rows(args.config), read_values(args.values), extracted,
                      command_benches(args.config)))
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)

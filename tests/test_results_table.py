@@ -144,3 +144,31 @@ def test_rows_of_a_drawn_cell_say_how_they_were_made(tmp_path, capsys, command, 
     runs = runs_folder(tmp_path, extracted=True)
     assert results_table.main([str(config), str(csv), "--runs", str(runs)]) == 0
     assert f"| delay | <= 2 ns | bench | {label} |" in line(capsys.readouterr().out, "delay")
+
+
+# ------------------------------------------------------------------------------
+# Datasheet format and command benches
+# ------------------------------------------------------------------------------
+def test_rst_table_holds_the_same_cells(tmp_path, capsys):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,2.5,ns,schematic\n"
+                                  "gain,ss_1v08_0c,45,dB,schematic\n")
+    assert results_table.main([str(config), str(csv), "--format", "rst"]) == 0
+    text = capsys.readouterr().out
+    assert text.startswith(".. list-table::\n   :header-rows: 1\n")
+    lines = text.splitlines()
+    delay = lines.index("   * - delay")
+    assert lines[delay + 1:delay + 6] == ["     - <= 2 ns", "     - bench", "     - schematic",
+                                          "     - 2.5 unmet", "     -"]
+    gain = lines.index("   * - gain")
+    assert lines[gain + 5] == "     - 45"
+
+
+@pytest.mark.parametrize("bench, label", [("model", "model against extracted column"),
+                                          ("logic", "RTL in Icarus"),
+                                          ("flow", "routed control")])
+def test_command_benches_name_their_source(tmp_path, capsys, bench, label):
+    config, csv = write(tmp_path, "delay,tt_1v20_27c,1.0,ns,configured\n")
+    config.write_text(CONFIG.replace("bench.delay_ns", f"{bench}.delay_ns")
+                      + f'\n[[bench]]\nname = "{bench}"\ncommand = "true"\n')
+    assert results_table.main([str(config), str(csv)]) == 0
+    assert f"| delay | <= 2 ns | {bench} | {label} |" in line(capsys.readouterr().out, "delay")
