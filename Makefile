@@ -9,7 +9,7 @@ CONFIG  := signoff/abolut.toml
 CORNER  ?= tt_1v20_27c
 
 .PHONY: all python-packages netlists test pytest conversion crossings halve-step energy-split \
-        signoff clean
+        plots signoff clean
 
 all: python-packages netlists cosim
 
@@ -79,6 +79,10 @@ halve-step: all
 # Energy of one conversion split by block, at the typical corner
 energy-split: all
 	signoff sim benches/records.toml energy --corner $(CORNER) --samples 0 --out build/energy
+
+# Datasheet plots from the last whole run of signoff/abolut.toml; committed
+plots: python-packages
+	$(PYTHON) doc/plots.py --runs build/signoff/abolut/spec --out doc
 
 signoff: all
 	signoff run $(CONFIG)
