@@ -15,7 +15,7 @@ XIP    clkb CLK  VDD  VDD  sg13_lv_pmos w=0.52u l=0.13u        $ 5 kOhm, the res
 XT     tail clkb VDD  VDD  sg13_lv_pmos w=2.88u l=0.20u ng=2   $ 100 uA at 0.15 V drop (sizer query strongarm.XT); low current for gm/ID
 
 * input pair
-XP1    dp   INP  tail VDD  sg13_lv_pmos w=32.8u l=0.21u ng=16  $ 6.9 um2, 0.85 mV sigma VT (sizer query strongarm.XP1)
+XP1    dp   INP  tail VDD  sg13_lv_pmos w=32.8u l=0.21u ng=16  $ 6.9 um2, 0.88 mV sigma VT by the ss fit; kept under the query's 35.5 um for the count floor (sizer query strongarm.XP1)
 XP2    dm   INM  tail VDD  sg13_lv_pmos w=32.8u l=0.21u ng=16  $ as XP1
 
 * cross-coupled pair

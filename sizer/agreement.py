@@ -59,7 +59,7 @@ def draw_queries(tables_by_kind, vdd, corner_name, count=QUERIES, seed=SEED):
             limits.update(ro={"min": 0.98 / reference["gds"]}, gm={"min": 0.9 * reference["gm"]})
         elif mode == "noise":
             limits.update(length=length, gm={"min": 0.9 * reference["gm"]},
-                          noise={"max": 1.02 * np.sqrt(reference["sid"])})
+                          noise={"max": 1.02 * np.sqrt(reference["noise_psd"])})
         else:
             limits.update(length=length, vgs={"max": vgs})
 

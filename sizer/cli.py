@@ -11,6 +11,9 @@ from pathlib import Path
 from . import agreement, benchmark, confirm, corner, mismatch, queries, search, spice
 from .errors import SimulationError, SizerError
 
+# A limit that ngspice misses by more than this fails the size command
+MISS_TOLERANCE_PCT = agreement.TOLERANCE_PCT
+
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -68,24 +71,42 @@ def command_size(args):
                          limits=_limits(args), fingers=args.fingers)
     folder = corner.corner_folder(args.corner, args.tables)
     table = corner.load_corner(folder, args.type)
-    avt = mismatch.load_avt(folder, args.type) if "sigma_vt" in query.limits else None
+    avt = mismatch.load_avt(folder, args.type, args.corner) if "sigma_vt" in query.limits else None
     answer = search.size(table, query, avt)
 
+    frequency = _si(table.noise_frequency, "Hz")
     rows = [("W", f"{answer.w:.2f} um"), ("L", f"{answer.l:.2f} um"), ("fingers", f"{answer.ng}"),
             ("area", f"{answer.area:.4g} um2"), ("VGS", f"{answer.vgs:.4f} V"),
             ("IDS", _si(answer.ids, "A")), ("gm", _si(answer.gm, "S")), ("ro", _si(answer.ro, "Ohm")),
-            ("noise", _si(answer.noise, "A/rtHz")), ("vnoise", _si(answer.vnoise, "V/rtHz")),
+            ("noise", f"{_si(answer.noise, 'A/rtHz')} at {frequency}"),
+            ("vnoise", f"{_si(answer.vnoise, 'V/rtHz')} at {frequency}"),
             ("sigma VT", _si(answer.sigma_vt, "V"))]
+    misses = {}
     if not args.no_confirm:
         measured = confirm.operating_points([answer.device(query)], table.meta["header"],
-                                            Path(folder) / "size", "size")[0]
+                                            Path(folder) / "size", "size",
+                                            noise_frequency=table.noise_frequency)[0]
+        simulated = search.measured_metrics(measured)
         errors = search.errors(answer, measured)
-        rows += [("IDS ngspice", _si(measured["ids"], "A")), ("gm ngspice", _si(measured["gm"], "S")),
-                 ("IDS error", f"{errors['ids_error_pct']:+.3f} %"),
-                 ("gm error", f"{errors['gm_error_pct']:+.3f} %")]
+        units = {"ids": "A", "gm": "S", "ro": "Ohm", "noise": "A/rtHz", "vnoise": "V/rtHz"}
+        for name, unit in units.items():
+            rows.append((f"{name} ngspice", f"{_si(simulated[name], unit):<16} error "
+                                            f"{errors[f'{name}_error_pct']:+.3f} %"))
+        misses = search.limit_misses(query, measured)
+        for name, miss in misses.items():
+            bounds = " ".join(f"{side} {_si(bound, units[name])}"
+                              for side, bound in query.limits[name].as_dict().items())
+            verdict = "met" if miss == 0 else f"missed by {miss:.3f} %"
+            rows.append((f"{name} limit", f"{bounds}, in ngspice {verdict}"))
     print(f"{args.type} at corner {args.corner}, VDS {args.vds:g} V, IDS {_si(args.ids, 'A')}")
     for name, value in rows:
-        print(f"  {name:<12} {value}")
+        print(f"  {name:<14} {value}")
+
+    # The tables hold ngspice to within a few percent, so only a larger miss fails
+    worst = max(misses.values(), default=0.0)
+    if not worst <= MISS_TOLERANCE_PCT:
+        names = ", ".join(name for name, miss in misses.items() if not miss <= MISS_TOLERANCE_PCT)
+        raise SizerError(f"ngspice misses the {names} limit by more than {MISS_TOLERANCE_PCT:g} %")
     return 0
 
 
@@ -110,6 +131,16 @@ def command_record(args):
 # Parser
 # ------------------------------------------------------------------------------
 
+class Once(argparse.Action):
+    """Stores an option that may be given once, since a repeat would silently win."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        if getattr(namespace, f"_seen_{self.dest}", False):
+            parser.error(f"{option_string} is given more than once")
+        setattr(namespace, f"_seen_{self.dest}", True)
+        setattr(namespace, self.dest, values)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m sizer",
                                   description="Table look-up sizer for sg13_lv_nmos and sg13_lv_pmos")
@@ -128,14 +159,14 @@ def parser():
     size = commands.add_parser("size", parents=[common], help="size one device and confirm it by ngspice")
     size.add_argument("--type", required=True, choices=("nmos", "pmos"))
     size.add_argument("--corner", default="tt", choices=corners)
-    size.add_argument("--vds", required=True, type=si_number, help="|VDS| in V")
-    size.add_argument("--ids", required=True, type=si_number, help="|IDS| in A")
-    size.add_argument("--length", type=si_number, help="fixed L in um")
-    size.add_argument("--fingers", type=int, help="fixed finger count (default: fewest that work)")
+    size.add_argument("--vds", required=True, type=si_number, action=Once, help="|VDS| in V")
+    size.add_argument("--ids", required=True, type=si_number, action=Once, help="|IDS| in A")
+    size.add_argument("--length", type=si_number, action=Once, help="fixed L in um")
+    size.add_argument("--fingers", type=int, action=Once, help="fixed finger count (default: fewest that work)")
     for name, unit in search.LIMITS.items():
         flag = name.replace("_", "-")
-        size.add_argument(f"--{flag}-min", type=si_number, dest=f"{name}_min", metavar=unit)
-        size.add_argument(f"--{flag}-max", type=si_number, dest=f"{name}_max", metavar=unit)
+        size.add_argument(f"--{flag}-min", type=si_number, action=Once, dest=f"{name}_min", metavar=unit)
+        size.add_argument(f"--{flag}-max", type=si_number, action=Once, dest=f"{name}_max", metavar=unit)
     size.add_argument("--no-confirm", action="store_true", help="skip the ngspice operating point")
     size.set_defaults(run=command_size)
 
@@ -143,7 +174,7 @@ def parser():
     bench.add_argument("--queries", type=int, default=agreement.QUERIES)
     bench.set_defaults(run=command_agreement)
 
-    timing = commands.add_parser("benchmark", parents=[common], help="query time and table size against ngspice")
+    timing = commands.add_parser("benchmark", parents=[common], help="look-up time against warm ngspice operating points")
     timing.add_argument("--corner", default="tt", choices=corners)
     timing.set_defaults(run=command_benchmark)
 

@@ -39,7 +39,7 @@ def fill_corner(corner, header, folder, with_mismatch=True):
             raw.unlink()
 
     if with_mismatch:
-        fits = {kind: mismatch.run(kind, header, folder / "spice") for kind in spice.DEVICE_TYPES}
+        fits = {kind: mismatch.run(kind, header, folder / "spice", corner) for kind in spice.DEVICE_TYPES}
         mismatch.save(fits, folder)
         for kind, fit in fits.items():
             summary["devices"][kind]["avt_v_um"] = fit["avt_v_um"]

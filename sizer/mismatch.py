@@ -9,13 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .errors import SimulationError, TableError
+from .errors import SimulationError, SizerError, TableError
 
 # Geometries (W, L in um) stay off minimum length, where the 2 nm length
 # mismatch adds a roll-off term that Pelgrom's law does not hold.
 GEOMETRIES = ((0.5, 0.5), (1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (0.6, 2.4), (2.4, 0.6))
 SAMPLES = 150
-SEED = 20150930
+
+# One fixed seed per corner, so that the corners' fits draw independent samples
+SEEDS = {"tt": 20150930, "ss": 20150931, "ff": 20150932}
 
 VDS = 0.05
 VGS_SWEEP = (0.0, 1.0, 0.005)
@@ -24,7 +26,13 @@ VGS_SWEEP = (0.0, 1.0, 0.005)
 CRITICAL_CURRENT = {"nmos": 100e-9, "pmos": 30e-9}
 
 
-def mismatch_deck(kind, header, raw_name, seed=SEED):
+def corner_seed(corner):
+    if corner not in SEEDS:
+        raise SizerError(f"no mismatch seed for corner '{corner}' (known: {', '.join(SEEDS)})")
+    return SEEDS[corner]
+
+
+def mismatch_deck(kind, header, raw_name, seed):
     model, inner = spice.device_model(kind)
     sign = 1 if kind == "nmos" else -1
     lines = [f"sizer mismatch runs of {model}", header.rstrip(), f".option seed={seed}", ""]
@@ -63,11 +71,12 @@ def pelgrom_fit(areas, sigmas):
     return float(np.sum(x * sigmas) / np.sum(x * x))
 
 
-def run(kind, header, folder):
+def run(kind, header, folder, corner):
     _, inner = spice.device_model(kind)
+    seed = corner_seed(corner)
     folder = Path(folder)
     name = f"mismatch_{kind}"
-    spice.run_deck(mismatch_deck(kind, spice.mismatch_header(header), f"{name}.raw"), folder, name)
+    spice.run_deck(mismatch_deck(kind, spice.mismatch_header(header), f"{name}.raw", seed), folder, name)
     plotname, vectors = spice.read_raw(folder / f"{name}.raw")[-1]
     if "DC" not in plotname:
         raise SimulationError(f"mismatch run of {kind} gave a '{plotname}' plot")
@@ -87,7 +96,7 @@ def run(kind, header, folder):
                        "sigma_vt": float(np.std(thresholds, ddof=1))})
 
     avt = pelgrom_fit([g["width"] * g["length"] for g in groups], [g["sigma_vt"] for g in groups])
-    return {"device": kind, "avt_v_um": avt, "seed": SEED, "vds": VDS,
+    return {"device": kind, "corner": corner, "avt_v_um": avt, "seed": seed, "vds": VDS,
             "critical_current_per_square": CRITICAL_CURRENT[kind], "geometries": groups}
 
 
@@ -97,15 +106,20 @@ def save(results, folder):
     return path
 
 
-def load_avt(folder, kind):
+def load_avt(folder, kind, corner):
+    """A_VT (V um) of one device type from the Pelgrom fit of a corner's tables."""
     path = Path(folder) / "mismatch.json"
     if not path.is_file():
         raise TableError(f"no Pelgrom fit at {path}; fill the tables with 'make tables'")
     try:
-        results = json.loads(path.read_text())
-        avt = float(results[kind]["avt_v_um"])
-    except (ValueError, KeyError, TypeError) as exc:
-        raise TableError(f"Pelgrom fit {path} is unreadable ({exc})") from exc
-    if not np.isfinite(avt) or avt <= 0:
-        raise TableError(f"Pelgrom fit {path} holds A_VT {avt} for {kind}")
-    return avt
+        fit = json.loads(path.read_text())[kind]
+        avt = fit["avt_v_um"]
+        fitted_at = fit["corner"]
+    except (ValueError, KeyError, TypeError, UnicodeDecodeError) as exc:
+        raise TableError(f"Pelgrom fit {path} is unreadable ({type(exc).__name__}: {exc}); "
+                         f"fill the tables again") from exc
+    if fitted_at != corner:
+        raise TableError(f"Pelgrom fit {path} was made at corner '{fitted_at}', not '{corner}'")
+    if isinstance(avt, bool) or not isinstance(avt, (int, float)) or not np.isfinite(avt) or avt <= 0:
+        raise TableError(f"Pelgrom fit {path} holds A_VT {avt!r} for {kind}, not a positive number")
+    return float(avt)

@@ -87,7 +87,7 @@ def solve(entries, tables_root):
                 table = corner.load_corner(folder, query.type)
                 avt = None
                 if any("sigma_vt" in e["query"].limits for e in group if e["query"].type == query.type):
-                    avt = mismatch.load_avt(folder, query.type)
+                    avt = mismatch.load_avt(folder, query.type, corner_name)
                 loaded[query.type] = (table, avt)
             table, avt = loaded[query.type]
             try:

@@ -20,7 +20,7 @@ MIN_WIDTH_UM = 0.15
 MIN_LENGTH_UM = 0.13
 FINGER_STEPS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 
-COARSE_WIDTHS = 64
+WIDTH_SAMPLES = 64
 COARSE_LENGTHS = 40
 
 # Quantities that a limit can bound, with their units
@@ -146,6 +146,12 @@ def _spread(first, last, count):
     return np.unique(np.round(np.geomspace(first, last, count)).astype(int))
 
 
+def _one_sided(name, limit):
+    """A limit split into conditions of one bound each, (name, side, bound)."""
+    return [(name, side, bound) for side, bound in (("min", limit.min), ("max", limit.max))
+            if bound is not None]
+
+
 class Search:
     def __init__(self, table, query, avt=None):
         if table.kind != query.type:
@@ -181,14 +187,21 @@ class Search:
         if self.width_range[1] < MIN_WIDTH_UM:
             raise RangeError(f"the width limit lies below the {MIN_WIDTH_UM} um minimum")
 
+        # Length and width are ranges of the search, VGS a range of the solve
+        self.conditions = [("vgs", "max", self.vgs_range[1]), ("vgs", "min", self.vgs_range[0])]
+        for name in sorted(limits):
+            if name not in ("length", "width", "vgs"):
+                self.conditions += _one_sided(name, limits[name])
+
     # Every metric of a set of devices
     def evaluate(self, length, finger, ng):
         query = self.query
         length = np.asarray(length, float)
         finger = np.asarray(finger, float)
-        vgs = self.slice.solve_vgs(query.ids / ng, length, finger, *self.vgs_range)
+        vgs, reaches, floor = self.slice.solve_vgs(query.ids / ng, length, finger, *self.vgs_range,
+                                                   edges=True)
         inside = np.isfinite(vgs)
-        metrics = {name: np.full(vgs.shape, np.nan) for name in ("ids", "gm", "gds", "sid")}
+        metrics = {name: np.full(vgs.shape, np.nan) for name in ("ids", "gm", "gds", "noise_psd")}
         if np.any(inside):
             values = self.slice.evaluate(vgs[inside], length[inside], finger[inside])
             for name in metrics:
@@ -198,8 +211,10 @@ class Search:
             "ids": metrics["ids"],
             "gm": metrics["gm"],
             "ro": 1.0 / metrics["gds"],
-            "noise": np.sqrt(metrics["sid"]),
+            "noise": np.sqrt(metrics["noise_psd"]),
             "vgs_ok": inside,
+            "vgs_max_ok": reaches,
+            "vgs_min_ok": floor,
             "length": length,
             "width": ng * finger,
         }
@@ -209,41 +224,60 @@ class Search:
             result["sigma_vt"] = self.avt / np.sqrt(ng * finger * length)
         return result
 
-    def feasible(self, metrics):
-        ok = metrics["vgs_ok"].copy()
-        for name, limit in self.query.limits.items():
+    def passes(self, metrics):
+        """One row per condition: where it holds (never where VGS can't carry IDS)."""
+        rows = []
+        for name, side, bound in self.conditions:
             if name == "vgs":
-                continue
-            ok &= limit.holds(metrics[name])
-        return ok
+                rows.append(metrics[f"vgs_{side}_ok"])
+            else:
+                limit = Limit(min=bound) if side == "min" else Limit(max=bound)
+                rows.append(metrics["vgs_ok"] & limit.holds(metrics[name]))
+        return np.array(rows)
+
+    def feasible(self, metrics):
+        return np.all(self.passes(metrics), axis=0)
 
     def _smallest_width(self, lengths, ng):
-        """Least feasible finger width (grid units) at each length, or -1."""
+        """Least feasible finger width (grid units) at each length, or -1.
+
+        The least feasible width either is the narrowest or is where one
+        condition turns true. Each condition's turns are found between width
+        samples and refined by bisection, so a window that two conditions leave
+        between samples is found too. A condition is taken to turn at most once
+        between neighbouring samples, about 7 % apart.
+        """
         low, high = self.table.bounds("width")
         first, last = _grid_range(max(low, self.width_range[0] / ng), min(high, self.width_range[1] / ng))
         found = np.full(len(lengths), -1)
         if first > last:
             return found
-        coarse = _spread(first, last, COARSE_WIDTHS)
+        samples = _spread(first, last, WIDTH_SAMPLES)
 
-        grid_l, grid_w = np.meshgrid(lengths, coarse, indexing="ij")
-        ok = self.feasible(self.evaluate(grid_l, grid_w * GRID_UM, ng))
-        any_ok = ok.any(axis=1)
-        index = np.argmax(ok, axis=1)
+        grid_l, grid_w = np.meshgrid(np.arange(len(lengths)), samples, indexing="ij")
+        passes = self.passes(self.evaluate(lengths[grid_l], grid_w * GRID_UM, ng))
 
-        upper = coarse[index]
-        lower = np.where(index > 0, coarse[np.maximum(index - 1, 0)], upper)
-        active = any_ok & (index > 0)
-        # Bisection between the last coarse miss and the first hit
-        while np.any(active & (upper - lower > 1)):
+        # Turns from failing to holding, one row each
+        condition, row, column = np.nonzero(~passes[:, :, :-1] & passes[:, :, 1:])
+        lower = samples[column]
+        upper = samples[column + 1]
+        while np.any(upper - lower > 1):
             middle = (lower + upper) // 2
-            step = active & (upper - lower > 1)
-            ok_middle = self.feasible(self.evaluate(lengths[step], middle[step] * GRID_UM, ng))
-            moved = np.zeros(len(lengths), bool)
-            moved[step] = ok_middle
+            step = upper - lower > 1
+            metrics = self.evaluate(lengths[row[step]], middle[step] * GRID_UM, ng)
+            holds = self.passes(metrics)[condition[step], np.arange(np.count_nonzero(step))]
+            moved = np.zeros(len(row), bool)
+            moved[step] = holds
             upper = np.where(step & moved, middle, upper)
             lower = np.where(step & ~moved, middle, lower)
-        found[any_ok] = upper[any_ok]
+
+        # Candidates: the narrowest width and every turn
+        rows = np.concatenate([np.arange(len(lengths)), row])
+        widths = np.concatenate([np.full(len(lengths), first), upper])
+        ok = self.feasible(self.evaluate(lengths[rows], widths * GRID_UM, ng))
+        for index, width in zip(rows[ok], widths[ok]):
+            if found[index] < 0 or width < found[index]:
+                found[index] = width
         return found
 
     def _best(self, lengths, ng):
@@ -296,9 +330,39 @@ def size(table, query, avt=None):
     return Search(table, query, avt).run()
 
 
+def measured_metrics(measured):
+    """ngspice results as the quantities of the limits."""
+    metrics = {"ids": measured["ids"], "gm": measured["gm"]}
+    if "gds" in measured:
+        metrics["ro"] = 1.0 / measured["gds"]
+    if "noise" in measured:
+        metrics["noise"] = measured["noise"]
+        metrics["vnoise"] = measured["noise"] / measured["gm"] if measured["gm"] > 0 else math.nan
+    return metrics
+
+
 def errors(answer, measured):
-    """Relative errors of table against ngspice, in percent."""
-    return {
-        "ids_error_pct": 100.0 * (answer.ids / measured["ids"] - 1.0),
-        "gm_error_pct": 100.0 * (answer.gm / measured["gm"] - 1.0),
-    }
+    """Relative errors of table against ngspice, in percent, of every quantity simulated."""
+    table = {"ids": answer.ids, "gm": answer.gm, "ro": answer.ro, "noise": answer.noise,
+             "vnoise": answer.vnoise}
+    return {f"{name}_error_pct": 100.0 * (table[name] / value - 1.0)
+            for name, value in measured_metrics(measured).items()}
+
+
+def limit_misses(query, measured):
+    """How far ngspice lies outside each simulated limit, in percent (0 where it holds)."""
+    metrics = measured_metrics(measured)
+    misses = {}
+    for name, limit in query.limits.items():
+        if name not in metrics:
+            continue
+        value = metrics[name]
+        miss = 0.0
+        if not math.isfinite(value):
+            miss = math.inf
+        elif limit.min is not None and value < limit.min:
+            miss = 100.0 * (1.0 - value / limit.min)
+        elif limit.max is not None and value > limit.max:
+            miss = 100.0 * (value / limit.max - 1.0)
+        misses[name] = miss
+    return misses

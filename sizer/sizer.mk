@@ -6,7 +6,7 @@
 PYTHON        ?= python3
 SIZER_BUILD   ?= build/sizer
 SIZER_CORNERS ?= tt ss ff
-SIZER_SOURCES := sizer/tables.py sizer/spice.py sizer/mismatch.py sizer/corner.py
+SIZER_SOURCES := sizer/tables.py sizer/spice.py sizer/mismatch.py sizer/corner.py sizer/confirm.py
 SIZER_QUERIES := $(wildcard sizer/queries/*.toml)
 
 .PHONY: tables sizer-test sizer-bench sizing

@@ -161,5 +161,5 @@ def read_raw(path):
     return plots
 
 
-def save_lines(vectors, per_line=16):
-    return ["save " + " ".join(vectors[k:k + per_line]) for k in range(0, len(vectors), per_line)]
+def save_lines(vectors, per_line=16, prefix="save "):
+    return [prefix + " ".join(vectors[k:k + per_line]) for k in range(0, len(vectors), per_line)]

@@ -5,6 +5,7 @@
 
 import hashlib
 import json
+import math
 import time
 import zipfile
 from pathlib import Path
@@ -12,21 +13,25 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import BSpline, NdBSpline, make_interp_spline
 
-from . import spice
+from . import confirm, spice
 from .errors import RangeError, SimulationError, TableError
 
-FORMAT = 1
+FORMAT = 2
 
-QUANTITIES = ("ids", "gm", "gds", "sid")
+QUANTITIES = ("ids", "gm", "gds", "sid", "sfl")
 AXES = ("vgs", "vds", "length", "width")
 
 UNITS = {
     "vgs": "V", "vds": "V", "length": "um", "width": "um",
-    "ids": "A/um", "gm": "S/um", "gds": "S/um", "sid": "A^2/Hz/um",
+    "ids": "A/um", "gm": "S/um", "gds": "S/um", "sid": "A^2/Hz/um", "sfl": "A^2/Hz/um",
 }
 
-NOISE_NOTE = ("sid is the white (thermal) drain-current noise PSD of the PSP model, without "
-              "flicker noise, so flat in frequency, per um of finger width")
+# Drain noise of a noise limit: white plus flicker at this frequency
+NOISE_FREQUENCY_HZ = 1e6
+
+NOISE_NOTE = ("sid is the white drain-current noise PSD and sfl the flicker PSD at 1 Hz of the "
+              "PSP model, per um of finger width; a noise limit takes sid + sfl / f at "
+              "noise_frequency_hz, since the kit's flicker exponent is 1")
 
 # ------------------------------------------------------------------------------
 # Sweep grid
@@ -43,6 +48,10 @@ WIDTHS = (0.15, 0.18, 0.22, 0.30, 0.42, 0.60, 0.90, 1.4, 2.2, 3.5, 6.0, 10.0)
 # Finger check: ng fingers against one finger of the same width
 FINGER_CHECK = {"width": 0.6, "length": 0.13, "fingers": 4}
 FINGER_TOLERANCE = 1e-4
+
+# Flicker check: .noise at the noise frequency and a decade below against sid + sfl / f
+FLICKER_CHECK = {"width": 1.0, "lengths": (0.13, 1.0), "vgs": 0.6, "vds": 0.6}
+FLICKER_TOLERANCE = 0.02
 
 
 def sweep_points(start, stop, step):
@@ -85,7 +94,7 @@ def sweep_deck(kind, header, raw_stem):
     saves = ["v(g)", "v(d)"]
     devices = [_instance(r, c) for r in range(len(axes["length"])) for c in range(len(axes["width"]))]
     for device in devices + ["xfinger"]:
-        saves += [f"@n.{device}.{inner}[{name}]" for name in ("ide", "gm", "gds", "sid")]
+        saves += [f"@n.{device}.{inner}[{name}]" for name in ("ide", "gm", "gds", "sid", "sfl")]
 
     lines += [".control", "set num_threads=1"]
     lines += spice.save_lines(saves)
@@ -136,6 +145,7 @@ def fill_device(kind, header, folder):
                     "gm": vectors[f"{base}[gm]"],
                     "gds": vectors[f"{base}[gds]"],
                     "sid": vectors[f"{base}[sid]"],
+                    "sfl": vectors[f"{base}[sfl]"],
                 }
                 for name in QUANTITIES:
                     block[name][:, :, row, column] = values[name].reshape(nvds, nvgs).T / width
@@ -155,6 +165,21 @@ def fill_device(kind, header, folder):
     return values, float(max(finger))
 
 
+def flicker_error(kind, header, folder):
+    """Largest error of sid + sfl / f against ngspice .noise, at f and a decade below."""
+    check = FLICKER_CHECK
+    devices = [{"type": kind, "vgs": check["vgs"], "vds": check["vds"], "w": check["width"],
+                "l": length, "ng": 1} for length in check["lengths"]]
+    worst = 0.0
+    for frequency in (NOISE_FREQUENCY_HZ, NOISE_FREQUENCY_HZ / 10):
+        measured = confirm.operating_points(devices, header, folder, f"flicker_{kind}",
+                                            noise_frequency=frequency)
+        for values in measured:
+            predicted = values["sid"] + values["sfl"] / frequency
+            worst = max(worst, abs(predicted / values["noise"] ** 2 - 1))
+    return worst
+
+
 def fill(kind, header, corner, folder):
     started = time.monotonic()
     values, finger_error = fill_device(kind, header, Path(folder) / "spice")
@@ -162,14 +187,21 @@ def fill(kind, header, corner, folder):
     if finger_error > FINGER_TOLERANCE:
         raise TableError(f"{kind}: {FINGER_CHECK['fingers']} fingers differ from as many single "
                          f"fingers by {finger_error:.2g}, more than {FINGER_TOLERANCE:g}")
+    # A noise limit takes flicker as sfl / f, which holds only for a flicker exponent of 1
+    noise_error = flicker_error(kind, header, Path(folder) / "spice")
+    if noise_error > FLICKER_TOLERANCE:
+        raise TableError(f"{kind}: sid + sfl / f differs from the .noise drain noise by "
+                         f"{noise_error:.2g}, more than {FLICKER_TOLERANCE:g}")
     meta = {
         "format": FORMAT,
         "device": kind,
         "corner": corner,
         "header": header,
         "noise": NOISE_NOTE,
+        "noise_frequency_hz": NOISE_FREQUENCY_HZ,
         "units": UNITS,
         "finger_error": finger_error,
+        "flicker_error": noise_error,
         "fill_seconds": round(time.monotonic() - started, 2),
     }
     return DeviceTable(grid(), values, meta)
@@ -179,8 +211,9 @@ def fill(kind, header, corner, folder):
 # Storage
 # ------------------------------------------------------------------------------
 
-def _digest(axes, values):
+def _digest(axes, values, noise_frequency):
     digest = hashlib.sha256()
+    digest.update(repr(noise_frequency).encode())
     for name in AXES:
         digest.update(np.ascontiguousarray(axes[name], dtype="<f8").tobytes())
     for name in QUANTITIES:
@@ -195,7 +228,7 @@ def table_path(folder, kind):
 def save(table, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    meta = dict(table.meta, sha256=_digest(table.axes, table.values))
+    meta = dict(table.meta, sha256=_digest(table.axes, table.values, table.meta.get("noise_frequency_hz")))
     arrays = {f"axis_{name}": table.axes[name] for name in AXES}
     arrays.update({name: table.values[name] for name in QUANTITIES})
     path = table_path(folder, table.kind)
@@ -222,7 +255,7 @@ def load(folder, kind):
         raise TableError(f"table {path} has format {meta.get('format')}, expected {FORMAT}")
     if meta.get("device") != kind:
         raise TableError(f"table {path} holds '{meta.get('device')}', expected {kind}")
-    if meta.get("sha256") != _digest(axes, values):
+    if meta.get("sha256") != _digest(axes, values, meta.get("noise_frequency_hz")):
         raise TableError(f"table {path} does not match its checksum; fill it again")
     return DeviceTable(axes, values, meta, source=path)
 
@@ -232,20 +265,26 @@ def load(folder, kind):
 # ------------------------------------------------------------------------------
 
 def _transform(values):
-    """Interpolated forms: ln of IDS, gds and noise per um, and gm/IDS as it is.
+    """Interpolated forms: ln of IDS, gds and both noise PSDs per um, and gm/IDS as it is.
 
     gm/IDS stays linear because gm turns negative in deep triode at high VGS
     (mobility degradation at VDS = 10 mV, ff and 85 C), where ln(gm) fails.
     """
-    return np.stack([np.log(values["ids"]), values["gm"] / values["ids"],
-                     np.log(values["gds"]), np.log(values["sid"])], axis=-1)
+    return np.stack([np.log(values["ids"]), values["gm"] / values["ids"], np.log(values["gds"]),
+                     np.log(values["sid"]), np.log(values["sfl"])], axis=-1)
 
 
-def _restore(forms, log_width, shape):
+def _restore(forms, log_width, shape, noise_frequency):
     ids = np.exp(forms[:, 0] + log_width)
-    result = {"ids": ids, "gm": ids * forms[:, 1],
-              "gds": np.exp(forms[:, 2] + log_width), "sid": np.exp(forms[:, 3] + log_width)}
+    result = {"ids": ids, "gm": ids * forms[:, 1], "gds": np.exp(forms[:, 2] + log_width),
+              "sid": np.exp(forms[:, 3] + log_width), "sfl": np.exp(forms[:, 4] + log_width)}
+    result["noise_psd"] = drain_noise(result["sid"], result["sfl"], noise_frequency)
     return {name: value.reshape(shape) for name, value in result.items()}
+
+
+def drain_noise(sid, sfl, frequency):
+    """Drain-current noise PSD (A^2/Hz) at frequency, white plus 1/f flicker."""
+    return sid + sfl / frequency
 
 
 def _spline(coordinates, data):
@@ -273,6 +312,12 @@ class DeviceTable:
         self.kind = self.meta.get("device")
         self.source = source
         self._check()
+        self.noise_frequency = float(self.meta["noise_frequency_hz"])
+        self._limits = {}
+        for name in AXES:
+            low, high = self.bounds(name)
+            tolerance = 1e-9 * max(1.0, abs(high))
+            self._limits[name] = (low - tolerance, high + tolerance)
 
         coordinates = [self.axes["vgs"], self.axes["vds"],
                        np.log(self.axes["length"]), np.log(self.axes["width"])]
@@ -298,6 +343,10 @@ class DeviceTable:
                 raise TableError(f"{where}: {name} holds values that are not finite")
             if name != "gm" and np.any(data <= 0):
                 raise TableError(f"{where}: {name} holds values that are not positive")
+        frequency = self.meta.get("noise_frequency_hz")
+        if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) \
+                or not np.isfinite(frequency) or frequency <= 0:
+            raise TableError(f"{where}: noise_frequency_hz {frequency!r} is not a positive frequency")
 
     # Range
     def bounds(self, name):
@@ -307,6 +356,8 @@ class DeviceTable:
     def check_range(self, name, value):
         low, high = self.bounds(name)
         value = np.asarray(value, dtype=float)
+        if not np.all(np.isfinite(value)):
+            raise RangeError(f"{name} holds a value that is not finite")
         tolerance = 1e-9 * max(1.0, abs(high))
         if np.any(value < low - tolerance) or np.any(value > high + tolerance):
             unit = UNITS[name]
@@ -322,15 +373,32 @@ class DeviceTable:
                         axis=-1), vgs.shape
 
     def lookup(self, vgs, vds, length, width):
-        """Values of one finger of width um: ids A, gm S, gds S, sid A^2/Hz."""
-        for name, value in zip(AXES, (vgs, vds, length, width)):
+        """Values of one finger of width um: ids A, gm S, gds S, sid, sfl and noise_psd A^2/Hz."""
+        point = (vgs, vds, length, width)
+        if all(np.ndim(value) == 0 for value in point):
+            return self._lookup_point(*(float(value) for value in point))
+        for name, value in zip(AXES, point):
             self.check_range(name, value)
         return self.evaluate(vgs, vds, length, width)
+
+    def _lookup_point(self, vgs, vds, length, width):
+        # One point without broadcasting, because numpy's overhead dominates a single look-up
+        for name, value in zip(AXES, (vgs, vds, length, width)):
+            low, high = self._limits[name]
+            if not low <= value <= high:
+                self.check_range(name, value)
+        log_width = math.log(width)
+        forms = self._all(np.array([[vgs, vds, math.log(length), log_width]]))[0].tolist()
+        ids = math.exp(forms[0] + log_width)
+        sid = math.exp(forms[3] + log_width)
+        sfl = math.exp(forms[4] + log_width)
+        return {"ids": ids, "gm": ids * forms[1], "gds": math.exp(forms[2] + log_width),
+                "sid": sid, "sfl": sfl, "noise_psd": drain_noise(sid, sfl, self.noise_frequency)}
 
     def evaluate(self, vgs, vds, length, width):
         """As lookup, for points already known to lie in range."""
         points, shape = self._points(vgs, vds, length, width)
-        return _restore(self._all(points), points[:, 3], shape)
+        return _restore(self._all(points), points[:, 3], shape, self.noise_frequency)
 
     def current(self, vgs, vds, length, width):
         """ln of the drain current of one finger, without range checks."""
@@ -380,21 +448,26 @@ class VdsSlice:
 
     def evaluate(self, vgs, length, width):
         points, shape = self._points(vgs, length, width)
-        return _restore(self._all(points), points[:, 2], shape)
+        return _restore(self._all(points), points[:, 2], shape, self.table.noise_frequency)
 
-    def solve_vgs(self, ids, length, width, low, high):
-        """VGS that gives ids per finger, NaN where it lies outside low..high."""
+    def solve_vgs(self, ids, length, width, low, high, edges=False):
+        """VGS that gives ids per finger, NaN where it lies outside low..high.
+
+        With edges, also whether the current at high reaches ids and whether
+        the current at low stays at or below it.
+        """
         target = np.log(np.asarray(ids, float))
         target, length, width = np.broadcast_arrays(target, length, width)
         lower = np.full(target.shape, float(low))
         upper = np.full(target.shape, float(high))
 
-        inside = (self.current(lower, length, width) <= target) & \
-                 (self.current(upper, length, width) >= target)
+        floor = self.current(lower, length, width) <= target
+        reaches = self.current(upper, length, width) >= target
         # ln(IDS) rises monotonically with VGS, so bisection is safe
         for _ in range(self.BISECTIONS):
             middle = 0.5 * (lower + upper)
             above = self.current(middle, length, width) > target
             upper = np.where(above, middle, upper)
             lower = np.where(above, lower, middle)
-        return np.where(inside, 0.5 * (lower + upper), np.nan)
+        vgs = np.where(reaches & floor, 0.5 * (lower + upper), np.nan)
+        return (vgs, reaches, floor) if edges else vgs

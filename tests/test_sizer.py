@@ -3,36 +3,50 @@
 # Tests of the table look-up sizer
 # ==============================================================================
 
+import json
 import math
 import shutil
-import tomllib
 
 import numpy as np
 import pytest
 
-from sizer import agreement, cli, confirm, corner, mismatch, queries, search, spice, tables
+from sizer import agreement, benchmark, cli, confirm, corner, mismatch, queries, search, sharedspice, spice, tables
 from sizer.errors import RangeError, SimulationError, SizerError, TableError
 
 # ------------------------------------------------------------------------------
-# Square-law table
+# Square-law tables
 # ------------------------------------------------------------------------------
 # IDS = k/2 (W/L) Vov^2 (1 + lambda VDS) with lambda = LAMBDA_UM / L, so every
-# answer below follows by hand.
+# answer below follows by hand. The variants scale k with the finger width,
+# make gds grow with the overdrive, or add flicker noise of
+# KF gm^2 / (W L f) per finger.
 
 K = 400e-6
 VT = 0.40
 LAMBDA_UM = 0.1
 GAMMA_4KT = 4 * 1.380649e-23 * 300 * 2 / 3
+FREQUENCY = 1e6
 
 
-def square_law_values(axes):
+def narrow_width(width):
+    """k of a finger of width um over its wide value."""
+    return 1 + 0.3 * np.exp(-width / 0.5)
+
+
+def square_law_values(axes, width_factor=None, gds_overdrive=False, kf=0.0):
     vgs, vds, length, width = np.meshgrid(*(axes[name] for name in tables.AXES), indexing="ij")
+    k = K * (width_factor(width) if width_factor else 1.0)
     overdrive = vgs - VT
     lam = LAMBDA_UM / length
-    ids = 0.5 * K / length * overdrive ** 2 * (1 + lam * vds)
-    gm = K / length * overdrive * (1 + lam * vds)
-    gds = 0.5 * K / length * overdrive ** 2 * lam
-    return {"ids": ids, "gm": gm, "gds": gds, "sid": GAMMA_4KT * gm}
+    ids = 0.5 * k / length * overdrive ** 2 * (1 + lam * vds)
+    gm = k / length * overdrive * (1 + lam * vds)
+    if gds_overdrive:
+        # ro = Vov (1 + lambda VDS) / (0.3 lambda IDS), so it falls as the device widens
+        gds = 0.15 * k / length * overdrive * lam
+    else:
+        gds = 0.5 * k / length * overdrive ** 2 * lam
+    sfl = kf * gm ** 2 / length if kf else 1e-40 * gm
+    return {"ids": ids, "gm": gm, "gds": gds, "sid": GAMMA_4KT * gm, "sfl": sfl}
 
 
 def square_law_axes():
@@ -44,10 +58,22 @@ def square_law_axes():
     }
 
 
-def square_law_table(kind="nmos"):
+def square_law_table(kind="nmos", frequency=FREQUENCY, scale=None, **variant):
     axes = square_law_axes()
-    return tables.DeviceTable(axes, square_law_values(axes), {"format": tables.FORMAT, "device": kind,
-                                                               "corner": "tt", "header": "* none\n"})
+    values = square_law_values(axes, **variant)
+    for name, factor in (scale or {}).items():
+        values[name] = values[name] * factor
+    return tables.DeviceTable(axes, values, {"format": tables.FORMAT, "device": kind, "corner": "tt",
+                                             "header": "* none\n", "noise_frequency_hz": frequency})
+
+
+def width_at_overdrive(overdrive, ids, length, vds):
+    return 2 * ids * length / (K * overdrive ** 2 * (1 + LAMBDA_UM / length * vds))
+
+
+def gm_at_width(width, ids, length, vds, width_factor=None):
+    k = K * (width_factor(width) if width_factor else 1.0)
+    return math.sqrt(2 * k * width / length * ids * (1 + LAMBDA_UM / length * vds))
 
 
 @pytest.fixture(scope="module")
@@ -133,6 +159,186 @@ def test_fingers_when_one_is_too_narrow(table):
 
 
 # ------------------------------------------------------------------------------
+# Width boxed from both sides
+# ------------------------------------------------------------------------------
+# The windows below lie between two neighbouring width samples of the search
+# (2.02 and 2.16 um, 2.16 and 2.31 um), where sampling alone finds nothing at
+# one finger and falls back to two.
+
+def test_gm_window_between_samples(table):
+    ids, length, vds = 50e-6, 0.5, 0.6
+    window = {"min": gm_at_width(2.025, ids, length, vds), "max": gm_at_width(2.135, ids, length, vds)}
+    answer = search.size(table, search.Query("nmos", "tt", vds=vds, ids=ids,
+                                             limits={"length": length, "gm": window}))
+    assert (answer.w, answer.l, answer.ng) == (pytest.approx(2.03), pytest.approx(0.5), 1)
+
+
+@pytest.fixture(scope="module")
+def overdrive_table():
+    return square_law_table(gds_overdrive=True)
+
+
+def boxed_limits(ids, length, vds, order=("gm", "ro")):
+    # gm >= 2 IDS / 0.226 V sets W >= 2.19 um, ro at Vov 0.222 V sets W <= 2.26 um
+    lam = LAMBDA_UM / length
+    limits = {"gm": {"min": 2 * ids / 0.226}, "ro": {"min": 0.222 * (1 + lam * vds) / (0.3 * ids * lam)}}
+    return dict({name: limits[name] for name in order}, length=length)
+
+
+def test_gm_and_ro_box_the_width(overdrive_table):
+    ids, length, vds = 50e-6, 0.5, 0.6
+    low = width_at_overdrive(0.226, ids, length, vds)
+    assert 2.16 < low < width_at_overdrive(0.222, ids, length, vds) < 2.31
+    answer = search.size(overdrive_table, search.Query("nmos", "tt", vds=vds, ids=ids,
+                                                       limits=boxed_limits(ids, length, vds)))
+    assert answer.ng == 1
+    assert answer.w == pytest.approx(grid_up(low))
+    assert answer.ro >= boxed_limits(ids, length, vds)["ro"]["min"]
+
+
+def test_boxed_width_least_area_over_lengths(overdrive_table):
+    # Every grid width at every length of a narrow range, against the search
+    ids, vds = 50e-6, 0.6
+    limits = dict(boxed_limits(ids, 0.5, vds), length={"min": 0.45, "max": 0.55})
+    query = search.Query("nmos", "tt", vds=vds, ids=ids, limits=limits, fingers=1)
+    sizer = search.Search(overdrive_table, query)
+    lengths, widths = np.meshgrid(np.arange(45, 56), np.arange(15, 1001), indexing="ij")
+    ok = sizer.feasible(sizer.evaluate(lengths.ravel() * 0.01, widths.ravel() * 0.01, 1))
+    area = np.where(ok, lengths.ravel() * widths.ravel(), np.inf)
+    best = int(np.argmin(area))
+    answer = sizer.run()
+    assert np.isfinite(area[best])
+    assert (answer.l, answer.w) == (pytest.approx(lengths.ravel()[best] * 0.01),
+                                    pytest.approx(widths.ravel()[best] * 0.01))
+
+
+def test_limits_in_either_insertion_order(overdrive_table):
+    ids, length, vds = 50e-6, 0.5, 0.6
+    answers = [search.size(overdrive_table, search.Query("nmos", "tt", vds=vds, ids=ids,
+                                                         limits=boxed_limits(ids, length, vds, order)))
+               for order in (("gm", "ro"), ("ro", "gm"))]
+    assert answers[0] == answers[1]
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+KF = 5e-10
+
+
+@pytest.fixture(scope="module")
+def flicker_table():
+    return square_law_table(kf=KF)
+
+
+def flicker_psd(gm, width, length, frequency=FREQUENCY):
+    return KF * gm ** 2 / (width * length * frequency)
+
+
+def test_vnoise_sets_width(table):
+    # vnoise^2 = 4kT gamma / gm, so 4.7 nV/rtHz needs gm >= 0.5 mS
+    ids, length, vds = 50e-6, 0.5, 0.6
+    vnoise = math.sqrt(GAMMA_4KT / 0.5e-3)
+    query = search.Query("nmos", "tt", vds=vds, ids=ids, limits={"length": length, "vnoise": {"max": vnoise}})
+    exact = 0.5e-3 ** 2 * length / (2 * K * ids * (1 + LAMBDA_UM / length * vds))
+    assert search.size(table, query).w == pytest.approx(grid_up(exact), abs=1.01 * search.GRID_UM)
+    # Doubling or halving the white noise moves the answer by a factor of 4
+    for factor in (2.0, 0.5):
+        answer = search.size(square_law_table(scale={"sid": factor}), query)
+        assert answer.w == pytest.approx(factor ** 2 * exact, rel=0.02)
+
+
+def test_noise_includes_flicker(flicker_table):
+    answer = search.size(flicker_table, search.Query("nmos", "tt", vds=0.6, ids=50e-6,
+                                                     limits={"length": 0.5, "gm": {"min": 0.5e-3}}))
+    white = GAMMA_4KT * answer.gm
+    flicker = flicker_psd(answer.gm, answer.w, answer.l)
+    assert flicker > 2 * white
+    assert answer.noise == pytest.approx(math.sqrt(white + flicker), rel=1e-3)
+    assert answer.vnoise == pytest.approx(answer.noise / answer.gm, rel=1e-9)
+
+
+def test_flicker_has_one_over_f_slope():
+    values = {}
+    for frequency in (1e5, 1e6):
+        values[frequency] = square_law_table(kf=KF, frequency=frequency).lookup(0.7, 0.6, 0.5, 2.0)
+    white = values[1e6]["sid"]
+    assert values[1e5]["noise_psd"] - white == pytest.approx(10 * (values[1e6]["noise_psd"] - white), rel=1e-6)
+    gm = values[1e6]["gm"]
+    assert values[1e6]["noise_psd"] == pytest.approx(GAMMA_4KT * gm + flicker_psd(gm, 2.0, 0.5), rel=1e-3)
+
+
+def flicker_length(noise, gm, ids, vds):
+    """Shortest L whose noise at gm, white plus flicker, stays within noise."""
+    from scipy.optimize import brentq
+
+    def excess(length):
+        width = gm ** 2 * length / (2 * K * ids * (1 + LAMBDA_UM / length * vds))
+        return GAMMA_4KT * gm + flicker_psd(gm, width, length) - noise ** 2
+    return brentq(excess, 0.13, 4.0)
+
+
+def test_flicker_sets_length(flicker_table):
+    # Flicker at 1 MHz falls as 1/L^2 at fixed IDS, and area rises with L
+    ids, vds, gm, noise = 50e-6, 0.6, 0.5e-3, 5e-12
+    shortest = flicker_length(noise, gm, ids, vds)
+    query = search.Query("nmos", "tt", vds=vds, ids=ids,
+                         limits={"length": {"min": 0.13, "max": 4.0}, "gm": {"min": gm}, "noise": {"max": noise}})
+    answer = search.size(flicker_table, query)
+    assert 0.9 < shortest < 1.2
+    assert shortest <= answer.l <= shortest + 2 * search.GRID_UM
+    assert answer.noise <= noise
+    # Twice the flicker noise or half the frequency needs a longer device
+    for table in (square_law_table(kf=KF, scale={"sfl": 2.0}), square_law_table(kf=KF, frequency=FREQUENCY / 2)):
+        assert search.size(table, query).l > 1.3 * shortest
+
+
+# ------------------------------------------------------------------------------
+# Between grid points and along W
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def narrow_table():
+    return square_law_table(width_factor=narrow_width)
+
+
+def test_lookup_between_grid_points(narrow_table):
+    # Every axis off its grid: VGS 0.71 V, VDS 0.625 V, L 0.6 um, W from 0.16 to 8 um
+    vgs, vds, length = 0.71, 0.625, 0.6
+    lam = LAMBDA_UM / length
+    for width in (0.16, 0.2, 0.26, 0.5, 1.1, 3.0, 8.0):
+        values = narrow_table.lookup(vgs, vds, length, width)
+        k = K * narrow_width(width) * width / length
+        assert values["ids"] == pytest.approx(0.5 * k * 0.31 ** 2 * (1 + lam * vds), rel=5e-3)
+        assert values["gm"] == pytest.approx(k * 0.31 * (1 + lam * vds), rel=5e-3)
+        assert values["gds"] == pytest.approx(0.5 * k * 0.31 ** 2 * lam, rel=5e-3)
+        assert values["sid"] == pytest.approx(GAMMA_4KT * k * 0.31 * (1 + lam * vds), rel=5e-3)
+
+
+def test_scalar_lookup_matches_arrays(narrow_table):
+    single = narrow_table.lookup(0.71, 0.625, 0.6, 1.1)
+    arrays = narrow_table.lookup(np.array([0.71, 0.9]), 0.625, 0.6, np.array([1.1, 3.0]))
+    assert set(single) == set(arrays)
+    for name, value in single.items():
+        assert value == pytest.approx(float(arrays[name][0]), rel=1e-12)
+    for point in ((math.nan, 0.6, 0.5, 1.0), (0.7, 0.6, 0.5, math.inf), (0.7, 0.6, 0.5, 12.0)):
+        with pytest.raises(RangeError):
+            narrow_table.lookup(*point)
+
+
+def test_sizing_along_width(narrow_table):
+    # gm >= 0.2 mS needs 0.40 um with the narrow-width gain, 0.45 um without it
+    from scipy.optimize import brentq
+    ids, length, vds, gm = 50e-6, 0.5, 0.6, 0.2e-3
+    exact = brentq(lambda w: gm_at_width(w, ids, length, vds, narrow_width) - gm, 0.15, 10)
+    assert 0.39 < exact < 0.41
+    answer = search.size(narrow_table, search.Query("nmos", "tt", vds=vds, ids=ids,
+                                                    limits={"length": length, "gm": {"min": gm}}))
+    assert answer.w == pytest.approx(grid_up(exact), abs=1.01 * search.GRID_UM)
+
+
+# ------------------------------------------------------------------------------
 # Limits
 # ------------------------------------------------------------------------------
 
@@ -168,18 +374,39 @@ def run_cli(argv, capsys):
     return code, captured.out, captured.err
 
 
-def test_cli_limits_in_both_orders(table_root, capsys):
+def test_cli_repeated_limit_fails_in_both_orders(table_root, capsys):
+    # argparse keeps the last of a repeated option, so either order would win silently
     base = ["size", "--tables", str(table_root), "--type", "nmos", "--vds", "0.6", "--ids", "50u",
             "--length", "0.5", "--no-confirm"]
-    first = run_cli(base + ["--gm-min", "400u", "--gm-max", "450u"], capsys)
-    second = run_cli(base + ["--gm-max", "450u", "--gm-min", "400u"], capsys)
-    assert first[0] == 0 and first == second
+    for repeat in (["--gm-min", "300u", "--gm-min", "400u"], ["--gm-min", "400u", "--gm-min", "300u"],
+                   ["--vds", "0.3"]):
+        with pytest.raises(SystemExit) as stop:
+            cli.main(base + repeat)
+        assert stop.value.code == 2
+        assert "more than once" in capsys.readouterr().err
 
 
-def test_cli_min_above_max_fails(table_root, capsys):
-    code, _, err = run_cli(["size", "--tables", str(table_root), "--type", "nmos", "--vds", "0.6",
-                            "--ids", "50u", "--gm-min", "450u", "--gm-max", "400u", "--no-confirm"], capsys)
-    assert code == 1 and "larger than its max" in err
+def test_cli_min_above_max_fails_in_both_orders(table_root, capsys):
+    base = ["size", "--tables", str(table_root), "--type", "nmos", "--vds", "0.6", "--ids", "50u",
+            "--no-confirm"]
+    for window in (["--gm-min", "450u", "--gm-max", "400u"], ["--gm-max", "400u", "--gm-min", "450u"]):
+        code, _, err = run_cli(base + window, capsys)
+        assert code == 1 and "larger than its max" in err
+    code, out, _ = run_cli(base + ["--gm-max", "450u", "--gm-min", "400u", "--length", "0.5"], capsys)
+    assert code == 0 and "W " in out
+
+
+def test_query_file_window_in_both_orders(tmp_path, table):
+    answers = []
+    for window in ("{ min = 4e-4, max = 4.5e-4 }", "{ max = 4.5e-4, min = 4e-4 }"):
+        path = tmp_path / "block.toml"
+        path.write_text(QUERY_FILE.replace("{ max = 6e-4, min = 5e-4 }", window))
+        answers.append(search.size(table, queries.read(path)[0]["query"]))
+    assert answers[0] == answers[1]
+    assert 4e-4 <= answers[0].gm <= 4.5e-4
+    path.write_text(QUERY_FILE.replace("{ max = 6e-4, min = 5e-4 }", "{ max = 4e-4, min = 4.5e-4 }"))
+    with pytest.raises(SizerError, match="larger than its max"):
+        queries.read(path)
 
 
 def test_si_numbers():
@@ -245,14 +472,44 @@ def test_bad_values_fail():
     values = square_law_values(axes)
     values["ids"][3, 2, 1, 0] = np.nan
     with pytest.raises(TableError, match="not finite"):
-        tables.DeviceTable(axes, values, {"device": "nmos"})
+        tables.DeviceTable(axes, values, {"device": "nmos", "noise_frequency_hz": 1e6})
     values = square_law_values(axes)
     values["gds"][0, 0, 0, 0] = -1e-9
     with pytest.raises(TableError, match="not positive"):
-        tables.DeviceTable(axes, values, {"device": "nmos"})
+        tables.DeviceTable(axes, values, {"device": "nmos", "noise_frequency_hz": 1e6})
     axes["vds"] = axes["vds"][::-1]
     with pytest.raises(TableError, match="increasing"):
-        tables.DeviceTable(axes, square_law_values(square_law_axes()), {"device": "nmos"})
+        tables.DeviceTable(axes, square_law_values(square_law_axes()), {"device": "nmos", "noise_frequency_hz": 1e6})
+
+
+def test_noise_frequency_is_kept_and_checked(table_root):
+    assert tables.load(table_root / "tt", "nmos").meta["noise_frequency_hz"] == 1e6
+    for frequency in (None, 0.0, -1e6, "1 MHz", True):
+        meta = {"device": "nmos"} if frequency is None else {"device": "nmos", "noise_frequency_hz": frequency}
+        with pytest.raises(TableError, match="noise_frequency_hz"):
+            tables.DeviceTable(square_law_axes(), square_law_values(square_law_axes()), meta)
+
+    # An edited frequency changes every noise answer, so it is under the checksum
+    path = tables.table_path(table_root / "tt", "nmos")
+    with np.load(path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    meta = json.loads(str(arrays["meta"]))
+    arrays["meta"] = np.array(json.dumps(dict(meta, noise_frequency_hz=1e5)))
+    np.savez(path, **arrays)
+    with pytest.raises(TableError, match="checksum"):
+        tables.load(table_root / "tt", "nmos")
+
+
+def test_fill_checks_flicker_slope(tmp_path, monkeypatch):
+    axes = square_law_axes()
+    monkeypatch.setattr(tables, "grid", lambda: axes)
+    monkeypatch.setattr(tables, "fill_device", lambda kind, header, folder: (square_law_values(axes), 0.0))
+    monkeypatch.setattr(tables, "flicker_error", lambda kind, header, folder: 0.001)
+    filled = tables.fill("nmos", "* none\n", "tt", tmp_path)
+    assert filled.meta["noise_frequency_hz"] == tables.NOISE_FREQUENCY_HZ == 1e6
+    monkeypatch.setattr(tables, "flicker_error", lambda kind, header, folder: 0.05)
+    with pytest.raises(TableError, match="differs from the .noise drain noise"):
+        tables.fill("nmos", "* none\n", "tt", tmp_path)
 
 
 def test_query_out_of_range_fails(table, table_root, capsys):
@@ -299,8 +556,62 @@ def test_errors_sign():
     assert errors["gm_error_pct"] == pytest.approx(-10.0)
 
 
-def test_queries_are_fixed_and_answerable(table):
-    tables_by_kind = {"nmos": table, "pmos": square_law_table("pmos")}
+def test_errors_of_every_simulated_quantity():
+    answer = search.Answer(w=1, l=1, ng=1, vgs=0.5, ids=1e-6, gm=1e-5, ro=2.2e5, noise=0.9e-12,
+                           vnoise=0.9e-7)
+    errors = search.errors(answer, {"ids": 1e-6, "gm": 1e-5, "gds": 5e-6, "noise": 1e-12})
+    assert errors["ro_error_pct"] == pytest.approx(10.0)
+    assert errors["noise_error_pct"] == pytest.approx(-10.0)
+    assert errors["vnoise_error_pct"] == pytest.approx(-10.0)
+    assert set(search.errors(answer, {"ids": 1e-6, "gm": 1e-5})) == {"ids_error_pct", "gm_error_pct"}
+
+
+def test_limit_misses_known_answer():
+    measured = {"ids": 1e-6, "gm": 0.99e-3, "gds": 1e-5, "noise": 2.2e-12}
+    query = search.Query("nmos", "tt", vds=0.6, ids=1e-6,
+                         limits={"gm": {"min": 1e-3, "max": 2e-3}, "ro": {"max": 80e3},
+                                 "noise": {"max": 2e-12}, "vnoise": {"max": 1e-8}, "length": 0.5})
+    misses = search.limit_misses(query, measured)
+    assert misses["gm"] == pytest.approx(1.0)
+    assert misses["ro"] == pytest.approx(25.0)
+    assert misses["noise"] == pytest.approx(10.0)
+    assert misses["vnoise"] == 0.0
+    assert set(misses) == {"gm", "ro", "noise", "vnoise"}
+    assert search.limit_misses(query, dict(measured, gm=math.nan))["gm"] == math.inf
+
+
+def fake_confirm(values):
+    def operating_points(devices, header, folder, name="confirm", noise_frequency=None):
+        assert noise_frequency == FREQUENCY
+        return [dict(values) for _ in devices]
+    return operating_points
+
+
+def test_size_reports_every_limit(table_root, capsys, monkeypatch, table):
+    argv = ["size", "--tables", str(table_root), "--type", "nmos", "--vds", "0.6", "--ids", "50u",
+            "--length", "0.5", "--gm-min", "500u", "--ro-min", "100k", "--noise-max", "3p"]
+    answer = search.size(table, search.Query("nmos", "tt", vds=0.6, ids=50e-6,
+                                             limits={"length": 0.5, "gm": {"min": 5e-4}}))
+    exact = {"ids": answer.ids, "gm": answer.gm, "gds": 1 / answer.ro, "noise": answer.noise}
+    monkeypatch.setattr(confirm, "operating_points", fake_confirm(exact))
+    code, out, _ = run_cli(argv, capsys)
+    assert code == 0
+    for name in ("ids", "gm", "ro", "noise", "vnoise"):
+        assert f"{name} ngspice" in out
+    assert out.count("in ngspice met") == 3
+
+    # ngspice 4 % below the gm limit is reported, 6 % fails
+    for low, code_expected in ((0.96, 0), (0.94, 1)):
+        monkeypatch.setattr(confirm, "operating_points", fake_confirm(dict(exact, gm=low * answer.gm)))
+        code, out, err = run_cli(argv, capsys)
+        assert code == code_expected
+        assert "gm limit" in out and "missed by" in out
+        assert ("misses the gm limit" in err) == bool(code_expected)
+
+
+def test_queries_are_fixed_and_answerable():
+    # With flicker above the white noise, a noise limit drawn from sid alone has no answer
+    tables_by_kind = {"nmos": square_law_table(kf=KF), "pmos": square_law_table("pmos", kf=KF)}
     first = agreement.draw_queries(tables_by_kind, 1.2, "tt", count=30)
     second = agreement.draw_queries(tables_by_kind, 1.2, "tt", count=30)
     assert [q["query"] for q in first] == [q["query"] for q in second]
@@ -343,6 +654,58 @@ def test_mismatch_header_swap():
     assert "cornerMOShv.lib mos_ss\n" in swapped
     with pytest.raises(SizerError):
         spice.mismatch_header(".temp 0\n")
+
+
+def write_fit(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "mismatch.json").write_text(text)
+
+
+FIT = {"nmos": {"avt_v_um": 3.9e-3, "corner": "tt", "seed": 20150930},
+       "pmos": {"avt_v_um": 2.2e-3, "corner": "tt", "seed": 20150930}}
+
+
+def test_pelgrom_fit_reads(tmp_path):
+    write_fit(tmp_path, json.dumps(FIT))
+    assert mismatch.load_avt(tmp_path, "pmos", "tt") == pytest.approx(2.2e-3)
+
+
+def test_missing_pelgrom_fit_fails(table_root, capsys):
+    with pytest.raises(TableError, match="no Pelgrom fit"):
+        mismatch.load_avt(table_root / "tt", "nmos", "tt")
+    code, _, err = run_cli(["size", "--tables", str(table_root), "--type", "nmos", "--vds", "0.6",
+                            "--ids", "20u", "--length", "1", "--sigma-vt-max", "2m", "--no-confirm"], capsys)
+    assert code == 1 and "no Pelgrom fit" in err
+
+
+def test_corrupt_pelgrom_fit_fails(tmp_path):
+    cases = {
+        "unreadable": [json.dumps(FIT)[:40], "", "not json", "[1, 2]", json.dumps({"pmos": FIT["pmos"]}),
+                       json.dumps({"nmos": {"corner": "tt"}})],
+        "not a positive number": [json.dumps({"nmos": dict(FIT["nmos"], avt_v_um=value)})
+                                  for value in (-3.9e-3, 0, "3.9m", True, None)] + [
+                                  json.dumps({"nmos": FIT["nmos"]}).replace("0.0039", "NaN")],
+        "not 'tt'": [json.dumps({"nmos": dict(FIT["nmos"], corner="ss")})],
+    }
+    for message, texts in cases.items():
+        for text in texts:
+            write_fit(tmp_path, text)
+            with pytest.raises(TableError, match=message):
+                mismatch.load_avt(tmp_path, "nmos", "tt")
+    (tmp_path / "mismatch.json").write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(TableError, match="unreadable"):
+        mismatch.load_avt(tmp_path, "nmos", "tt")
+
+
+def test_corner_seeds_differ():
+    seeds = [mismatch.corner_seed(corner_name) for corner_name in ("tt", "ss", "ff")]
+    assert len(set(seeds)) == 3
+    header = ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+    for corner_name, seed in zip(("tt", "ss", "ff"), seeds):
+        deck = mismatch.mismatch_deck("nmos", header, "a.raw", mismatch.corner_seed(corner_name))
+        assert f".option seed={seed}\n" in deck
+    with pytest.raises(SizerError, match="no mismatch seed"):
+        mismatch.corner_seed("nokit")
 
 
 # ------------------------------------------------------------------------------
@@ -459,3 +822,58 @@ def test_failed_simulation_raises(tmp_path):
     devices = [{"type": "nmos", "vgs": 0.6, "vds": 0.6, "w": 1.0, "l": 0.13, "ng": 1}]
     with pytest.raises(SimulationError):
         confirm.operating_points(devices, header, tmp_path)
+
+
+@pytest.mark.ngspice
+def test_noise_confirmation_known_answer(tmp_path):
+    # The same device gave ro 92.33 kOhm and 5.877 pA/rtHz at 1 MHz, 17.94 pA/rtHz at 100 kHz
+    header = spice.corner_header("tt", 27)
+    devices = [{"type": "nmos", "vgs": 0.6, "vds": 0.6, "w": 1.0, "l": 0.13, "ng": 1},
+               {"type": "pmos", "vgs": 0.6, "vds": 0.6, "w": 2.0, "l": 0.5, "ng": 2}]
+    at_1mhz = confirm.operating_points(devices, header, tmp_path, noise_frequency=1e6)
+    at_100khz = confirm.operating_points(devices, header, tmp_path, noise_frequency=1e5)
+    assert 1 / at_1mhz[0]["gds"] == pytest.approx(92.33e3, rel=0.01)
+    assert at_1mhz[0]["noise"] == pytest.approx(5.877e-12, rel=0.01)
+    assert at_100khz[0]["noise"] == pytest.approx(17.94e-12, rel=0.01)
+    for low, high in zip(at_100khz, at_1mhz):
+        assert high["noise"] ** 2 == pytest.approx(tables.drain_noise(high["sid"], high["sfl"], 1e6), rel=0.01)
+        assert low["noise"] ** 2 == pytest.approx(tables.drain_noise(low["sid"], low["sfl"], 1e5), rel=0.01)
+    assert tables.flicker_error("pmos", header, tmp_path) < 0.01
+
+
+@pytest.mark.ngspice
+def test_warm_points_known_answer():
+    header = spice.corner_header("tt", 27)
+    device = {"type": "nmos", "vgs": 0.6, "vds": 0.6, "w": 1.0, "l": 0.13, "ng": 1}
+    warm = sharedspice.WarmPoints([device, dict(device, type="pmos")], header)
+    first = warm.solve([(0.6, 0.6), (0.6, 0.6)])
+    warm.drop_plots()
+    moved = warm.solve([(0.8, 0.3), (0.6, 0.6)])
+    warm.drop_plots()
+    again = warm.solve([(0.6, 0.6), (0.6, 0.6)])
+    warm.drop_plots()
+    assert first[0][0] == pytest.approx(18.37e-6, rel=0.01)
+    assert first[0][1] == pytest.approx(190.4e-6, rel=0.01)
+    assert moved[0][0] > 2 * first[0][0]
+    assert moved[1] == pytest.approx(first[1], rel=1e-9)
+    assert np.allclose(again, first, rtol=1e-9, atol=0)
+
+
+def test_benchmark_biases_are_fixed_and_inside(table):
+    devices = [{"type": "nmos", "vgs": 0.47, "vds": 0.12, "w": 1.0, "l": 0.5, "ng": 1},
+               {"type": "nmos", "vgs": 1.0, "vds": 0.6, "w": 2.0, "l": 0.2, "ng": 2}]
+    rounds = benchmark.bias_rounds(devices, {"nmos": table}, 50)
+    assert np.array_equal(rounds, benchmark.bias_rounds(devices, {"nmos": table}, 50))
+    assert rounds.shape == (50, 2, 2)
+    assert rounds[:, :, 0].min() >= table.bounds("vgs")[0] and rounds[:, :, 1].min() >= table.bounds("vds")[0]
+    assert np.max(np.abs(rounds[:, 1] - [1.0, 0.6])) <= benchmark.BIAS_STEP
+    ids, gm = benchmark.lookup_batch(devices, {"nmos": table}, rounds[0])
+    single = table.lookup(rounds[0, 1, 0], rounds[0, 1, 1], 0.2, 1.0)
+    assert ids[1] == pytest.approx(2 * single["ids"]) and gm[1] == pytest.approx(2 * single["gm"])
+
+
+def test_benchmark_error_known_answer():
+    assert benchmark.worst_error_pct([1.02, 0.97], [1.0, 1.0]) == pytest.approx(3.0)
+    for bad in ([1.0, 0.0], [1.0, math.nan], [1.0, -1.0]):
+        with pytest.raises(SimulationError):
+            benchmark.worst_error_pct([1.0, 1.0], bad)
