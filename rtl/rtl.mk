@@ -7,10 +7,10 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-RTL_SOURCES := rtl/sar_ctrl.sv
+RTL_SOURCES := rtl/sar_ctrl.sv rtl/sg13g2_cells.sv
 STIMULI     := function transfer wake leakage model
 
-.PHONY: rtl-test cosim stimulus
+.PHONY: rtl-test reset-test cosim stimulus
 
 # ------------------------------------------------------------------------------
 # Icarus tests of the SAR control and the stimulus player
@@ -41,3 +41,20 @@ build/cosim/column_tb.vvp: $(RTL_SOURCES) benches/cosim/column_tb.sv
 # ------------------------------------------------------------------------------
 stimulus:
 	$(PYTHON) tests/cases/make_stimulus.py $(foreach name,$(STIMULI),tests/cases/$(name).stim)
+
+# ------------------------------------------------------------------------------
+# Reset test, unknown outputs after an asynchronous reset
+# ------------------------------------------------------------------------------
+reset-test: build/rtl/sar_ctrl_reset_tb.vvp
+	$(VVP) -n build/rtl/sar_ctrl_reset_tb.vvp
+
+build/rtl/sar_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/rtl/sar_ctrl_reset_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s sar_ctrl_reset_tb -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Logic bench around the column model
+# ------------------------------------------------------------------------------
+build/rtl/logic_bench.vvp: $(RTL_SOURCES) model/column_model.sv tests/rtl/logic_bench.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s logic_bench -o $@ $^
