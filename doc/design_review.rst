@@ -17,7 +17,7 @@ the plan and the specification added three more cases (R1 to R3), each of
 which was then checked with the shortest run that shows it, or, for a part not
 built yet, written into that part's pending row. A review of the first landed
 column (its netlists, decks and waveforms, a whole run on a clean clone and
-reruns of single benches) added L1 to L13. Each finding is kept below
+reruns of single benches) added L1 to L19. Each finding is kept below
 with its severity, the fix now in the design, and the bench or run that covers
 it.
 Runs are named as ``bench`` at a corner; every bench is a deck under benches/
@@ -122,13 +122,14 @@ names that part, and the part stands in signoff/pending.
        comparator loop, so a slow CMPOUT path can pass the flow and fail on
        silicon.
      - serious
-     - The flow's constraints limit CMPCLK to 0.35 ns after CLK falls and give
-       CMPOUT an input delay of 1.90 ns from the falling edge, at the slow
-       corner. This fix is replaced: a bound from the CLK port cannot hold once
-       the clock tree balances the gate with the registers, so the flow will
-       put a generated clock on cmpclk and give CMPOUT an input delay of
-       1.55 ns from its rising edge.
-     - the flow (not built yet)
+     - The first fix, a bound of 0.35 ns from CLK falling to CMPCLK with a
+       CMPOUT input delay of 1.90 ns from the falling edge, is replaced,
+       because a bound from the CLK port cannot hold once the clock tree
+       balances the gate with the registers (L15). The flow puts a generated
+       clock on the CMPCLK gate and gives CMPOUT an input delay of 1.55 ns
+       from its rising edge, 0.40 ns at least, at the slow and fast Liberty.
+     - ``flow`` (rows flow_setup_slow, flow_hold_slow, flow_setup_fast,
+       flow_hold_fast)
    * - R3
      - VDDA and VDDD may each lie anywhere in 1.08 to 1.32 V; 0.24 V of
        difference half turns on PMOS devices driven from VDDD.
@@ -251,3 +252,87 @@ names that part, and the part stands in signoff/pending.
        probes the array places both at its own level.
      - every whole-column deck and ``count``, ``settle``,
        ``block_leakage`` and ``column_threshold`` on the extracted column
+   * - L14
+     - The CMPOUT path of the synthesised control was the port, three cells
+       (nand2b, nand3, a21oi, 0.40 ns) and 0.195 ns of setup, 0.71 ns with
+       0.05 ns of uncertainty, against 0.60 ns left after a 1.90 ns CMPOUT
+       arrival at the slow Liberty with a 5% derate (-0.11 ns). Restructuring
+       the RTL alone let the synthesis reshape it worse (-0.14 ns), and
+       code[0] is a second CMPOUT endpoint.
+     - serious
+     - Each of the five CMPOUT endpoints (four DAC trial bits and code[0])
+       takes CMPOUT on pin A1 of its own instantiated, kept sg13g2_a21o_1. The
+       DAC is held as the plates pulled low, so every such register clears to
+       0 and takes CMPOUT without an inverter.
+     - ``flow``, row flow_setup_slow (the CMPOUT endpoints' slack);
+       ``function`` at ss_1v08_0c and ``make rtl-test`` for the behaviour
+   * - L15
+     - Before clock-tree synthesis CLK to CMPCLK is already 0.626 ns at the
+       slow Liberty (0.408 ns of unbuffered CLK net of fanout 36, 0.218 ns of
+       nor2b), and the stock tree step puts a buffer in front of the gate, so
+       a 0.35 ns bound from the CLK port cannot hold. The tree delay reaches
+       the capturing registers as well and cancels in the real loop.
+     - serious
+     - The SDC has no bound from the port. A combinational generated clock
+       sits on the gate's output and a forwarded clock on the CMPCLK port,
+       and CMPOUT has its input delay from that clock's rising edge.
+     - ``flow``, rows flow_setup_slow and flow_setup_fast
+   * - L16
+     - ``assign cmpclk = cmp_en & ~clk`` maps to one sg13g2_nor2b_1 that STA
+       does not check as a clock gate, so cmp_en to CMPCLK is unconstrained;
+       if the cmp_en flop's clock leads the gate's CLK pin by more than its
+       clock-to-output (0.16 to 0.19 ns at fast), a runt CMPCLK pulse appears
+       at S+1. The kit's clock-gate cells are on the platform's DONT_USE list.
+     - moderate
+     - CMPCLK is one instantiated, kept sg13g2_nor2b_1. OpenSTA infers a
+       gating check only where a register in the block is clocked by the
+       gated clock, which CMPCLK is not, so a pair of data checks from the
+       gate's CLK pin to its enable pin, with 0.05 ns margins, stands in. The
+       hold check is the runt-pulse condition.
+     - ``flow``, rows flow_hold_slow and flow_hold_fast (the data checks are
+       among the paths timed)
+   * - L17
+     - The sizer's search tried 64 widths about 7% apart and bisected from the
+       first that worked, so where two limits box the width from both sides
+       it returned up to 45% more area than the least device that meets them;
+       4 of 10 realistic queries were not least-area. The search's tests
+       passed with 8 widths.
+     - moderate
+     - Every bound of every limit is a condition of its own, each checked at
+       64 widths, and every change from failing to passing is bisected to the
+       10 nm grid; the least width is the narrowest or one of those changes.
+     - tests/test_sizer.py: test_gm_window_between_samples,
+       test_gm_and_ro_box_the_width, test_boxed_width_least_area_over_lengths
+   * - L18
+     - The sizer's 618x speed-up set a batched look-up against an ngspice run
+       that starts cold. Against a warm operating point a look-up was 94x
+       faster one device at a time and 9x in a batch of 60, and one scalar
+       look-up took 32 to 81 us against the 1.8 us of the table look-up method
+       the sizer follows.
+     - moderate
+     - ``make sizer-bench`` holds one ngspice in the process, moves the biases
+       with alter and times only the warm points, against a single and a
+       batched look-up at the same biases. A scalar path takes a single
+       look-up to 9 to 16 us.
+     - ``make sizer-bench`` (figures in the datasheet's sizer section);
+       tests/test_sizer.py: test_warm_points_known_answer,
+       test_scalar_lookup_matches_arrays
+   * - L19
+     - No test checked the noise figure or anything between grid points and
+       along W; the noise table left out flicker noise (five times the table's
+       drain noise at 1 MHz for short devices in strong inversion); ``size``
+       confirmed IDS and gm but not ro or noise; the limits-in-both-orders test
+       could not fail; a missing or corrupt mismatch.json was untested; the
+       three corners' Pelgrom fits used one seed.
+     - moderate
+     - The noise table holds flicker beside white noise, taken at 1 MHz and
+       checked against .noise at each fill; ``size`` confirms every limit; a
+       repeated or crossed limit is refused in either order; mismatch.json
+       carries its corner and seed and fails when missing or corrupt; the
+       corners' fits have seeds of their own.
+     - tests/test_sizer.py: test_vnoise_sets_width, test_noise_includes_flicker,
+       test_flicker_has_one_over_f_slope, test_lookup_between_grid_points,
+       test_sizing_along_width, test_size_reports_every_limit,
+       test_cli_repeated_limit_fails_in_both_orders,
+       test_missing_pelgrom_fit_fails, test_corrupt_pelgrom_fit_fails,
+       test_corner_seeds_differ
