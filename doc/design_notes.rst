@@ -432,6 +432,53 @@ its bottom left out the noise below 1 kHz. The sweep now starts six decades
 below fstop and ends 0.01% past it, so a point lands on fstop. No figure of
 the first sweep was kept.
 
+1.23 SAR control timing checks not found or on the wrong edges
+----------------------------------------------------------------
+
+``set_clock_gating_check`` found no gating check at the CMPCLK gate, because
+OpenSTA infers one only where a register inside the block is clocked by the
+gated clock, and CMPCLK only leaves the block. A pair of ``set_data_check``
+constraints from the gate's CLK pin to its enable pin stands in. They first
+came out on the wrong edges (-3.08 ns, against a fall 2.5 ns before the
+launch), and a multicycle setup of 1 with a hold of -1 puts them on the next
+fall and the launching rise. Written with ``-to`` the gate pin, the multicycles
+gave "STA-1551: not a valid endpoint" at every stage, so they are written with
+``-through``. Before the clock tree was built, RSTL, which leaves the
+falling-edge register, missed the 2.0 ns output budget by 0.074 ns; it now has
+a budget of its own of 1.5 ns, 1 ns after the falling edge.
+
+1.24 Reset test that passed faulty copies
+-----------------------------------------
+
+The first reset test saw every output bit unknown through Icarus's
+``$isunknown`` on an element of an array of vectors, and once that was read
+from a local copy, it passed copies whose registers had no reset: with clock
+edges ahead of the assertion, ``if (!rst_sync_n)`` on an unknown takes the
+else branch and clears the registers. RST_N is now asserted before the first
+edge, and copies with VALID or cmp_en left out of the reset, or with
+synchronous resets, report 2, 2 and 66 unknown outputs in scratch runs.
+
+1.25 Icarus limits met by the logic bench
+-----------------------------------------
+
+Icarus 13 rejects queues of structs and returns 1 from ``$isunknown`` on a
+concatenation of known values, so the logic bench's first scoreboard did not
+compile and its unknown-output monitor reported every change. The scoreboard
+now keeps three queues side by side, and the monitor takes the reduction XOR of
+the outputs, which is unknown when any bit is.
+
+1.26 Sizer noise queries without an answer
+------------------------------------------
+
+With flicker noise in the table, only 172 of the agreement bench's 200 random
+queries had an answer, because their noise limits were drawn from the white
+noise alone. They are now drawn from the total. The first ``.noise`` fill
+wrote no spectrum, because the deck's save list left out
+``onoise_spectrum``; every noise plot is now appended to one raw file. A
+scalar look-up took 68 us, 40 us of it in numpy's range checks, and a scalar
+path brings it to 9 to 16 us; that path also rejects a NaN input, which had
+passed the range check.
+
 2 Run times
 ===========
 
