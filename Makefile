@@ -92,4 +92,5 @@ clean:
 
 include rtl/rtl.mk
 include sizer/sizer.mk
+include model/model.mk
 include layout/layout.mk

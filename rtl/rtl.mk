@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 RTL_SOURCES := rtl/sar_ctrl.sv rtl/sg13g2_cells.sv
-STIMULI     := function transfer wake leakage model
+STIMULI     := function transfer wake leakage
 
 .PHONY: rtl-test reset-test cosim stimulus
 

@@ -247,22 +247,11 @@ def leakage_case():
     return stimulus.finish()
 
 
-def model_case():
-    generator = random.Random(ROW_SEED + 1)
-    stimulus = Stimulus()
-    stimulus.reset()
-    stimulus.write(0xFFFF)
-    stimulus.convert(varied_rows(total, generator) for total in range(ROWS + 1))
-    stimulus.idle(2)
-    return stimulus.finish()
-
-
 CASES = {
     "function": function_case,
     "transfer": transfer_case,
     "wake": wake_case,
     "leakage": leakage_case,
-    "model": model_case,
 }
 
 

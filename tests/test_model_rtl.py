@@ -1,0 +1,159 @@
+# ==============================================================================
+# test_model_rtl.py
+# Icarus tests of the column model and its testbenches
+# ==============================================================================
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import figures, workload
+from model.figures import FigureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = CASES / "model_params.txt"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+def compile_top(tmp_path, top, sources):
+    image = tmp_path / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)]
+                            + [str(source) for source in sources], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return image
+
+
+def run(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def model_tb(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_tb")
+    return compile_top(folder, "model_tb", RTL + [ROOT / "model" / "column_model.sv",
+                                                  ROOT / "model" / "model_tb.sv"])
+
+
+@pytest.fixture
+def thermometer(tmp_path):
+    path = tmp_path / "activations.txt"
+    path.write_text("".join(f"{(1 << total) - 1:04x}\n" for total in range(17)))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Model at its ports
+# ------------------------------------------------------------------------------
+def test_column_model_ports(tmp_path):
+    image = compile_top(tmp_path, "column_model_tb", [ROOT / "model" / "column_model.sv",
+                                                      ROOT / "tests" / "rtl" / "column_model_tb.sv"])
+    code, output = run(image, f"+model_params={PARAMETERS}")
+    assert code == 0, output
+    assert "0 failures" in output
+
+
+# ------------------------------------------------------------------------------
+# Model under the SAR control
+# ------------------------------------------------------------------------------
+def test_model_tb_levels_and_codes(model_tb, thermometer):
+    code, output = run(model_tb, f"+model_params={PARAMETERS}", f"+activations={thermometer}")
+    assert code == 0, output
+    levels, codes = figures.model_levels(output)
+
+    # VRST + pedestal + (N + 1/2 - 16) counts of 20 mV
+    assert levels == pytest.approx([0.4 - 0.003 + 0.020 * total + 0.010 - 0.320 for total in range(17)],
+                                   abs=1e-9)
+    assert codes == list(range(17))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("decision_ns        = 0.8\n", ""), "no key decision_ns"),
+    (lambda text: text.replace("half_mv            = 10", "half_mv            10"), "garbled"),
+    (lambda text: text + "trim_mv = 1\n", "unknown key"),
+])
+def test_bad_parameter_file_fails(model_tb, thermometer, tmp_path, edit, message):
+    path = tmp_path / "params.txt"
+    path.write_text(edit(PARAMETERS.read_text()))
+    code, output = run(model_tb, f"+model_params={path}", f"+activations={thermometer}")
+    assert message in output
+    assert "FATAL" in output or code != 0
+    with pytest.raises(FigureError):
+        figures.model_levels(output)
+
+
+def test_missing_parameter_file_fails(model_tb, thermometer, tmp_path):
+    code, output = run(model_tb, f"+model_params={tmp_path / 'absent.txt'}", f"+activations={thermometer}")
+    assert "cannot open parameter file" in output
+    with pytest.raises(FigureError):
+        figures.model_levels(output)
+
+
+# ------------------------------------------------------------------------------
+# Workload
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def workload_tb(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("workload_tb")
+    return compile_top(folder, "workload_tb", RTL + [ROOT / "model" / "column_model.sv",
+                                                     ROOT / "model" / "workload_tb.sv"])
+
+
+def test_workload_without_mismatch_makes_no_error(workload_tb):
+    code, output = run(workload_tb, f"+model_params={PARAMETERS}", "+conversions=60", "+draws=3", "+seed=5")
+    assert code == 0, output
+    assert workload.code_error_rate(output, 60) == (0, 0.0)
+
+
+def test_workload_with_large_offset_makes_errors(workload_tb):
+    # a 30 mV offset sigma is 1.5 counts, so most draws misread most sums
+    code, output = run(workload_tb, f"+model_params={PARAMETERS}", "+conversions=60", "+draws=3",
+                       "+seed=5", "+offset_v=0.03")
+    assert code == 0, output
+    errors, rate = workload.code_error_rate(output, 60)
+    assert errors > 10
+
+
+def test_workload_rate_known():
+    text = (CASES / "model_workload.out").read_text()
+    assert workload.code_error_rate(text, 1000) == (5, 0.005)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("workload_tb: done, conversions 1000 errors 5\n", ""),
+    lambda text: text.replace("draw 1 conversions 500 errors 3", "draw 1 conversions 500 errors 4"),
+    lambda text: text.replace("workload_tb: draw 0 conversions 500 errors 2\n", ""),
+])
+def test_workload_garbled_output_fails(edit):
+    with pytest.raises(FigureError):
+        workload.code_error_rate(edit((CASES / "model_workload.out").read_text()), 1000)
+
+
+def test_workload_short_run_fails():
+    with pytest.raises(FigureError, match="asked for"):
+        workload.code_error_rate((CASES / "model_workload.out").read_text(), 100000)
+
+
+def test_offset_sigma_by_corner():
+    assert workload.offset_sigma_mv(CASES / "model_values.csv", "tt_1v20_27c") == 1.725
+    assert workload.offset_sigma_mv(CASES / "model_values.csv", "ss_1v08_0c") == 1.334
+
+
+def test_offset_sigma_missing_corner_fails():
+    with pytest.raises(FigureError, match="0 comparator_offset"):
+        workload.offset_sigma_mv(CASES / "model_values.csv", "ff_1v32_85c")
+
+
+def test_offset_sigma_garbled_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "model_values.csv").read_text().replace("1.725", "n/a"))
+    with pytest.raises(FigureError, match="not a number"):
+        workload.offset_sigma_mv(path, "tt_1v20_27c")
+
+
+def test_noise_known_and_missing():
+    text = (CASES / "model_noise.log").read_text()
+    assert workload.noise_uv(text) == (250.0, 200.0)
+    with pytest.raises(FigureError, match="ktc_uv"):
+        workload.noise_uv(text.replace("ktc_uv = 200\n", ""))
