@@ -479,6 +479,38 @@ scalar look-up took 68 us, 40 us of it in numpy's range checks, and a scalar
 path brings it to 9 to 16 us; that path also rejects a NaN input, which had
 passed the range check.
 
+1.27 Model count taken far from the MAC's levels
+------------------------------------------------
+
+The model's first count came from one cell step 14.5 counts below VRST, read
+4.5 ns after its edge. The model row then read 0.030 count at tt_1v20_27c but
+0.267 at ff_1v32_85c, over its 0.25. At ff, SL near 35 mV drifts down by about
+0.13 mV/ns while the comparator's input pair settles, and the drift entered
+the step. A step at VRST does not serve either, because SL's capacitance
+changes as SL passes REF and a step there is 0.6 to 0.8% smaller than the
+MAC's steps below REF. The count now comes from a step 6.5 counts below VRST,
+and every step of the block run is read 2.45 ns after its edge, as the MAC
+phase is read; the row then read 0.0071 at tt_1v20_27c and 0.018 at
+ff_1v32_85c (model bench, extracted column).
+
+1.28 Model decks stopped or decided wrongly
+-------------------------------------------
+
+Three faults of the model's decks were met. At ss_1v08_0c the line deck
+stopped at its last time point with "Timestep too small" under the
+trapezoidal rule, whatever stop time was tried, so the four model decks use
+Gear integration (their figures moved by about 15 uV). At sf_1v08_0c the
+decision deck moved its input 0.3 ns after CLK rose, before a 1 mV decision
+had formed, and the decision came out wrong; the input now moves 1.5 ns after
+the edge. In the MAC deck a reset of 0.5 ns between sums let the previous
+sum's plate return (up to 15.5 counts) carry into the next, a slope error of
+about 2%, so RSTL stays closed for 2.5 ns between sums. ngspice reports a
+missing vector as a warning and exits with 0, so the bench's log check now
+fails on that warning. Icarus 13 returned 14 for ``$countones(a & b)`` where
+the answer was 4, and marked known vectors unknown through ``$isunknown`` of a
+concatenation, so the model forms the product in a variable first and tests
+unknowns by the reduction XOR.
+
 2 Run times
 ===========
 
