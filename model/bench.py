@@ -13,6 +13,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import figures
@@ -21,8 +22,12 @@ from model.figures import FigureError
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 
-# Decks, run one after another, so that the bench holds one core as a deck does
+# Decks, in two chains that run side by side, each one ngspice thread: the MAC
+# phase of the column (about 70% of the bench's time) beside the block decks
+# that give the model its parameters. A planted fault reruns this bench at
+# every corner on two cores, so the two chains shorten that check by a third.
 BLOCK_DECKS = ("mac", "line", "decision", "offset")
+CHAINS = (("mac",), ("line", "decision", "offset"))
 
 RTL_TOP = "model_tb"
 
@@ -114,11 +119,31 @@ def run_ngspice(name, deck, folder):
     return text
 
 
-def run_decks(folder, includes, step_scale):
+def run_chain(names, folder, includes, step_scale):
     logs = {}
-    for name in BLOCK_DECKS:
+    for name in names:
         deck = deck_text((MODEL / f"{name}.sp").read_text(), includes, step_scale)
         logs[name] = run_ngspice(name, deck, folder)
+    return logs
+
+
+def run_decks(folder, includes, step_scale):
+    """Every deck of BLOCK_DECKS, the chains side by side. A chain stops at its
+    first failure, and the bench fails if any chain failed."""
+    logs = {}
+    errors = []
+    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+        futures = [pool.submit(run_chain, chain, folder, includes, step_scale) for chain in CHAINS]
+        for future in futures:
+            try:
+                logs.update(future.result())
+            except (BenchError, FigureError) as exc:
+                errors.append(str(exc))
+    if errors:
+        raise BenchError("\n".join(errors))
+    missing = [name for name in BLOCK_DECKS if name not in logs]
+    if missing:
+        raise BenchError(f"decks not run: {', '.join(missing)}")
     return logs
 
 

@@ -261,6 +261,33 @@ def test_decks_of_the_bench_are_complete():
         assert "set num_threads=1" in text
 
 
+def test_chains_hold_every_deck_once():
+    names = [name for chain in bench.CHAINS for name in chain]
+    assert sorted(names) == sorted(bench.BLOCK_DECKS)
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("failing", ["mac", "line", "offset"])
+def test_failure_in_either_chain_fails_the_decks(monkeypatch, tmp_path, failing):
+    supplied = dict(INCLUDES, **{"abolut.sp": "/a", "sg13g2_stdcell.spice": "/s"})
+
+    def fake(name, deck, folder):
+        if name == failing:
+            raise BenchError(f"{name}: ngspice exited with 1")
+        return f"log of {name}"
+
+    monkeypatch.setattr(bench, "run_ngspice", fake)
+    with pytest.raises(BenchError, match=failing):
+        bench.run_decks(tmp_path, supplied, 1.0)
+
+
+def test_decks_return_every_log(monkeypatch, tmp_path):
+    supplied = dict(INCLUDES, **{"abolut.sp": "/a", "sg13g2_stdcell.spice": "/s"})
+    monkeypatch.setattr(bench, "run_ngspice", lambda name, deck, folder: f"log of {name}")
+    logs = bench.run_decks(tmp_path, supplied, 1.0)
+    assert logs == {name: f"log of {name}" for name in bench.BLOCK_DECKS}
+
+
 def test_schematic_column_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt cim_column A B\nxrow0 a b cim_cell\n.ends cim_column\n")
