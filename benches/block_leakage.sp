@@ -45,7 +45,7 @@ xdrv14  lo lo hi actl14 vdrv 0 wl_driver
 xdrv15  hi lo hi actl15 vdrv 0 wl_driver
 
 * DAC plates at VDDA
-xdac   hi hi hi hi hi lo db0 db1 db2 db3 db4 dbh rpc rpd vdacs 0 cdac
+xdac   hi hi hi hi hi lo db0 db1 db2 db3 db4 dbh rpc rpd hi vdacs 0 cdac
 
 * reset switches closed
 xsum   hi vrst sl ref hmid hmidr vsum 0 sum_line

@@ -102,7 +102,7 @@ xdrv12  actq12 eval lo actl12 vdda 0 wl_driver
 xdrv13  actq13 eval lo actl13 vdda 0 wl_driver
 xdrv14  actq14 eval lo actl14 vdda 0 wl_driver
 xdrv15  actq15 eval lo actl15 vdda 0 wl_driver
-xdac   dac0 dac1 dac2 dac3 dac4 half db0 db1 db2 db3 db4 dbh rpc rpd vdda 0 cdac
+xdac   dac0 dac1 dac2 dac3 dac4 half db0 db1 db2 db3 db4 dbh rpc rpd lo vdda 0 cdac
 xsum   rstl vrst sl ref hmid hmidr vdda 0 sum_line
 xcmp   sl ref lo cmpout vdda 0 strongarm
 XBOUT  cmpout_load cmpout vbnch 0 sg13g2_buf_1

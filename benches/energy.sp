@@ -77,7 +77,7 @@ xdrv12 act eval lo actl12 vdrv 0 wl_driver
 xdrv13 act eval lo actl13 vdrv 0 wl_driver
 xdrv14 act eval lo actl14 vdrv 0 wl_driver
 xdrv15 act eval lo actl15 vdrv 0 wl_driver
-xdac   dac0 dac1 dac2 dac3 dac4 half db0 db1 db2 db3 db4 dbh rpc rpd vdac 0 cdac
+xdac   dac0 dac1 dac2 dac3 dac4 half db0 db1 db2 db3 db4 dbh rpc rpd lo vdac 0 cdac
 xsum   rstl vrst sl ref hmid hmidr vrsw 0 sum_line
 xcmp   sl ref cmpclk cmpout vcmp 0 strongarm
 XBOUT  cmpout_load cmpout vbnch 0 sg13g2_buf_1

@@ -97,7 +97,7 @@ def periphery_body():
     yield ""
     yield "* DAC and half-unit plate drivers, replica plate holders"
     yield (f"xdac   DAC0 DAC1 DAC2 DAC3 DAC4 HALF {db} DBH RPC RPD"
-           " VDDA VSS cdac")
+           " PDA VDDA VSS cdac")
     yield ""
     yield "* reset switches"
     yield f"xsum   RSTL VRST {sl} {ref} {hmid} {hmidr} VDDA VSS sum_line"

@@ -386,8 +386,8 @@ settling in time, since even half the widths leak 10.2 nA. A footer switched
 off in power-down meets it in the block, but it needs the power-down signal
 in cdac, and every trial's plate current would then pass through one shared
 source node that moves by about 0.4 V at the 16-unit edge, which the settling
-rows have not seen. The converter line stays open in signoff/pending with its
-figure; the specification's leakage row, which holds the whole column, is met.
+rows have not seen. The converter line stood open in signoff/pending with its
+figure until the footer was tried in the column (note 1.29).
 
 1.20 Mismatch sample stopped on a time step at the start
 --------------------------------------------------------
@@ -511,99 +511,147 @@ the answer was 4, and marked known vectors unknown through ``$isunknown`` of a
 concatenation, so the model forms the product in a variable first and tests
 unknowns by the reduction XOR.
 
+1.29 Converter leakage met with a power-down footer
+---------------------------------------------------
+
+Note 1.19 left the converter's leakage line open because a footer under the
+DAC's NMOS plate drivers threatened the settling rows. It was tried in the
+column's netlist, with an inverter of PDA driving the footer's gate, the
+half-unit PMOS at 0.3 um length, and ``block_leakage`` at ff_1v32_85c and
+``settle`` at ss_1v08_0c run on each variant (scratch copies):
+
+===============================================  ==========  ==========
+Variant                                          converter   dac_settle
+===============================================  ==========  ==========
+as before, no footer                             27.61 nA    1.49 ns
+footer 8 um, half-unit PMOS as before            24.00 nA    1.81 ns
+footer 4 um, half-unit PMOS 2.0 um at 0.3 um     19.62 nA    2.09 ns
+footer 5 um, half-unit PMOS 2.0 um at 0.3 um     20.08 nA    1.98 ns
+footer 4 um, XDN4 2.0 um, half PMOS 2.0 um       19.70 nA    1.63 ns
+===============================================  ==========  ==========
+
+The footer's width trades leakage against the 16-unit edge, but the edge was
+held by XDN4 more than by the footer: widening XDN4 from 1.52 to 2.0 um took
+the settling from 2.09 to 1.63 ns for 0.08 nA. cdac now has a 4 um footer
+(about 200 Ohm at ss), XDN4 at 1.94 um (sizer query for 452 Ohm) and the
+half-unit PMOS at 1.66 um and 0.3 um (the same 3.2 kOhm); with those sizes
+``block_leakage`` gave 19.56 nA and ``settle`` 1.68 ns at ss_1v08_0c, both
+unchanged to 0.05% with the largest step halved, and ``column_threshold``
+at tt_1v20_27c a kickback residue of -0.0022 count. The margin to the 20 nA
+line is 0.44 nA at ff_1v32_85c. The row left signoff/pending.
+
 2 Run times
 ===========
 
 The table below gives the time of every bench run by corner in the whole run
-of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone,
-on 8 cores, of the revision whose circuits, layout and benches are those here,
-with the mismatch samples of a corner counted together. It was written by
-doc/cpu_table.py from that run's folders. Each run is one ngspice thread, and
-the run had a core for each of its parallel runs, so the times are close to
-CPU times. Every deck that holds the column simulates its extracted netlist.
-The transfer row at tt_1v20_27c holds the nominal run and the 20 samples of
-the mismatch row, the column_threshold row at ff_1v32_85c the nominal run and
-the 20 samples of its mismatch row, and the comparator_offset rows the 100
-samples of the offset row. The planted DAC fault's settle runs are not in the
-table.
+of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone
+with an empty HOME, on 8 cores, on 25 December 2026 from 16:25 UTC, whose
+circuits, layout and benches are those here, with the mismatch samples of a
+corner counted together. It was written by doc/cpu_table.py from that run's
+folders. Each run is one ngspice thread (the model bench ran its decks one
+after another then), and signoff kept about eight runs going, so the times
+are close to CPU times but carry the slowing of a full machine: a transfer
+run that takes 220 s alone took 327 s here. Every deck that holds the column
+simulates its extracted netlist. The transfer row at tt_1v20_27c holds the
+nominal run and the 20 samples of the mismatch row, the column_threshold row
+at ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and
+the comparator_offset rows the 100 samples of the offset row. The planted
+faults' runs are not in the table.
 
 ==================  ==========================  ====  ===============  ============
 Bench               Corner                      Runs  Longest run (s)  All runs (s)
 ==================  ==========================  ====  ===============  ============
-block_leakage       ff_1v32_85c                 1     2.2              2.2
-cell                ff_1v32_85c                 1     2.1              2.1
-cell                fs_1v08_85c                 1     2.0              2.0
+block_leakage       ff_1v32_85c                 1     2.5              2.5
+cell                ff_1v32_85c                 1     2.0              2.0
+cell                fs_1v08_85c                 1     2.1              2.1
 cell                sf_1v08_0c                  1     2.0              2.0
-cell                ss_1v08_0c                  1     1.8              1.8
-cell                tt_1v20_27c                 1     1.8              1.8
-column_threshold    ff_1v32_85c                 21    84.4             1636.4
-column_threshold    fs_1v08_85c                 1     68.7             68.7
-column_threshold    sf_1v08_0c                  1     74.5             74.5
-column_threshold    ss_1v08_0c                  1     79.4             79.4
-column_threshold    tt_1v20_27c                 1     82.7             82.7
-comparator_delay    ff_1v32_85c                 1     4.6              4.6
-comparator_delay    fs_1v08_85c                 1     4.4              4.4
-comparator_delay    sf_1v08_0c                  1     4.6              4.6
+cell                ss_1v08_0c                  1     2.0              2.0
+cell                tt_1v20_27c                 1     2.5              2.5
+column_threshold    ff_1v32_85c                 21    78.0             1466.7
+column_threshold    fs_1v08_85c                 1     62.5             62.5
+column_threshold    sf_1v08_0c                  1     62.6             62.6
+column_threshold    ss_1v08_0c                  1     64.7             64.7
+column_threshold    tt_1v20_27c                 1     63.8             63.8
+comparator_delay    ff_1v32_85c                 1     4.4              4.4
+comparator_delay    fs_1v08_85c                 1     4.2              4.2
+comparator_delay    sf_1v08_0c                  1     4.2              4.2
 comparator_delay    ss_1v08_0c                  1     4.5              4.5
 comparator_delay    tt_1v20_27c                 1     4.3              4.3
-comparator_history  ff_1v32_85c                 1     11.6             11.6
-comparator_history  fs_1v08_85c                 1     12.4             12.4
-comparator_history  sf_1v08_0c                  1     12.4             12.4
-comparator_history  ss_1v08_0c                  1     12.5             12.5
-comparator_history  tt_1v20_27c                 1     13.0             13.0
-comparator_noise    ff_1v32_85c                 1     0.2              0.2
+comparator_history  ff_1v32_85c                 1     12.9             12.9
+comparator_history  fs_1v08_85c                 1     14.1             14.1
+comparator_history  sf_1v08_0c                  1     12.8             12.8
+comparator_history  ss_1v08_0c                  1     13.2             13.2
+comparator_history  tt_1v20_27c                 1     14.2             14.2
+comparator_noise    ff_1v32_85c                 1     0.3              0.3
 comparator_noise    fs_1v08_85c                 1     0.3              0.3
-comparator_noise    sf_1v08_0c                  1     0.2              0.2
+comparator_noise    sf_1v08_0c                  1     0.3              0.3
 comparator_noise    ss_1v08_0c                  1     0.3              0.3
 comparator_noise    tt_1v20_27c                 1     0.3              0.3
-comparator_offset   ff_1v32_85c                 100   4.1              298.0
-comparator_offset   fs_1v08_85c                 100   3.3              288.8
-comparator_offset   sf_1v08_0c                  100   3.1              272.6
-comparator_offset   ss_1v08_0c                  100   3.2              264.2
-comparator_offset   tt_1v20_27c                 100   3.0              245.8
-count               ff_1v32_85c                 1     7.4              7.4
-count               fs_1v08_85c                 1     8.5              8.5
-count               sf_1v08_0c                  1     8.5              8.5
-count               ss_1v08_0c                  1     6.3              6.3
-count               tt_1v20_27c                 1     7.2              7.2
-function            ff_1v32_85c                 1     224.6            224.6
-function            fs_1v08_85c                 1     214.2            214.2
-function            sf_1v08_0c                  1     228.3            228.3
-function            ss_1v08_0c                  1     240.5            240.5
-function            tt_1v20_27c                 1     220.3            220.3
-leakage             ff_1v32_85c                 1     77.0             77.0
-leakage             ff_1v32_85c_vdd_logic_1.27  1     77.6             77.6
-settle              ff_1v32_85c                 1     10.8             10.8
-settle              fs_1v08_85c                 1     8.9              8.9
-settle              sf_1v08_0c                  1     10.9             10.9
-settle              ss_1v08_0c                  1     11.0             11.0
-settle              tt_1v20_27c                 1     13.5             13.5
-sizer               ff_1v32_85c                 1     21.5             21.5
-sizer               ss_1v08_0c                  1     20.1             20.1
-sizer               tt_1v20_27c                 1     20.9             20.9
-transfer            ff_1v32_85c                 1     286.4            286.4
-transfer            fs_1v08_85c                 1     267.1            267.1
-transfer            sf_1v08_0c                  1     298.5            298.5
-transfer            ss_1v08_0c                  1     315.2            315.2
-transfer            tt_1v20_27c                 21    299.0            5585.0
-wake                ff_1v32_85c                 1     63.6             63.6
-wake                fs_1v08_85c                 1     72.7             72.7
-wake                sf_1v08_0c                  1     69.4             69.4
-wake                ss_1v08_0c                  1     72.8             72.8
-wake                tt_1v20_27c                 1     77.4             77.4
-all                                             596                    11954.6
+comparator_offset   ff_1v32_85c                 100   2.9              230.4
+comparator_offset   fs_1v08_85c                 100   4.4              276.9
+comparator_offset   sf_1v08_0c                  100   3.8              255.9
+comparator_offset   ss_1v08_0c                  100   3.0              242.2
+comparator_offset   tt_1v20_27c                 100   3.7              233.9
+count               ff_1v32_85c                 1     5.9              5.9
+count               fs_1v08_85c                 1     6.0              6.0
+count               sf_1v08_0c                  1     5.7              5.7
+count               ss_1v08_0c                  1     5.5              5.5
+count               tt_1v20_27c                 1     6.3              6.3
+flow                tt_1v20_27c                 1     53.9             53.9
+function            ff_1v32_85c                 1     284.3            284.3
+function            fs_1v08_85c                 1     285.0            285.0
+function            sf_1v08_0c                  1     297.5            297.5
+function            ss_1v08_0c                  1     299.3            299.3
+function            tt_1v20_27c                 1     289.4            289.4
+leakage             ff_1v32_85c                 1     72.7             72.7
+leakage             ff_1v32_85c_vdd_logic_1.27  1     69.7             69.7
+logic               tt_1v20_27c                 1     0.2              0.2
+model               ff_1v32_85c                 1     73.1             73.1
+model               fs_1v08_85c                 1     72.4             72.4
+model               sf_1v08_0c                  1     73.6             73.6
+model               ss_1v08_0c                  1     77.3             77.3
+model               tt_1v20_27c                 1     74.1             74.1
+settle              ff_1v32_85c                 1     9.3              9.3
+settle              fs_1v08_85c                 1     9.1              9.1
+settle              sf_1v08_0c                  1     9.4              9.4
+settle              ss_1v08_0c                  1     9.5              9.5
+settle              tt_1v20_27c                 1     9.6              9.6
+sizer               ff_1v32_85c                 1     27.2             27.2
+sizer               ss_1v08_0c                  1     25.5             25.5
+sizer               tt_1v20_27c                 1     26.4             26.4
+transfer            ff_1v32_85c                 1     328.6            328.6
+transfer            fs_1v08_85c                 1     229.9            229.9
+transfer            sf_1v08_0c                  1     243.6            243.6
+transfer            ss_1v08_0c                  1     312.6            312.6
+transfer            tt_1v20_27c                 21    327.3            5264.7
+wake                ff_1v32_85c                 1     72.0             72.0
+wake                fs_1v08_85c                 1     81.0             81.0
+wake                sf_1v08_0c                  1     71.0             71.0
+wake                ss_1v08_0c                  1     62.7             62.7
+wake                tt_1v20_27c                 1     72.4             72.4
+all                                             603                    11980.1
 ==================  ==========================  ====  ===============  ============
 
-The runs add up to 199 CPU minutes, against 107 on the schematic before the
-column was drawn. A transfer run takes 4.5 to 5.3 minutes on the extracted
-column and a function run 3.6 to 4.0 minutes; a column_threshold run takes
-69 to 84 seconds, so its 20 samples at ff_1v32_85c cost 27 CPU minutes. The
-whole of ``.ci/run`` (tests, this run and ``signoff run
-signoff/cim_column.toml``, whose five column runs take 85 to 88 seconds each)
-took 28.0 minutes on the clean clone, within the aim of 30 minutes. An
-earlier clean-clone run of the same circuits and benches took 25.4 minutes
-with 180 CPU minutes, so the run time varies by about 10% from run to run,
-and the margin to 30 minutes is small.
+The runs add up to 200 CPU minutes (11,980 s), about as before the model,
+logic and flow benches were added (199 minutes): the transfer preset and the
+shorter offset bisection saved about what the model (5 runs of 72 to 77 s),
+the flow (54 s) and the logic bench (0.2 s) added. ``signoff run
+signoff/cim_column.toml`` ran beside it, its five column runs taking 169 to
+176 s each. The spec phase of abolut took 1,502 s and its planted faults 245
+s, and the whole of ``.ci/run`` took 1,849 s (30.8 minutes), over the aim of
+30 minutes.
+
+Two things in that time were idle cores rather than work. The tests (``make
+test``, 82 s, most of it the sizer's tables) ran before the sign-off on one
+core. And signoff reruns a fault's row at every corner on two cores at a time
+while the other two faults, done in 1 and 31 s, leave the rest idle, so the
+planted fault in the reset switches, which reruns the model bench, took three
+rounds of one model bench each (76, 79 and 87 s). The model bench ran its MAC
+deck (52 s) and its three block decks (22 s) one after another. It now runs
+them as two chains side by side, each one ngspice thread, which takes one
+model bench from about 67 s (its CPU time, the time of the chain run one
+after another) to 50 s on an otherwise idle machine, with the same figures (tt_1v20_27c, ``signoff sim``), and ``.ci/run`` builds what signoff
+reads, starts both configurations and runs ``make test`` beside them.
 
 3 Records made outside CI
 =========================
@@ -708,3 +756,73 @@ code, latch and controller check reads the same. Two figures move further in
 proportion but not in substance: leakage_drift reads 0.0003% and 0.0002% against
 its 2%, and reset_residue 4.3e-7 and 9.5e-8 counts against its 0.0078, both
 at the level of the solver's tolerance.
+
+3.3 Capacitor mismatch from the count bench
+-------------------------------------------
+
+``signoff sim signoff/abolut.toml count --corner tt_1v20_27c --samples 20``
+ran the count bench over 20 fixed-seed mismatch samples on the extracted
+column. The step of one cell against one DAC unit (mismatch_pct) spread with a
+sigma of 0.62%, so one unit capacitor's sigma is 0.62 / sqrt(2) = 0.44%,
+against 0.40% from the kit's 1%/sqrt(area in um2) over 6.25 um2 (the figure
+also carries the plate drivers' mismatch). Every sample held the count floor
+(21.35 mV at least). The datasheet's error budget takes its capacitor line,
+3 sigma over the 33.5 units of the worst trial, from this run: 0.076 count.
+
+3.4 Energy split by block
+-------------------------
+
+``make energy-split`` (benches/energy.sp, extracted column) was run once at
+each of the five corners. The datasheet's energy table gives its figures. At
+tt_1v20_27c the blocks add up to 2.773 pJ, against 2.764 pJ for the highest
+conversion of the transfer run, and the comparator read the sequence of a sum
+of 16 at every corner.
+
+3.5 Model bench at half the time step
+-------------------------------------
+
+``python3 -m model.bench --step-scale 0.5`` at fs_1v08_85c, the corner of the
+largest error, gave a sum-line error of 0.042777 count at a largest step of
+20 ps against 0.042202 at 10 ps, a change of 0.0006 count. The halve-step
+record rewrites only decks named in the configuration, so the model bench is
+not part of it.
+
+3.6 Comparator history and the sum line
+---------------------------------------
+
+The model row reads V(SL) with the comparator held in reset, as the MAC phase
+of a conversion is read. In a scratch variant of the model's MAC deck with one
+CMPCLK pulse per sum, ended when the plates return as in back-to-back
+conversions, sum 0 sat 5.7 mV (0.25 count) lower at tt_1v20_27c, and the step
+per sum ran from 24.1 mV down to 22.7 mV against a flat 22.8 mV. The model has
+no term for this history of the comparator's inputs. REF takes the same
+kick, so the codes are not moved (transfer and mismatch rows), but a model
+compared on V(SL) alone after decisions would miss by about a quarter count.
+This was seen at tt only and not mended.
+
+3.7 Output delay of the routed control
+--------------------------------------
+
+The whole-column benches take the controller's outputs 0.35 ns after CLK, the
+clock-to-output of one flop at the slow Liberty. In the routed control the
+outputs arrive about 1.14 ns after the CLK pin at the slow Liberty, 0.58 ns of
+it the clock tree, and CMPCLK is delayed by the same tree, so the DAC loses
+about 0.3 ns of the half cycle in which it settles against the plan. The DAC
+settles in 1.49 ns at ss_1v08_0c (row dac_settle) within the 2 ns line, so
+the margin is smaller than the benches show. The benches were not changed.
+
+3.8 Code-error rate of a workload through the model
+---------------------------------------------------
+
+``python3 -m model.workload`` (the last step of ``make model-workload``) was
+run at each of the five corners on the model parameters and comparator
+figures of the whole CI run of section 2, with 100,000 random MAC conversions
+over 100 draws, seed 1. Each draw sets the comparator's offset from the
+comparator_offset row's sigma and every unit capacitor from the kit's 0.40%;
+every decision adds the comparator noise and reset kT/C of the
+comparator_noise bench. Every corner gave 0 code errors. Run again through vvp on
+the same compiled bench, with the unit sigma at the 0.44% of section 3.3 it
+gave 0 errors at tt_1v20_27c and ff_1v32_85c, and with the offset sigma
+tripled and quadrupled at tt_1v20_27c it gave 2,293 and 12,561 errors, so the
+record is not blind to errors. The ``signoff sim`` steps of the make target,
+which redo the model and comparator runs, were not run for this record.

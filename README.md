@@ -43,7 +43,8 @@ under circuits/, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 | cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, plate holders of the REF replica |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a PMOS input pair and a NOR latch on its outputs |
 | abolut | circuits/abolut.sp | analog top (typed out by circuits/make_netlists.py) |
-| sar_ctrl | rtl/sar_ctrl.sv | SAR conversion control, SystemVerilog |
+| sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR conversion control, SystemVerilog, routed in sg13g2_stdcell by the kit's stock OpenROAD flow |
+| column_model | model/column_model.sv | real-number SystemVerilog model of the column and comparator, not part of the IP's netlist |
 
 ## 2 Ports
 
@@ -100,21 +101,50 @@ extracted column in every deck that holds it.
 
 ![cim_column layout](doc/cim_column_layout.png)
 
-## 4 Results
+## 4 Model and SAR control
+
+model/column_model.sv is a real-number model of the column. It evaluates the
+sum-line equation with each plate's own step, the pedestal of the reset
+switches, the coupling of SL onto REF and a comparator whose decision time
+grows as the logarithm of its input falls, and whose SR latch keeps its last
+value when CMPCLK falls before a decision. Its parameters come from block
+decks under model/ at the same corner, never from the run it is compared
+with. The bench `model` (`python3 -m model.bench`) runs those decks, the MAC
+phase of the extracted column for sums 0 to 16 (V(SL) read just before CMPCLK
+would rise, with the 16-unit trial applied), and the model under the RTL of
+sar_ctrl in Icarus, and prints the largest difference in counts.
+
+The bench `logic` (benches/logic.sh) runs two Icarus benches. The
+self-checking bench tests/rtl/logic_bench.sv runs sar_ctrl around the model
+with a scoreboard that pairs every START with its VALID, back-to-back
+conversions, PD and START at every step of a conversion, weights written in
+power-down, a comparator whose decisions come too late, and a monitor of
+unknown outputs. The reset test tests/rtl/sar_ctrl_reset_tb.sv fails on any
+unknown output after an asynchronous reset. The bench `flow` (flow/run.sh)
+runs the kit's stock OpenROAD flow on sar_ctrl with the slow and fast Liberty,
+a 5% derate, a 5 ns clock and a generated clock on the CMPCLK gate, and
+prints route violations and setup and hold slack at both corners.
+
+## 5 Results
 
 The tables below give every row of the two sign-off configurations with its
 figure at each corner, from the whole runs of `signoff run
 signoff/abolut.toml` and `signoff run signoff/cim_column.toml` that `.ci/run`
-made on a fresh clone whose circuits, layout, benches and configurations are
-those here, with the limits beside them. In the
-Source column, "extracted column" marks a bench that simulated cim_column from
-its extracted layout with the other blocks (wordline drivers, DAC, reset
+made side by side on a fresh clone with an empty HOME (25 December 2026,
+started 16:25 UTC, on the commit that added notes 1.27 and 1.28), with the
+limits beside them. The circuits, layout, decks and configurations of that
+clone are those here; the commit after it changed only the order in which the
+model bench runs its decks and in which CI runs the tests, and no figure. In
+the Source column, "extracted column" marks a bench that simulated cim_column
+from its extracted layout with the other blocks (wordline drivers, DAC, reset
 switches, comparator and kit buffers) as schematics; "schematic" marks a bench
-that holds no column (the cell alone and the comparator benches); "command on
+that holds no column (the cell alone and the comparator benches); "model
+against extracted column" marks the model bench, whose figure compares the
+real-number model with the extracted column's MAC phase at the same corner;
+"RTL in Icarus" marks the logic bench and the reset test of sar_ctrl; "routed
+control" marks the flow bench's figures from the routed sar_ctrl; "command on
 the drawn layout" marks the rows of the project's own rule script, which reads
-the GDS; the sizer row comes from its own command bench, and "not run" marks a
-part that is not built yet. No figure comes from the model, which is not built
-yet. Where a row holds several
+the GDS; and "command" marks the sizer's own bench. Where a row holds several
 runs at a corner (mismatch samples), the worst is given. The tables were
 written by doc/results_table.py from those runs' spec/values.csv and run
 folders.
@@ -125,21 +155,21 @@ folders.
 | function | <= 0 codes | function | extracted column | 0 | 0 | 0 | 0 | 0 |
 | mac_transfer | <= 0 codes | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
 | mismatch | <= 0 codes | transfer | extracted column | 0 (worst of 20) |  |  |  |  |
-| conversion_time | <= 40 ns | transfer | extracted column |  | 30.55 |  |  |  |
+| conversion_time | <= 40 ns | transfer | extracted column |  | 30.56 |  |  |  |
 | wake_up | <= 20 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
 | wake_up_stretch | <= 10 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
 | leakage | <= 100 nA | leakage | extracted column |  |  | 65.26 |  |  |
 | energy | <= 4 pJ | transfer | extracted column | 2.764 |  |  |  |  |
 | energy_stretch | <= 2.5 pJ | transfer | extracted column | 2.764 unmet |  |  |  |  |
-| model | <= 0.25 counts | model | not run |  |  |  |  |  |
+| model | <= 0.25 counts | model | model against extracted column | 0.00713 | 0.02493 | 0.0182 | 0.01399 | 0.04278 |
 | sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
-| logic_bench | <= 0 checks | logic | not run |  |  |  |  |  |
-| logic_reset | <= 0 outputs | logic | not run |  |  |  |  |  |
-| flow_routed | <= 0 violations | flow | not run |  |  |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | not run |  |  |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | not run |  |  |  |  |  |
+| logic_bench | <= 0 checks | logic | RTL in Icarus | 0 |  |  |  |  |
+| logic_reset | <= 0 outputs | logic | RTL in Icarus | 0 |  |  |  |  |
+| flow_routed | <= 0 violations | flow | routed control | 0 |  |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | routed control | 0.2927 |  |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | routed control | 0.2342 |  |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | routed control | 0.6541 |  |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | routed control | 0.0737 |  |  |  |  |
 | leakage_drift | <= 2 % | leakage | extracted column |  |  | 0.05633 |  |  |
 | leakage_supply_split | <= 100 nA | leakage | extracted column |  |  | 80.34 (vdd_logic=1.27) |  |  |
 | cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
@@ -166,12 +196,13 @@ folders.
 | leakage_controller | <= 0 outputs | leakage | extracted column |  |  | 0 |  |  |
 | wake_rails_discharged | <= 100 mV | wake | extracted column | 0.6792 | 0.04109 | 40.34 | 0.418 | 5.408 |
 | comparator_history | -0.5 to 0.5 mV | comparator_history | schematic | 0.2234 | 0.1257 | 0.2966 | 0.1672 | 0.1501 |
-| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | 0.2851 (worst of 20) unmet |  |  |
+| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | 0.2853 (worst of 20) unmet |  |  |
 | column_threshold_latches | <= 0 nodes | column_threshold | extracted column | 0 | 0 | 0 | 0 | 0 |
-| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | 0.005323 | 0.00283 | 0.0002909 | -0.01251 | 0.003966 |
+| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | 0.005604 | 0.002928 | 0.0003073 | -0.0127 | 0.004064 |
 | comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.564 | 0.9558 | 0.4095 | 0.6602 | 0.791 |
-| comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.334 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
+| comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.333 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
 | comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.05038 | 0.05513 | 0.05143 | 0.05064 | 0.06498 |
+| model_half_unit | 0.4 to 0.6 counts | model | model against extracted column | 0.538 | 0.5351 | 0.5417 | 0.538 | 0.538 |
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
@@ -190,16 +221,41 @@ samples at ff_1v32_85c lies outside its share of the error budget, while every
 code of the 20 mismatch samples at tt_1v20_27c is right; the DAC drivers, the
 reset switches and the comparator leak 27.6 nA in power-down against their
 20 nA line, within the column's 100 nA; and the energy of 2.76 pJ misses its
-2.5 pJ stretch goal. The model, the logic bench, the reset test and the flow
-are not built yet.
+2.5 pJ stretch goal. The model follows the extracted column's sum line within
+0.043 count at every corner, the logic bench and the reset test find no
+failure and no unknown output, and the routed control has no violation and
+positive setup and hold slack at the slow and fast Liberty. The datasheet
+(doc/datasheet.rst) gives the error budget, energy, leakage and area.
 
-## 5 Getting started
+The four planted faults of the specification are [[fault]] entries of the
+two configurations, each a patch under tests/faults/ that signoff applies to a
+copy of the project and that must turn a passing row into a failing one. In
+the runs above every one was caught (faults: 3 of 3 in abolut, 1 of 1 in
+cim_column).
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cdac_half_width_driver | the 16-unit DAC group's plate drivers carry the 8-unit stage's widths | dac_settle (settle bench, extracted column) |
+| sum_line_half_midpoint_phase | the half unit's midpoint reset is gated by the inverted phase, so the half unit adds nothing | model_half_unit (model bench's block run) |
+| layout_tie_row_offset | every cell row's substrate tie is drawn at the column's origin | tie_distance (project's rule script on the drawn layout) |
+| sar_ctrl_lsb_trial_missing | the bit-0 trial leaves the 1-unit plate at VDDA | logic_bench (logic bench around the model) |
+
+The whole CI run above took 30.8 minutes, over the 30 that CI aims at; 245 s
+of it was the planted fault in the reset switches, which reruns the model
+bench at five corners on two cores while the other faults had ended. The
+model bench's MAC deck now runs beside its block decks, and the tests beside
+the sign-off (design notes, section 2).
+
+## 6 Getting started
 
 The project needs ngspice 45 with its Icarus co-simulation library (ivlng),
 Icarus Verilog, KLayout, Magic and Netgen, GNU make, Python 3 with the
 packages of requirements.txt (every make target installs them when
 requirements.txt is newer than its stamp), the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff judges the benches and prints a verdict as its last line.
+`$PDK_ROOT`, OpenROAD, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`
+(`.ci/run` takes /opt/orfs/flow when it is unset), and `signoff`, the
+project's sign-off command. signoff judges the benches and prints a verdict as
+its last line.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list (signoff/pending), which also names every part not built
 yet.
@@ -218,22 +274,29 @@ suites and the sizer's recorded queries):
 make test
 ```
 
-CI runs `.ci/run`, which installs the Python packages, checks the tools, runs
-`make test`, and then runs `signoff run` whole on signoff/abolut.toml and
-signoff/cim_column.toml. Every package named by the specification was
+CI runs `.ci/run`, which installs the Python packages, checks the tools,
+builds what signoff reads (`make all`), and then runs `signoff run` whole on
+signoff/abolut.toml and signoff/cim_column.toml side by side, with `make test`
+beside them; it fails if the tests or either run fails. Every package named by the specification was
 available, so nothing stands in for one.
 
-Two records are made outside CI, each a make target whose results are kept in
-doc/design_notes.rst (section 3): `make crossings` runs each block's short
-benches at the corners that cross the locked ones (slow and cold at high
-supply, fast and hot at low supply, and the passives against the
-transistors), and `make halve-step` runs every bench at one corner with its
-largest time step halved beside the same run at the decks' steps.
+Records are made outside CI, each a make target whose results are kept in
+doc/design_notes.rst (section 3), as the following table lists.
 
-## 6 Documents
+| Target | Record |
+|---|---|
+| `make crossings` | each block's short benches at the corners that cross the locked ones (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors) |
+| `make halve-step` | every deck bench at one corner with its largest time step halved, beside the same run at the decks' steps |
+| `make energy-split` | one conversion of a sum of 16 with each block on a supply of its own (benches/energy.sp) |
+| `make model-workload` | a random MAC workload through the model over mismatch draws, with the comparator's offset samples and `.noise` estimate, giving a code-error rate |
+| `make sizer-bench` | the sizer's look-ups timed against warm ngspice operating points |
+| `make plots` | the datasheet's plots from the last whole run of signoff/abolut.toml |
+
+## 7 Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the datasheet: design, ports, timing, characteristics at every corner, error budget, energy, leakage, area, model, control and sizer |
 | doc/design_review.rst | findings of the design review, their fixes and covering runs |
 | doc/design_notes.rst | design failures met on the way, with cause and fix, and the CPU table |
 | doc/sizer.rst | the table look-up sizer |
