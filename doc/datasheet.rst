@@ -66,7 +66,8 @@ wl_driver   NAND of ACTQ and EVAL, output stage on a gated rail, power-down
             header
 sum_line    transmission-gate reset switches from VRST to SL and REF
 cdac        bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and
-            the half unit, plate holders of the REF replica
+            the half unit, a footer under the DAC's NMOS drivers that PDA
+            turns off, plate holders of the REF replica
 strongarm   StrongARM latch with a PMOS input pair and a NOR latch on its
             outputs
 sar_ctrl    SAR conversion control, SystemVerilog, routed in sg13g2_stdcell
@@ -140,7 +141,8 @@ buffers, a decision at 1 mV and the SR latch at the slow corner (section 10).
 --------------------------
 
 In power-down the control holds RSTL closed, EVAL and CMPCLK low and the DAC
-at VDDA, and PDA cuts the wordline drivers' rails. The cells stay on VDDA and
+at VDDA, and PDA cuts the wordline drivers' rails and the footer under the
+DAC's NMOS plate drivers. The cells stay on VDDA and
 keep their weights, which can still be written, and ACTL stays low. PDA falls
 at the first rising edge that sees PD low, READY rises with it, and a START at
 the next edge samples. From the release of PD to the sample edge of the first
@@ -152,7 +154,7 @@ against 20 ns and the stretch goal of 10 ns.
 
 Every figure of this section comes from one CI run, the whole run of ``signoff
 run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone with an empty
-HOME on 25 December 2026, started 16:25 UTC (the run named in sections 6 to 10
+HOME on 25 December 2026, started 17:26 UTC (the run named in sections 6 to 10
 as well), and from the run of ``signoff run signoff/cim_column.toml`` made
 beside it. The tables give every row of the two sign-off configurations with
 its limit, the bench that made it and its figure at each corner; a row held at
@@ -258,14 +260,14 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - 65.26
+     - 55.2
      -
      -
    * - energy
      - <= 4 pJ
      - transfer
      - extracted column
-     - 2.764
+     - 2.775
      -
      -
      -
@@ -274,7 +276,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 2.5 pJ
      - transfer
      - extracted column
-     - 2.764 unmet
+     - 2.775 unmet
      -
      -
      -
@@ -283,11 +285,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 0.25 counts
      - model
      - model against extracted column
-     - 0.00713
-     - 0.02493
-     - 0.0182
-     - 0.01399
-     - 0.04278
+     - 0.008479
+     - 0.03357
+     - 0.01786
+     - 0.01936
+     - 0.04916
    * - sizer_agreement
      - >= 95 %
      - sizer
@@ -366,7 +368,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - 0.05633
+     - 0.06661
      -
      -
    * - leakage_supply_split
@@ -375,7 +377,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - 80.34 (vdd_logic=1.27)
+     - 70.82 (vdd_logic=1.27)
      -
      -
    * - cell_write
@@ -411,36 +413,36 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      - -0.1802
      - -0.165
-     - -0.2005
+     - -0.2004
      - -0.1802
-     - -0.1808
+     - -0.1807
    * - plate_settle
      - <= 1.5 ns
      - settle
      - extracted column
-     - 0.8233
-     - 1.182
-     - 0.8431
-     - 0.9899
-     - 1.043
+     - 0.8634
+     - 1.179
+     - 0.8715
+     - 1.014
+     - 1.099
    * - dac_settle
      - <= 2 ns
      - settle
      - extracted column
-     - 1.058
-     - 1.491
-     - 0.9952
-     - 1.438
-     - 1.281
+     - 1.223
+     - 1.683
+     - 1.123
+     - 1.569
+     - 1.522
    * - reset_residue
      - <= 0.0078 counts
      - settle
      - extracted column
-     - 4.348e-07
-     - 7.401e-05
-     - 4.857e-06
-     - 1.329e-05
-     - 2.579e-05
+     - 2.437e-07
+     - 7.418e-05
+     - 4.859e-06
+     - 1.312e-05
+     - 2.569e-05
    * - cells_leakage
      - <= 40 nA
      - block_leakage
@@ -465,7 +467,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - 27.61 unmet
+     - 19.56
      -
      -
    * - count_latches
@@ -600,7 +602,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - 0.2853 (worst of 20) unmet
+     - -0.2575 (worst of 20) unmet
      -
      -
    * - column_threshold_latches
@@ -616,11 +618,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - -0.052 to 0.052 counts
      - column_threshold
      - extracted column
-     - 0.005604
-     - 0.002928
-     - 0.0003073
-     - -0.0127
-     - 0.004064
+     - -0.002184
+     - -0.00154
+     - -0.007489
+     - -0.01952
+     - -0.002235
    * - comparator_decision
      - <= 1.1 ns
      - comparator_delay
@@ -653,10 +655,10 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - model
      - model against extracted column
      - 0.538
-     - 0.5351
+     - 0.5356
      - 0.5417
-     - 0.538
-     - 0.538
+     - 0.5381
+     - 0.5381
 
 5.2 cim_column, the drawn array
 -------------------------------
@@ -708,16 +710,16 @@ The comparator noise row is an estimate from ``.noise`` at the end of the
 integration phase, 3 sigma, with the reset kT/C of SL and REF added: ngspice
 has no periodic noise analysis and its devices are silent in a transient.
 
-Three rows are not met and stand in signoff/pending (section 13):
-comparator_offset at every corner, column_threshold_mismatch at ff_1v32_85c,
-which carries that offset, and converter_leakage. The stretch goal on
-energy (2.5 pJ) is missed; the stretch goal on wake-up (10 ns) is met.
+Two rows are not met and stand in signoff/pending (section 13):
+comparator_offset at every corner, and column_threshold_mismatch at
+ff_1v32_85c, which carries that offset. The stretch goal on energy (2.5 pJ) is
+missed; the stretch goal on wake-up (10 ns) is met.
 
 The count row (at least 19.3 mV) is the step of one cell with the
 comparator's input pair conducting, as at a decision, and is the count of
 the error budget. The model's count (section 9) is the step with the
-comparator in reset, as in the MAC phase, and lies 6% above it at every
-corner (22.82 against 21.47 mV at tt_1v20_27c).
+comparator in reset, as in the MAC phase, and lies 5 to 7% above it over the
+corners (22.82 against 21.47 mV at tt_1v20_27c).
 
 6 Error budget
 ==============
@@ -752,11 +754,11 @@ run named in section 5 and a unit capacitor sigma of 0.44%.
      - 0.051
      - 0.065
    * - switch injection and kickback residue
-     - 0.006
-     - 0.003
-     - 0.000
-     - 0.013
-     - 0.004
+     - 0.002
+     - 0.002
+     - 0.007
+     - 0.020
+     - 0.002
    * - capacitor mismatch, 3 sigma
      - 0.076
      - 0.076
@@ -770,11 +772,11 @@ run named in section 5 and a unit capacitor sigma of 0.44%.
      - 0.023
      - 0.023
    * - total
-     - 0.397
-     - 0.361
-     - 0.504 over
-     - 0.404
-     - 0.412
+     - 0.393
+     - 0.359
+     - 0.511 over
+     - 0.411
+     - 0.411
 
 Each line comes from a named run:
 
@@ -797,15 +799,15 @@ Each line comes from a named run:
   together.
 
 The total is a straight sum of 3-sigma lines, a bound rather than an
-estimate. It stays under half a count at four corners and reaches 0.504 count
+estimate. It stays under half a count at four corners and reaches 0.511 count
 at ff_1v32_85c, because the comparator's offset (2.72 mV sigma) is above its
-1.32 mV line there; the comparator offset line alone is 0.35 count at that
-corner. The in-column threshold of the 20 mismatch samples of the extracted
-column at ff_1v32_85c, which carries offset, injection and kick together,
-spans -0.276 to +0.285 count (row column_threshold_mismatch), inside half a
-count. As an estimate with the lines added in quadrature (offset, noise and
-capacitor mismatch as random, injection and settling as systematic), the
-same figures give 0.39 count at ff_1v32_85c.
+1.32 mV line there; the comparator offset line alone is 0.353 count at that
+corner. As an estimate with the random lines (offset, noise and capacitor
+mismatch) added in quadrature and the systematic ones (injection and
+settling) added straight, the same figures give 0.395 count at ff_1v32_85c.
+The in-column threshold of the 20 mismatch samples of the extracted column at
+ff_1v32_85c, which carries offset, injection and kick together, spans -0.2575
+to +0.1745 count (row column_threshold_mismatch), inside half a count.
 
 The code-error rate of a random MAC workload through the model (section 9)
 over 100 mismatch draws of comparator offset and unit capacitors, with the
@@ -819,31 +821,33 @@ conversions at each of the five corners.
 ----------
 
 The energy of one conversion is drawn from VDDA. The row energy holds the
-highest conversion of the transfer run at tt_1v20_27c, 2.764 pJ against
+highest conversion of the transfer run at tt_1v20_27c, 2.775 pJ against
 4 pJ (stretch goal 2.5 pJ, missed). Its split by block comes from the record
 bench benches/energy.sp (``make energy-split``), which runs one conversion of
 a sum of 16 with every row active, driven by kit buffers from a fixed SAR
 sequence instead of the control, on the extracted column, with each block
-group on a supply of its own. The following table gives that run's figures
-in pJ, from S to S+7, with the plan's budget line beside them.
+group on a supply of its own. The following table gives its figures in pJ,
+from S to S+7, with the plan's budget line beside them, from one run of the
+record at each corner on the circuits of section 5 (``signoff sim
+benches/records.toml energy``, 25 December 2026).
 
 ============================  ======  ======  ======  ======  ======  ========
 Block                         tt      ss      ff      sf      fs      Budget
 ============================  ======  ======  ======  ======  ======  ========
-wordline drivers and plates   0.736   0.592   0.921   0.590   0.593   0.60
-DAC drivers and plates        1.115   0.930   1.308   0.901   0.901   0.60
-comparator, five decisions    0.897   0.621   1.231   0.679   0.685   0.35
+wordline drivers and plates   0.736   0.592   0.921   0.591   0.593   0.60
+DAC drivers and plates        1.126   0.938   1.323   0.911   0.910   0.60
+comparator, five decisions    0.897   0.621   1.231   0.679   0.684   0.35
 reset switches                0.025   0.020   0.032   0.020   0.020   0.10
 cell latches                  0.000   0.000   0.001   0.000   0.000
-total                         2.773   2.162   3.492   2.190   2.199   1.65
+total                         2.785   2.170   3.508   2.200   2.208   1.65
 ============================  ======  ======  ======  ======  ======  ========
 
-The total at tt (2.773 pJ) lies within 0.4% of the transfer row's figure. The
-wordline drivers, the DAC and the comparator exceed their budget lines at tt. In every decision both
-drains of the comparator's input pair and its tail rise to VDDA and the reset
-dumps that charge (design notes, 1.7); the DAC's excess was not analysed
-further. The total stays under the specification's 4 pJ at every corner of
-this record.
+The total at tt (2.785 pJ) lies within 0.4% of the transfer row's figure. The
+wordline drivers, the DAC and the comparator exceed their budget lines at tt.
+In every decision both drains of the comparator's input pair and its tail rise
+to VDDA and the reset dumps that charge (design notes, 1.7); the DAC's excess
+was not analysed further. The total stays under the specification's 4 pJ at
+every corner of this record.
 
 7.2 Leakage
 -----------
@@ -858,13 +862,13 @@ Block                             Figure      Limit       Row or figure
 one cell, schematic               0.87 nA     2 nA        cell_leakage
 16 cells, the array               13.98 nA    40 nA       cells_leakage
 16 wordline drivers               19.28 nA    20 nA       driver_leakage
-DAC drivers                       16.83 nA                block_leakage.dac_na
+DAC drivers                       8.78 nA                 block_leakage.dac_na
 reset switches                    4.20 nA                 block_leakage.switch_na
 comparator                        6.58 nA                 block_leakage.comparator_na
-DAC, switches and comparator      27.61 nA    20 nA       converter_leakage, unmet
-sum of the blocks                 60.86 nA                block_leakage.total_na
-whole column, VDDA                65.26 nA    100 nA      leakage
-whole column, VDDD 50 mV below    80.34 nA    100 nA      leakage_supply_split
+DAC, switches and comparator      19.56 nA    20 nA       converter_leakage
+sum of the blocks                 52.82 nA                block_leakage.total_na
+whole column, VDDA                55.20 nA    100 nA      leakage
+whole column, VDDD 50 mV below    70.82 nA    100 nA      leakage_supply_split
 ================================  ==========  ==========  =====================
 
 The block figures come from the bench block_leakage (extracted column, each
@@ -872,14 +876,16 @@ block on a sense source of its own, power-down levels through kit buffers, a
 pattern of ones and zeros in the cells), and the whole-column figures from
 the bench leakage, which holds the SAR control in power-down from its RTL
 while a pattern is written and takes the mean current over 200 to 300 ns. The
-two decks drive the column differently, and their totals differ by 4.4 nA;
+two decks drive the column differently, and their totals differ by 2.4 nA;
 the difference was not taken apart. The mean leakage over 300 to 400 ns lies
-within 0.056% of the mean over 200 to 300 ns (row leakage_drift). With VDDD at
+within 0.067% of the mean over 200 to 300 ns (row leakage_drift). With VDDD at
 1.27 V, 50 mV below VDDA, so that the control's high outputs sit 50 mV below
-the VDDA rail of the gates they drive, VDDA and the bit lines draw 80.3 nA;
-the split of that rise by block was not run. The DAC drivers were resized for
-the drawn plate wiring and leak 16.8 nA, which puts the converter's line over
-its 20 nA; the column as a whole holds the specification's 100 nA.
+the VDDA rail of the gates they drive, VDDA and the bit lines draw 70.8 nA;
+the split of that rise by block was not run. The DAC's NMOS plate drivers sit
+off with the full supply across them in power-down, and they pull down
+through a 4 um footer that PDA turns off, which brings the DAC from 16.8 to
+8.8 nA and the converter's line to 19.56 nA, 0.44 nA inside its 20 nA
+(design notes, 1.29).
 
 8 Area
 ======
@@ -945,13 +951,13 @@ parameters (mV unless stated).
 ===================  ===========  ==========  ===========  ==========  ===========
 Parameter            tt_1v20_27c  ss_1v08_0c  ff_1v32_85c  sf_1v08_0c  fs_1v08_85c
 ===================  ===========  ==========  ===========  ==========  ===========
-cell step (count)    22.820       20.720      24.831       20.512      20.544
-half unit            12.278       11.088      13.451       11.035      11.053
-DAC group 16         365.871      332.131     398.717      328.869     329.445
-DAC group 1          22.685       20.605      24.689       20.391      20.422
+cell step (count)    22.820       20.703      24.832       20.507      20.540
+half unit            12.278       11.088      13.451       11.035      11.052
+DAC group 16         365.870      332.127     398.711      328.868     329.443
+DAC group 1          22.685       20.605      24.689       20.391      20.421
 pedestal, SL         -2.862       -2.052      -4.179       -2.243      -2.530
 pedestal, REF        -2.854       -2.046      -4.158       -2.235      -2.521
-k, REF on SL (%)     1.300        1.151       1.551        1.324       1.254
+k, REF on SL (%)     1.300        1.151       1.550        1.324       1.254
 offset, nominal      -0.112       -0.063      0.151        -0.083      -0.073
 t(1 mV) (ns)         0.797        1.341       0.578        0.980       1.076
 t(25 mV) (ns)        0.659        1.094       0.480        0.808       0.889
@@ -960,14 +966,15 @@ tau (ps)             43.1         76.9        30.6         53.6        58.0
 
 For sums 0 to 16 the model and the extracted column's MAC phase (V(SL) at the
 end of the settling window before CMPCLK) differed by at most the following
-amounts, in counts of the same corner (row model, limit 0.25 count): 0.0071
-at tt_1v20_27c, 0.0249 at ss_1v08_0c, 0.0182 at ff_1v32_85c, 0.0140 at
-sf_1v08_0c and 0.0428 at fs_1v08_85c. Run through the SAR control's RTL, the
-model returned every sum as its own code at every corner. The half unit's step, 0.535 to 0.542 count over the corners,
-is a row of its own (model_half_unit, 0.4 to 0.6), which a slip in the half
-unit's reset phase moves out of range (planted fault
-sum_line_half_midpoint_phase). At fs_1v08_85c, halving the largest step of
-every model deck moved the row by 0.0006 count (design notes, section 3.5).
+amounts, in counts of the same corner (row model, limit 0.25 count): 0.0085
+at tt_1v20_27c, 0.0336 at ss_1v08_0c, 0.0179 at ff_1v32_85c, 0.0194 at
+sf_1v08_0c and 0.0492 at fs_1v08_85c. Run through the SAR control's RTL, the
+model returned every sum as its own code at every corner. The half unit's
+step, 0.536 to 0.542 count over the corners, is a row of its own
+(model_half_unit, 0.4 to 0.6), which a slip in the half unit's reset phase
+moves out of range (planted fault sum_line_half_midpoint_phase). At
+fs_1v08_85c, halving the largest step of every model deck moved the row by
+0.0001 count (design notes, section 3.5).
 
 The model does not carry the comparator's history on SL: after decisions, SL
 sits up to 5.7 mV lower (design notes, section 3.6). REF takes the same kick,
@@ -1017,7 +1024,7 @@ CMPOUT 0.15 ns). The minimum of 0.40 ns is the same chain at ff, 1.32 V and
 deck), rounded down.
 
 The flow bench in the run of section 5 gave the following figures of the
-routed control, in 54 s.
+routed control, in 55 s.
 
 ==========================  ==========  ========
 Figure                      Value       Limit
@@ -1116,22 +1123,30 @@ the run of section 5, and are committed beside this datasheet.
 13 Open items
 =============
 
-The items below are not met. Each stands in signoff/pending with its best
-figure, and the configuration's run prints it as open.
+The items below are not met. The two rows stand in signoff/pending with their
+best figures, and the configuration's run prints them as open; the stretch
+goal on energy is printed as missed and gates nothing.
 
 ==========================  ===============================================  ==========
 Row                         Best figure                                      Limit
 ==========================  ===============================================  ==========
 comparator_offset           1.33 mV (ss_1v08_0c) to 2.72 mV (ff_1v32_85c)    1.32 mV
                             sigma of 100 samples
-column_threshold_mismatch   +0.285 count at ff_1v32_85c, 3 of 20 samples     0.257
+column_threshold_mismatch   -0.2575 count at ff_1v32_85c, 1 of 20 samples    0.257
                             outside
-converter_leakage           27.61 nA at ff_1v32_85c                          20 nA
-energy_stretch (goal)       2.764 pJ at tt_1v20_27c                          2.5 pJ
+energy_stretch (goal)       2.775 pJ at tt_1v20_27c                          2.5 pJ
 ==========================  ===============================================  ==========
 
 The comparator's offset comes from the current factor of its input pair,
 which grows with the overdrive that the tail switch sets from the supply
-(design notes). The wordline drivers, DAC drivers, reset switches and
+(design notes, 1.8); a larger pair would put the count below its floor, and
+cancelling the offset in the reset phase has not been tried. The in-column
+threshold carries that offset: its 20 samples at ff_1v32_85c spread with
+about the comparator's sigma, so whether one of them falls outside 0.257
+count depends on the draws. With the footer's three devices added ahead of
+the comparator in the netlist, single samples moved by up to 0.40 count while
+the nominal kickback residue at ff_1v32_85c moved by 0.008 count, so the
+fixed seed now draws different devices; the worst sample went from +0.285 (3
+of 20 outside) to -0.2575 count (1 of 20 outside). The wordline drivers, DAC drivers, reset switches and
 comparator are not drawn, so their figures come from schematics with
 estimated wire loads.

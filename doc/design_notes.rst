@@ -538,120 +538,133 @@ half-unit PMOS at 1.66 um and 0.3 um (the same 3.2 kOhm); with those sizes
 ``block_leakage`` gave 19.56 nA and ``settle`` 1.68 ns at ss_1v08_0c, both
 unchanged to 0.05% with the largest step halved, and ``column_threshold``
 at tt_1v20_27c a kickback residue of -0.0022 count. The margin to the 20 nA
-line is 0.44 nA at ff_1v32_85c. The row left signoff/pending.
+line is 0.44 nA at ff_1v32_85c. The row left signoff/pending, and the whole
+CI run of section 2 gave the same 19.56 nA and 1.68 ns, with dac_settle at
+1.12 to 1.68 ns over the corners and the whole column's power-down leakage
+down from 65.3 to 55.2 nA. The three new devices sit ahead of the comparator
+in the netlist, so the fixed-seed mismatch samples drew differently: the
+in-column threshold's 20 samples at ff_1v32_85c moved by up to 0.40 count
+each while the nominal kickback residue moved by 0.008 count, and their
+worst went from +0.285 (3 outside 0.257) to -0.2575 count (1 outside). The
+records of sections 3.1 (crossing corners) and 3.2 (every deck at half the
+time step) were made before the footer and were not made again; of the
+benches that hold cdac, only settle at ss_1v08_0c and block_leakage at
+ff_1v32_85c were run at half the step on it.
 
 2 Run times
 ===========
 
 The table below gives the time of every bench run by corner in the whole run
 of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone
-with an empty HOME, on 8 cores, on 25 December 2026 from 16:25 UTC, whose
+with an empty HOME, on 8 cores, on 25 December 2026 from 17:26 UTC, whose
 circuits, layout and benches are those here, with the mismatch samples of a
 corner counted together. It was written by doc/cpu_table.py from that run's
-folders. Each run is one ngspice thread (the model bench ran its decks one
-after another then), and signoff kept about eight runs going, so the times
-are close to CPU times but carry the slowing of a full machine: a transfer
-run that takes 220 s alone took 327 s here. Every deck that holds the column
-simulates its extracted netlist. The transfer row at tt_1v20_27c holds the
-nominal run and the 20 samples of the mismatch row, the column_threshold row
-at ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and
-the comparator_offset rows the 100 samples of the offset row. The planted
-faults' runs are not in the table.
+folders. Each run is one ngspice thread, except the model bench, which runs
+two (below), and signoff kept about eight runs going, so the times are close
+to CPU times but carry the slowing of a full machine: a transfer run that
+takes 220 s alone took up to 298 s here. Every deck that holds the column simulates
+its extracted netlist. The transfer row at tt_1v20_27c holds the nominal run
+and the 20 samples of the mismatch row, the column_threshold row at
+ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and the
+comparator_offset rows the 100 samples of the offset row. The planted faults'
+runs are not in the table.
 
 ==================  ==========================  ====  ===============  ============
 Bench               Corner                      Runs  Longest run (s)  All runs (s)
 ==================  ==========================  ====  ===============  ============
 block_leakage       ff_1v32_85c                 1     2.5              2.5
-cell                ff_1v32_85c                 1     2.0              2.0
-cell                fs_1v08_85c                 1     2.1              2.1
-cell                sf_1v08_0c                  1     2.0              2.0
-cell                ss_1v08_0c                  1     2.0              2.0
-cell                tt_1v20_27c                 1     2.5              2.5
-column_threshold    ff_1v32_85c                 21    78.0             1466.7
-column_threshold    fs_1v08_85c                 1     62.5             62.5
-column_threshold    sf_1v08_0c                  1     62.6             62.6
-column_threshold    ss_1v08_0c                  1     64.7             64.7
-column_threshold    tt_1v20_27c                 1     63.8             63.8
-comparator_delay    ff_1v32_85c                 1     4.4              4.4
+cell                ff_1v32_85c                 1     2.2              2.2
+cell                fs_1v08_85c                 1     3.5              3.5
+cell                sf_1v08_0c                  1     2.1              2.1
+cell                ss_1v08_0c                  1     2.7              2.7
+cell                tt_1v20_27c                 1     2.0              2.0
+column_threshold    ff_1v32_85c                 21    72.9             1359.3
+column_threshold    fs_1v08_85c                 1     61.6             61.6
+column_threshold    sf_1v08_0c                  1     59.3             59.3
+column_threshold    ss_1v08_0c                  1     62.0             62.0
+column_threshold    tt_1v20_27c                 1     59.6             59.6
+comparator_delay    ff_1v32_85c                 1     4.2              4.2
 comparator_delay    fs_1v08_85c                 1     4.2              4.2
 comparator_delay    sf_1v08_0c                  1     4.2              4.2
-comparator_delay    ss_1v08_0c                  1     4.5              4.5
-comparator_delay    tt_1v20_27c                 1     4.3              4.3
+comparator_delay    ss_1v08_0c                  1     4.2              4.2
+comparator_delay    tt_1v20_27c                 1     4.2              4.2
 comparator_history  ff_1v32_85c                 1     12.9             12.9
-comparator_history  fs_1v08_85c                 1     14.1             14.1
-comparator_history  sf_1v08_0c                  1     12.8             12.8
-comparator_history  ss_1v08_0c                  1     13.2             13.2
-comparator_history  tt_1v20_27c                 1     14.2             14.2
+comparator_history  fs_1v08_85c                 1     14.7             14.7
+comparator_history  sf_1v08_0c                  1     19.3             19.3
+comparator_history  ss_1v08_0c                  1     13.6             13.6
+comparator_history  tt_1v20_27c                 1     15.3             15.3
 comparator_noise    ff_1v32_85c                 1     0.3              0.3
-comparator_noise    fs_1v08_85c                 1     0.3              0.3
-comparator_noise    sf_1v08_0c                  1     0.3              0.3
+comparator_noise    fs_1v08_85c                 1     0.2              0.2
+comparator_noise    sf_1v08_0c                  1     0.2              0.2
 comparator_noise    ss_1v08_0c                  1     0.3              0.3
 comparator_noise    tt_1v20_27c                 1     0.3              0.3
-comparator_offset   ff_1v32_85c                 100   2.9              230.4
-comparator_offset   fs_1v08_85c                 100   4.4              276.9
-comparator_offset   sf_1v08_0c                  100   3.8              255.9
-comparator_offset   ss_1v08_0c                  100   3.0              242.2
-comparator_offset   tt_1v20_27c                 100   3.7              233.9
+comparator_offset   ff_1v32_85c                 100   3.2              236.8
+comparator_offset   fs_1v08_85c                 100   2.9              237.6
+comparator_offset   sf_1v08_0c                  100   3.2              234.8
+comparator_offset   ss_1v08_0c                  100   4.6              259.4
+comparator_offset   tt_1v20_27c                 100   2.9              228.6
 count               ff_1v32_85c                 1     5.9              5.9
-count               fs_1v08_85c                 1     6.0              6.0
-count               sf_1v08_0c                  1     5.7              5.7
-count               ss_1v08_0c                  1     5.5              5.5
-count               tt_1v20_27c                 1     6.3              6.3
-flow                tt_1v20_27c                 1     53.9             53.9
-function            ff_1v32_85c                 1     284.3            284.3
-function            fs_1v08_85c                 1     285.0            285.0
-function            sf_1v08_0c                  1     297.5            297.5
-function            ss_1v08_0c                  1     299.3            299.3
-function            tt_1v20_27c                 1     289.4            289.4
-leakage             ff_1v32_85c                 1     72.7             72.7
-leakage             ff_1v32_85c_vdd_logic_1.27  1     69.7             69.7
-logic               tt_1v20_27c                 1     0.2              0.2
-model               ff_1v32_85c                 1     73.1             73.1
-model               fs_1v08_85c                 1     72.4             72.4
-model               sf_1v08_0c                  1     73.6             73.6
-model               ss_1v08_0c                  1     77.3             77.3
-model               tt_1v20_27c                 1     74.1             74.1
-settle              ff_1v32_85c                 1     9.3              9.3
-settle              fs_1v08_85c                 1     9.1              9.1
-settle              sf_1v08_0c                  1     9.4              9.4
-settle              ss_1v08_0c                  1     9.5              9.5
-settle              tt_1v20_27c                 1     9.6              9.6
-sizer               ff_1v32_85c                 1     27.2             27.2
-sizer               ss_1v08_0c                  1     25.5             25.5
-sizer               tt_1v20_27c                 1     26.4             26.4
-transfer            ff_1v32_85c                 1     328.6            328.6
-transfer            fs_1v08_85c                 1     229.9            229.9
-transfer            sf_1v08_0c                  1     243.6            243.6
-transfer            ss_1v08_0c                  1     312.6            312.6
-transfer            tt_1v20_27c                 21    327.3            5264.7
-wake                ff_1v32_85c                 1     72.0             72.0
-wake                fs_1v08_85c                 1     81.0             81.0
-wake                sf_1v08_0c                  1     71.0             71.0
-wake                ss_1v08_0c                  1     62.7             62.7
-wake                tt_1v20_27c                 1     72.4             72.4
-all                                             603                    11980.1
+count               fs_1v08_85c                 1     7.1              7.1
+count               sf_1v08_0c                  1     6.6              6.6
+count               ss_1v08_0c                  1     6.7              6.7
+count               tt_1v20_27c                 1     7.4              7.4
+flow                tt_1v20_27c                 1     55.1             55.1
+function            ff_1v32_85c                 1     247.9            247.9
+function            fs_1v08_85c                 1     243.9            243.9
+function            sf_1v08_0c                  1     256.7            256.7
+function            ss_1v08_0c                  1     266.0            266.0
+function            tt_1v20_27c                 1     257.2            257.2
+leakage             ff_1v32_85c                 1     67.0             67.0
+leakage             ff_1v32_85c_vdd_logic_1.27  1     81.2             81.2
+logic               tt_1v20_27c                 1     0.4              0.4
+model               ff_1v32_85c                 1     66.0             66.0
+model               fs_1v08_85c                 1     59.8             59.8
+model               sf_1v08_0c                  1     64.7             64.7
+model               ss_1v08_0c                  1     69.1             69.1
+model               tt_1v20_27c                 1     71.2             71.2
+settle              ff_1v32_85c                 1     14.1             14.1
+settle              fs_1v08_85c                 1     10.7             10.7
+settle              sf_1v08_0c                  1     11.7             11.7
+settle              ss_1v08_0c                  1     12.8             12.8
+settle              tt_1v20_27c                 1     13.3             13.3
+sizer               ff_1v32_85c                 1     27.6             27.6
+sizer               ss_1v08_0c                  1     32.1             32.1
+sizer               tt_1v20_27c                 1     33.1             33.1
+transfer            ff_1v32_85c                 1     283.6            283.6
+transfer            fs_1v08_85c                 1     215.1            215.1
+transfer            sf_1v08_0c                  1     226.8            226.8
+transfer            ss_1v08_0c                  1     285.2            285.2
+transfer            tt_1v20_27c                 21    297.8            4890.5
+wake                ff_1v32_85c                 1     64.2             64.2
+wake                fs_1v08_85c                 1     82.0             82.0
+wake                sf_1v08_0c                  1     65.5             65.5
+wake                ss_1v08_0c                  1     70.6             70.6
+wake                tt_1v20_27c                 1     70.1             70.1
+all                                             603                    11161.0
 ==================  ==========================  ====  ===============  ============
 
-The runs add up to 200 CPU minutes (11,980 s), about as before the model,
-logic and flow benches were added (199 minutes): the transfer preset and the
-shorter offset bisection saved about what the model (5 runs of 72 to 77 s),
-the flow (54 s) and the logic bench (0.2 s) added. ``signoff run
-signoff/cim_column.toml`` ran beside it, its five column runs taking 169 to
-176 s each. The spec phase of abolut took 1,502 s and its planted faults 245
-s, and the whole of ``.ci/run`` took 1,849 s (30.8 minutes), over the aim of
-30 minutes.
+The runs add up to 186 CPU minutes (11,161 s). ``signoff run
+signoff/cim_column.toml`` ran beside it, its five column runs taking 162 to
+179 s each, and ``make test`` ran beside both. The spec phase of abolut took
+1,400 s and its planted faults 150 s (the fault in the reset switches, which
+reruns the model bench at five corners; the DAC and logic faults took 27 s and
+1 s), and the whole of ``.ci/run`` took 1,554 s (25.9 minutes).
 
-Two things in that time were idle cores rather than work. The tests (``make
-test``, 82 s, most of it the sizer's tables) ran before the sign-off on one
-core. And signoff reruns a fault's row at every corner on two cores at a time
-while the other two faults, done in 1 and 31 s, leave the rest idle, so the
-planted fault in the reset switches, which reruns the model bench, took three
-rounds of one model bench each (76, 79 and 87 s). The model bench ran its MAC
-deck (52 s) and its three block decks (22 s) one after another. It now runs
-them as two chains side by side, each one ngspice thread, which takes one
-model bench from about 67 s (its CPU time, the time of the chain run one
-after another) to 50 s on an otherwise idle machine, with the same figures (tt_1v20_27c, ``signoff sim``), and ``.ci/run`` builds what signoff
-reads, starts both configurations and runs ``make test`` beside them.
+The run before it (16:25 UTC, on the circuits before the DAC's footer of note
+1.29) took 1,849 s (30.8 minutes), over the aim of 30 minutes, with 200 CPU
+minutes of bench runs. Two things in that time were idle cores rather than
+work. The tests (``make test``, 82 s, most of it the sizer's tables) ran
+before the sign-off on one core. And signoff reruns a fault's row at every
+corner two at a time, while the other two faults, done in 1 and 31 s, leave
+the rest idle, so that fault took three rounds of one model bench each (76,
+79 and 87 s) with the bench's MAC deck (52 s) and its three block decks (22 s)
+run one after another. The model bench now runs them as two chains side by
+side, each one ngspice thread, which takes one bench from about 67 s (its CPU
+time, the time of the chains run one after another) to 50 s on an otherwise
+idle machine, with the same figures (tt_1v20_27c, ``signoff sim``), and
+``.ci/run`` builds what signoff reads, starts both configurations and runs
+``make test`` beside them. The margin to 30 minutes is about four minutes;
+the run time varied by about 10% between whole runs of the same benches.
 
 3 Records made outside CI
 =========================
@@ -766,26 +779,36 @@ column. The step of one cell against one DAC unit (mismatch_pct) spread with a
 sigma of 0.62%, so one unit capacitor's sigma is 0.62 / sqrt(2) = 0.44%,
 against 0.40% from the kit's 1%/sqrt(area in um2) over 6.25 um2 (the figure
 also carries the plate drivers' mismatch). Every sample held the count floor
-(21.35 mV at least). The datasheet's error budget takes its capacitor line,
-3 sigma over the 33.5 units of the worst trial, from this run: 0.076 count.
+(21.35 mV at least). Run again in the same way on the circuits with the DAC's
+footer (note 1.29), the 20 samples spread with a sigma of 0.62% again, and
+the lowest count was 21.34 mV. The datasheet's error budget takes its
+capacitor line, 3 sigma over the 33.5 units of the worst trial, from this
+run: 0.076 count.
 
 3.4 Energy split by block
 -------------------------
 
-``make energy-split`` (benches/energy.sp, extracted column) was run once at
-each of the five corners. The datasheet's energy table gives its figures. At
-tt_1v20_27c the blocks add up to 2.773 pJ, against 2.764 pJ for the highest
-conversion of the transfer run, and the comparator read the sequence of a sum
-of 16 at every corner.
+The record of ``make energy-split`` (benches/energy.sp, extracted column) was
+run once at each of the five corners with ``signoff sim benches/records.toml
+energy`` on the circuits with the DAC's footer (note 1.29). The datasheet's
+energy table gives its figures. At tt_1v20_27c the blocks add up to 2.785 pJ,
+against 2.775 pJ for the highest conversion of the transfer run of section 2,
+and the comparator read the sequence of a sum of 16 at every corner. The
+footer moved the DAC's share by less than 1.2% at every corner against the
+record made before it (1.115 pJ at tt_1v20_27c, now 1.126 pJ).
 
 3.5 Model bench at half the time step
 -------------------------------------
 
 ``python3 -m model.bench --step-scale 0.5`` at fs_1v08_85c, the corner of the
 largest error, gave a sum-line error of 0.042777 count at a largest step of
-20 ps against 0.042202 at 10 ps, a change of 0.0006 count. The halve-step
-record rewrites only decks named in the configuration, so the model bench is
-not part of it.
+20 ps against 0.042202 at 10 ps, a change of 0.0006 count, on the circuits
+before the DAC's footer. On the circuits with it, the bench was run at
+fs_1v08_85c on the corner files of the whole run of section 2 (its
+header.spice and extracted cells.spice, with signoff's .spiceinit) at both
+steps: 0.0491577 count at 20 ps, the run's own figure, against 0.0492624 at
+10 ps, a change of 0.0001 count. The halve-step record rewrites only decks
+named in the configuration, so the model bench is not part of it.
 
 3.6 Comparator history and the sum line
 ---------------------------------------
@@ -816,7 +839,7 @@ the margin is smaller than the benches show. The benches were not changed.
 
 ``python3 -m model.workload`` (the last step of ``make model-workload``) was
 run at each of the five corners on the model parameters and comparator
-figures of the whole CI run of section 2, with 100,000 random MAC conversions
+figures of the whole CI run of section 2 (17:26 UTC), with 100,000 random MAC conversions
 over 100 draws, seed 1. Each draw sets the comparator's offset from the
 comparator_offset row's sigma and every unit capacitor from the kit's 0.40%;
 every decision adds the comparator noise and reset kT/C of the

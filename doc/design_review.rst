@@ -88,7 +88,7 @@ names that part, and the part stands in signoff/pending.
      - moderate
      - Pedestal from the sum_line block run; V(SL) read at the end of the
        settling window before CMPCLK.
-     - ``model`` at every corner (the model is not built yet)
+     - ``model`` at every corner (rows model and model_half_unit)
    * - DR7
      - The CPU budget did not hold (about 186 CPU minutes).
      - moderate

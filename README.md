@@ -40,7 +40,7 @@ under circuits/, built from sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 | cim_column | circuits/cim_column.sp, layout/cim_column.py | 16 rows, a tied-off dummy row at each end, 31 DAC units, the half unit and the REF replica (typed out by circuits/make_netlists.py); drawn, and simulated from its extracted netlist |
 | wl_driver | circuits/wl_driver.sp | NAND of ACTQ and EVAL, output stage on a gated rail, power-down header |
 | sum_line | circuits/sum_line.sp | transmission-gate reset switches from VRST to SL and REF, half-unit midpoint reset |
-| cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, plate holders of the REF replica |
+| cdac | circuits/cdac.sp | bottom-plate drivers of the 16, 8, 4, 2 and 1 unit groups and the half unit, a footer under the DAC's NMOS drivers that PDA turns off, plate holders of the REF replica |
 | strongarm | circuits/strongarm.sp | StrongARM latch with a PMOS input pair and a NOR latch on its outputs |
 | abolut | circuits/abolut.sp | analog top (typed out by circuits/make_netlists.py) |
 | sar_ctrl | rtl/sar_ctrl.sv, flow/ | SAR conversion control, SystemVerilog, routed in sg13g2_stdcell by the kit's stock OpenROAD flow |
@@ -68,7 +68,8 @@ The IP's ports are listed below. Digital inputs are synchronous to CLK.
 | READY | output | high when a START will be taken |
 
 No level shifter sits between the two supplies. The power-down signal PDA is
-driven from VDDD and turns off PMOS devices on VDDA, so VDDD must not fall more
+driven from VDDD and turns off PMOS devices on VDDA (the wordline drivers'
+headers; in cdac it drives an inverter on VDDA), so VDDD must not fall more
 than 50 mV below VDDA. The leakage row is run once at that difference.
 
 ## 3 Layout
@@ -131,23 +132,21 @@ The tables below give every row of the two sign-off configurations with its
 figure at each corner, from the whole runs of `signoff run
 signoff/abolut.toml` and `signoff run signoff/cim_column.toml` that `.ci/run`
 made side by side on a fresh clone with an empty HOME (25 December 2026,
-started 16:25 UTC, on the commit that added notes 1.27 and 1.28), with the
-limits beside them. The circuits, layout, decks and configurations of that
-clone are those here; the commit after it changed only the order in which the
-model bench runs its decks and in which CI runs the tests, and no figure. In
-the Source column, "extracted column" marks a bench that simulated cim_column
-from its extracted layout with the other blocks (wordline drivers, DAC, reset
-switches, comparator and kit buffers) as schematics; "schematic" marks a bench
-that holds no column (the cell alone and the comparator benches); "model
-against extracted column" marks the model bench, whose figure compares the
-real-number model with the extracted column's MAC phase at the same corner;
-"RTL in Icarus" marks the logic bench and the reset test of sar_ctrl; "routed
-control" marks the flow bench's figures from the routed sar_ctrl; "command on
-the drawn layout" marks the rows of the project's own rule script, which reads
-the GDS; and "command" marks the sizer's own bench. Where a row holds several
-runs at a corner (mismatch samples), the worst is given. The tables were
-written by doc/results_table.py from those runs' spec/values.csv and run
-folders.
+started 17:26 UTC, on the commit that added the DAC's power-down footer),
+with the limits beside them. The circuits, layout, decks and configurations
+of that clone are those here. In the Source column, "extracted column" marks
+a bench that simulated cim_column from its extracted layout with the other
+blocks (wordline drivers, DAC, reset switches, comparator and kit buffers) as
+schematics; "schematic" marks a bench that holds no column (the cell alone
+and the comparator benches); "model against extracted column" marks the
+model bench, whose figure compares the real-number model with the extracted
+column's MAC phase at the same corner; "RTL in Icarus" marks the logic bench
+and the reset test of sar_ctrl; "routed control" marks the flow bench's
+figures from the routed sar_ctrl; "command on the drawn layout" marks the
+rows of the project's own rule script, which reads the GDS; and "command"
+marks the sizer's own bench. Where a row holds several runs at a corner
+(mismatch samples), the worst is given. The tables were written by
+doc/results_table.py from those runs' spec/values.csv and run folders.
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
@@ -158,10 +157,10 @@ folders.
 | conversion_time | <= 40 ns | transfer | extracted column |  | 30.56 |  |  |  |
 | wake_up | <= 20 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
 | wake_up_stretch | <= 10 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
-| leakage | <= 100 nA | leakage | extracted column |  |  | 65.26 |  |  |
-| energy | <= 4 pJ | transfer | extracted column | 2.764 |  |  |  |  |
-| energy_stretch | <= 2.5 pJ | transfer | extracted column | 2.764 unmet |  |  |  |  |
-| model | <= 0.25 counts | model | model against extracted column | 0.00713 | 0.02493 | 0.0182 | 0.01399 | 0.04278 |
+| leakage | <= 100 nA | leakage | extracted column |  |  | 55.2 |  |  |
+| energy | <= 4 pJ | transfer | extracted column | 2.775 |  |  |  |  |
+| energy_stretch | <= 2.5 pJ | transfer | extracted column | 2.775 unmet |  |  |  |  |
+| model | <= 0.25 counts | model | model against extracted column | 0.008479 | 0.03357 | 0.01786 | 0.01936 | 0.04916 |
 | sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
 | logic_bench | <= 0 checks | logic | RTL in Icarus | 0 |  |  |  |  |
 | logic_reset | <= 0 outputs | logic | RTL in Icarus | 0 |  |  |  |  |
@@ -170,18 +169,18 @@ folders.
 | flow_hold_slow | >= 0 ns | flow | routed control | 0.2342 |  |  |  |  |
 | flow_setup_fast | >= 0 ns | flow | routed control | 0.6541 |  |  |  |  |
 | flow_hold_fast | >= 0 ns | flow | routed control | 0.0737 |  |  |  |  |
-| leakage_drift | <= 2 % | leakage | extracted column |  |  | 0.05633 |  |  |
-| leakage_supply_split | <= 100 nA | leakage | extracted column |  |  | 80.34 (vdd_logic=1.27) |  |  |
+| leakage_drift | <= 2 % | leakage | extracted column |  |  | 0.06661 |  |  |
+| leakage_supply_split | <= 100 nA | leakage | extracted column |  |  | 70.82 (vdd_logic=1.27) |  |  |
 | cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
 | cell_leakage | <= 2 nA | cell | schematic |  |  | 0.8694 |  |  |
 | count | >= 19.3 mV | count | extracted column | 21.47 | 19.74 | 23.11 | 19.34 | 19.51 |
-| unit_match | -1 to 1 % | count | extracted column | -0.1802 | -0.165 | -0.2005 | -0.1802 | -0.1808 |
-| plate_settle | <= 1.5 ns | settle | extracted column | 0.8233 | 1.182 | 0.8431 | 0.9899 | 1.043 |
-| dac_settle | <= 2 ns | settle | extracted column | 1.058 | 1.491 | 0.9952 | 1.438 | 1.281 |
-| reset_residue | <= 0.0078 counts | settle | extracted column | 4.348e-07 | 7.401e-05 | 4.857e-06 | 1.329e-05 | 2.579e-05 |
+| unit_match | -1 to 1 % | count | extracted column | -0.1802 | -0.165 | -0.2004 | -0.1802 | -0.1807 |
+| plate_settle | <= 1.5 ns | settle | extracted column | 0.8634 | 1.179 | 0.8715 | 1.014 | 1.099 |
+| dac_settle | <= 2 ns | settle | extracted column | 1.223 | 1.683 | 1.123 | 1.569 | 1.522 |
+| reset_residue | <= 0.0078 counts | settle | extracted column | 2.437e-07 | 7.418e-05 | 4.859e-06 | 1.312e-05 | 2.569e-05 |
 | cells_leakage | <= 40 nA | block_leakage | extracted column |  |  | 13.98 |  |  |
 | driver_leakage | <= 20 nA | block_leakage | extracted column |  |  | 19.28 |  |  |
-| converter_leakage | <= 20 nA | block_leakage | extracted column |  |  | 27.61 unmet |  |  |
+| converter_leakage | <= 20 nA | block_leakage | extracted column |  |  | 19.56 |  |  |
 | count_latches | <= 0 rows | count | extracted column | 0 | 0 | 0 | 0 | 0 |
 | settle_latches | <= 0 rows | settle | extracted column | 0 | 0 | 0 | 0 | 0 |
 | block_leakage_latches | <= 0 rows | block_leakage | extracted column |  |  | 0 |  |  |
@@ -196,13 +195,13 @@ folders.
 | leakage_controller | <= 0 outputs | leakage | extracted column |  |  | 0 |  |  |
 | wake_rails_discharged | <= 100 mV | wake | extracted column | 0.6792 | 0.04109 | 40.34 | 0.418 | 5.408 |
 | comparator_history | -0.5 to 0.5 mV | comparator_history | schematic | 0.2234 | 0.1257 | 0.2966 | 0.1672 | 0.1501 |
-| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | 0.2853 (worst of 20) unmet |  |  |
+| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | -0.2575 (worst of 20) unmet |  |  |
 | column_threshold_latches | <= 0 nodes | column_threshold | extracted column | 0 | 0 | 0 | 0 | 0 |
-| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | 0.005604 | 0.002928 | 0.0003073 | -0.0127 | 0.004064 |
+| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | -0.002184 | -0.00154 | -0.007489 | -0.01952 | -0.002235 |
 | comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.564 | 0.9558 | 0.4095 | 0.6602 | 0.791 |
 | comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.333 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
 | comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.05038 | 0.05513 | 0.05143 | 0.05064 | 0.06498 |
-| model_half_unit | 0.4 to 0.6 counts | model | model against extracted column | 0.538 | 0.5351 | 0.5417 | 0.538 | 0.538 |
+| model_half_unit | 0.4 to 0.6 counts | model | model against extracted column | 0.538 | 0.5356 | 0.5417 | 0.5381 | 0.5381 |
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
@@ -216,16 +215,18 @@ has no periodic noise analysis and its devices are silent in a transient.
 abolut ends SIGNOFF OPEN: every row that fails stands in signoff/pending with
 its reason, and cim_column ends SIGNOFF PASS. In short, the comparator's
 offset is over its 1.32 mV budget at every corner (from 1.33 mV at ss to
-2.72 mV at ff, 100 samples each), so the in-column threshold of 3 of the 20
-samples at ff_1v32_85c lies outside its share of the error budget, while every
-code of the 20 mismatch samples at tt_1v20_27c is right; the DAC drivers, the
-reset switches and the comparator leak 27.6 nA in power-down against their
-20 nA line, within the column's 100 nA; and the energy of 2.76 pJ misses its
-2.5 pJ stretch goal. The model follows the extracted column's sum line within
-0.043 count at every corner, the logic bench and the reset test find no
-failure and no unknown output, and the routed control has no violation and
-positive setup and hold slack at the slow and fast Liberty. The datasheet
-(doc/datasheet.rst) gives the error budget, energy, leakage and area.
+2.72 mV at ff, 100 samples each), so the in-column threshold of 1 of the 20
+samples at ff_1v32_85c lies just outside its share of the error budget
+(-0.2575 count against 0.257), while every code of the 20 mismatch samples at
+tt_1v20_27c is right; and the energy of 2.78 pJ misses its 2.5 pJ stretch
+goal. The converter's leakage line is met since a footer that PDA turns off
+sits under the DAC's NMOS plate drivers (19.56 nA against 20 nA), and the
+column draws 55.2 nA in power-down. The model follows the extracted column's
+sum line within 0.050 count at every corner, the logic bench and the reset
+test find no failure and no unknown output, and the routed control has no
+violation and positive setup and hold slack at the slow and fast Liberty. The
+datasheet (doc/datasheet.rst) gives the error budget, energy, leakage and
+area.
 
 The four planted faults of the specification are [[fault]] entries of the
 two configurations, each a patch under tests/faults/ that signoff applies to a
@@ -240,11 +241,12 @@ cim_column).
 | layout_tie_row_offset | every cell row's substrate tie is drawn at the column's origin | tie_distance (project's rule script on the drawn layout) |
 | sar_ctrl_lsb_trial_missing | the bit-0 trial leaves the 1-unit plate at VDDA | logic_bench (logic bench around the model) |
 
-The whole CI run above took 30.8 minutes, over the 30 that CI aims at; 245 s
-of it was the planted fault in the reset switches, which reruns the model
-bench at five corners on two cores while the other faults had ended. The
-model bench's MAC deck now runs beside its block decks, and the tests beside
-the sign-off (design notes, section 2).
+The whole of `.ci/run` above took 25.9 minutes (1,554 s), within the 30
+that CI aims at. The run before it, on the circuits before the footer, took
+30.8 minutes, because the tests ran ahead of the sign-off and the planted
+fault in the reset switches reran the model bench with its decks one after
+another; the model bench's MAC deck now runs beside its block decks, and the
+tests beside the sign-off (design notes, section 2).
 
 ## 6 Getting started
 
