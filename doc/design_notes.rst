@@ -551,6 +551,19 @@ time step) were made before the footer and were not made again; of the
 benches that hold cdac, only settle at ss_1v08_0c and block_leakage at
 ff_1v32_85c were run at half the step on it.
 
+1.30 Whole CI run over its 30 minutes
+-------------------------------------
+
+The first whole run of ``.ci/run`` with the model, logic and flow benches took
+30.8 minutes on a fresh clone. The bench runs kept eight cores busy, so the
+time was lost where cores stood idle: ``make test`` (82 s) ran before the
+sign-off on one core, and the planted fault in the reset switches reran the
+model bench at five corners two at a time while the other faults had ended,
+with the bench's MAC deck and block decks run one after another (245 s). The
+model bench now runs the two as chains side by side, and ``.ci/run`` runs the
+tests beside the sign-off once what signoff reads is built; the next whole
+runs took 25.9 and 25.4 minutes (section 2).
+
 2 Run times
 ===========
 

@@ -154,7 +154,7 @@ def run_model(folder, parameters_path, activations):
     """Compile and run model_tb; returns its output."""
     activations_path = folder / "activations.txt"
     activations_path.write_text("".join(f"{pattern:04x}\n" for pattern in activations))
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [MODEL / "column_model.sv", MODEL / "model_tb.sv"]
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [MODEL / "column_model.sv", MODEL / "column_system.sv", MODEL / "model_tb.sv"]
     image = folder / "model_tb.vvp"
     compile_log = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", RTL_TOP, "-o", str(image)]
                                  + [str(source) for source in sources],

@@ -26,21 +26,7 @@ module model_tb;
     logic [15:0] wwl;
     logic        bl, blb;
 
-    sar_ctrl control (.*);
-
-    column_model column (
-        .actq   (actq),
-        .eval   (eval),
-        .rstl   (rstl),
-        .dac    (dac),
-        .half   (half),
-        .cmpclk (cmpclk),
-        .pda    (pda),
-        .wwl    (wwl),
-        .bl     (bl),
-        .blb    (blb),
-        .cmpout (cmpout)
-    );
+    column_system dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -97,7 +83,7 @@ module model_tb;
 
         @(posedge eval);
         #(READ_AFTER_EVAL);
-        $display("model_tb: sum %0d v_sl %.9f v_ref %.9f", sum, column.v_sl, column.v_ref);
+        $display("model_tb: sum %0d v_sl %.9f v_ref %.9f", sum, dut.column.v_sl, dut.column.v_ref);
 
         @(posedge valid);
         #0.1;

@@ -22,21 +22,7 @@ module workload_tb;
     logic [15:0] wwl;
     logic        bl, blb;
 
-    sar_ctrl control (.*);
-
-    column_model column (
-        .actq   (actq),
-        .eval   (eval),
-        .rstl   (rstl),
-        .dac    (dac),
-        .half   (half),
-        .cmpclk (cmpclk),
-        .pda    (pda),
-        .wwl    (wwl),
-        .bl     (bl),
-        .blb    (blb),
-        .cmpout (cmpout)
-    );
+    column_system dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -131,7 +117,7 @@ module workload_tb;
             int target;
 
             if (d > 0)
-                column.draw_mismatch();
+                dut.column.draw_mismatch();
             weights = $random(stimulus_seed);
             write_weights(weights);
             draw_errors = 0;

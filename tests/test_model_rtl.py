@@ -33,6 +33,7 @@ def run(image, *plusargs):
 def model_tb(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_tb")
     return compile_top(folder, "model_tb", RTL + [ROOT / "model" / "column_model.sv",
+                                                  ROOT / "model" / "column_system.sv",
                                                   ROOT / "model" / "model_tb.sv"])
 
 
@@ -97,6 +98,7 @@ def test_missing_parameter_file_fails(model_tb, thermometer, tmp_path):
 def workload_tb(tmp_path_factory):
     folder = tmp_path_factory.mktemp("workload_tb")
     return compile_top(folder, "workload_tb", RTL + [ROOT / "model" / "column_model.sv",
+                                                     ROOT / "model" / "column_system.sv",
                                                      ROOT / "model" / "workload_tb.sv"])
 
 

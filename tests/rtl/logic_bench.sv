@@ -27,38 +27,7 @@ module logic_bench;
     logic        eval, rstl, half, cmpclk, pda, valid, ready;
     logic [4:0]  dac, code;
 
-    sar_ctrl control (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .pd     (pd),
-        .start  (start),
-        .act    (act),
-        .cmpout (cmpout),
-        .actq   (actq),
-        .eval   (eval),
-        .rstl   (rstl),
-        .dac    (dac),
-        .half   (half),
-        .cmpclk (cmpclk),
-        .pda    (pda),
-        .code   (code),
-        .valid  (valid),
-        .ready  (ready)
-    );
-
-    column_model column (
-        .actq   (actq),
-        .eval   (eval),
-        .rstl   (rstl),
-        .dac    (dac),
-        .half   (half),
-        .cmpclk (cmpclk),
-        .pda    (pda),
-        .wwl    (wwl),
-        .bl     (bl),
-        .blb    (blb),
-        .cmpout (cmpout)
-    );
+    column_system dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -336,16 +305,16 @@ module logic_bench;
         cycles(CONVERSION);
         late        = 1'b1;
         late_level  = cmpout;
-        saved_delay = column.decision_delay;
-        saved_fast  = column.fast_delay;
-        column.decision_delay = LATE_DECISION_NS;
-        column.fast_delay     = LATE_DECISION_NS;
+        saved_delay = dut.column.decision_delay;
+        saved_fast  = dut.column.fast_delay;
+        dut.column.decision_delay = LATE_DECISION_NS;
+        dut.column.fast_delay     = LATE_DECISION_NS;
         for (int total = 15; total <= 16; total++)
             convert(rows_of(total, 3));
         cycles(CONVERSION);
         late = 1'b0;
-        column.decision_delay = saved_delay;
-        column.fast_delay     = saved_fast;
+        dut.column.decision_delay = saved_delay;
+        dut.column.fast_delay     = saved_fast;
         convert(rows_of(9, 1));
 
         cycles(3 * CONVERSION);

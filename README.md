@@ -113,7 +113,9 @@ decks under model/ at the same corner, never from the run it is compared
 with. The bench `model` (`python3 -m model.bench`) runs those decks, the MAC
 phase of the extracted column for sums 0 to 16 (V(SL) read just before CMPCLK
 would rise, with the 16-unit trial applied), and the model under the RTL of
-sar_ctrl in Icarus, and prints the largest difference in counts.
+sar_ctrl in Icarus, and prints the largest difference in counts. The model's
+benches (model/model_tb.sv, model/workload_tb.sv and the logic bench) take
+sar_ctrl and the model wired together as in the IP from model/column_system.sv.
 
 The bench `logic` (benches/logic.sh) runs two Icarus benches. The
 self-checking bench tests/rtl/logic_bench.sv runs sar_ctrl around the model
