@@ -70,10 +70,12 @@ negative in deep triode at high VGS (VDS = 10 mV, L = 10 um, ff and 85 C),
 where its logarithm fails. VGS starts at 0.1 V for a similar reason, because
 GIDL makes gm negative at VGS = 0 and high VDS.
 
-The tables of a corner are saved in ``build/sizer/<corner>/`` with a SHA-256
-checksum over the samples and the noise frequency. A table that is missing,
-truncated, edited or holds values that are not finite stops every command with
-a message and a non-zero exit, and so does a query outside the grid.
+The tables of a corner are saved in ``build/sizer/<corner>/`` with the name of
+their corner and a SHA-256 checksum over the samples, the noise frequency and
+the corner. A table that is missing, truncated, edited or holds values that are
+not finite stops every command with a message and a non-zero exit, and so does
+a query outside the grid. A table filled at another corner than the request's
+is refused in the same way, whatever folder it lies in.
 
 2 Mismatch
 ----------
@@ -135,9 +137,17 @@ about 7% apart, and each change from failing to holding is bisected down to
 the 10 nm grid. The least feasible width is then either the narrowest width or
 one of these changes, so a window that a minimum and a maximum leave between
 two samples (a gm window, or a gm minimum with an ro minimum) is found as well.
-A condition is taken to change at most once between neighbouring samples. The
-length is then refined on every grid point between the neighbours of the best
-sampled length.
+A condition is taken to change at most once between neighbouring samples.
+
+Area over L can have two low regions, where one limit sets W at short L and
+another at longer L. The length is therefore refined on every grid point
+between the neighbours of each sampled length whose area is no larger than
+that of either neighbour, and the least area of all of them is the answer.
+For example, an ss NMOS at VDS = 0.3 V and IDS = 2 uA with gm >= 40 uS and
+noise <= 1 pA/sqrt(Hz) has one low region at L = 0.13 um (W = 3.98 um, set by
+the noise limit) and one at L = 0.43 um (W = 1.18 um, set by the gm limit),
+where the area is 2% less. The search returns the second (query
+``example_two_dips``).
 
 Every answer is confirmed by an ngspice operating point of the device alone
 and a ``.noise`` run at the noise frequency. The error of IDS, gm, ro, noise
@@ -237,7 +247,7 @@ The targets of the sizer are listed in the following table.
 Target         Action
 =============  ==================================================================
 tables         fills the tables and the Pelgrom fit at tt, ss and ff
-sizer-test     runs ``tests/test_sizer.py``
+sizer-test     fills the ss tables when stale, then runs ``tests/test_sizer.py``
 sizer-bench    times look-ups against warm ngspice operating points at tt
 sizing         checks every committed query against its record
 =============  ==================================================================

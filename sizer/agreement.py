@@ -105,7 +105,7 @@ def run(count=QUERIES):
     corner_name, vdd, folder, header = _environment()
     table_folder = folder / "tables"
     corner.fill_corner(corner_name, header, table_folder, with_mismatch=False)
-    tables_by_kind = {kind: corner.load_corner(table_folder, kind) for kind in ("nmos", "pmos")}
+    tables_by_kind = {kind: corner.load_corner(table_folder, kind, corner_name) for kind in ("nmos", "pmos")}
 
     drawn = draw_queries(tables_by_kind, vdd, corner_name, count)
     rows = []

@@ -91,7 +91,7 @@ def worst_error_pct(table_values, ngspice_values):
 def run(corner_name, folder, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    table_by_kind = {kind: corner.load_corner(folder, kind) for kind in ("nmos", "pmos")}
+    table_by_kind = {kind: corner.load_corner(folder, kind, corner_name) for kind in ("nmos", "pmos")}
     header = table_by_kind["nmos"].meta["header"]
 
     # Whole sizing queries, as drawn by the agreement bench

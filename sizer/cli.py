@@ -70,7 +70,7 @@ def command_size(args):
     query = search.Query(type=args.type, corner=args.corner, vds=args.vds, ids=args.ids,
                          limits=_limits(args), fingers=args.fingers)
     folder = corner.corner_folder(args.corner, args.tables)
-    table = corner.load_corner(folder, args.type)
+    table = corner.load_corner(folder, args.type, args.corner)
     avt = mismatch.load_avt(folder, args.type, args.corner) if "sigma_vt" in query.limits else None
     answer = search.size(table, query, avt)
 

@@ -59,11 +59,11 @@ def width_spread(table, vgs=0.6, vds=0.6):
     return {"vgs": vgs, "vds": vds, "least": float(ratio.min()), "greatest": float(ratio.max())}
 
 
-def load_corner(folder, kind):
+def load_corner(folder, kind, corner):
     folder = Path(folder)
     if not folder.is_dir():
         raise TableError(f"no tables at {folder}; fill them with 'make tables'")
-    return tables.load(folder, kind)
+    return tables.load(folder, kind, corner)
 
 
 def format_summary(summary):

@@ -12,6 +12,10 @@ class TableError(SizerError):
     """A table that is missing, truncated or corrupt."""
 
 
+class CornerError(TableError):
+    """A table or fit made at another corner than the one asked for."""
+
+
 class RangeError(SizerError):
     """A query outside the range of the tables."""
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .errors import SimulationError, SizerError, TableError
+from .errors import CornerError, SimulationError, SizerError, TableError
 
 # Geometries (W, L in um) stay off minimum length, where the 2 nm length
 # mismatch adds a roll-off term that Pelgrom's law does not hold.
@@ -119,7 +119,7 @@ def load_avt(folder, kind, corner):
         raise TableError(f"Pelgrom fit {path} is unreadable ({type(exc).__name__}: {exc}); "
                          f"fill the tables again") from exc
     if fitted_at != corner:
-        raise TableError(f"Pelgrom fit {path} was made at corner '{fitted_at}', not '{corner}'")
+        raise CornerError(f"Pelgrom fit {path} was made at corner '{fitted_at}', not '{corner}'")
     if isinstance(avt, bool) or not isinstance(avt, (int, float)) or not np.isfinite(avt) or avt <= 0:
         raise TableError(f"Pelgrom fit {path} holds A_VT {avt!r} for {kind}, not a positive number")
     return float(avt)

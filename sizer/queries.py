@@ -84,7 +84,7 @@ def solve(entries, tables_root):
         for entry in group:
             query = entry["query"]
             if query.type not in loaded:
-                table = corner.load_corner(folder, query.type)
+                table = corner.load_corner(folder, query.type, corner_name)
                 avt = None
                 if any("sigma_vt" in e["query"].limits for e in group if e["query"].type == query.type):
                     avt = mismatch.load_avt(folder, query.type, corner_name)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .errors import RangeError, SizerError
+from .errors import CornerError, RangeError, SizerError
 
 # The search follows the sizer of Y. Statter and T. Chen, "A novel high-throughput
 # method for table look-up based analog design automation" (INTEGRATION, the VLSI
@@ -146,6 +146,13 @@ def _spread(first, last, count):
     return np.unique(np.round(np.geomspace(first, last, count)).astype(int))
 
 
+def _low_points(area):
+    """Indices where area is finite and no larger than either neighbour."""
+    padded = np.concatenate([[np.inf], area, [np.inf]])
+    low = (area <= padded[:-2]) & (area <= padded[2:]) & np.isfinite(area)
+    return np.flatnonzero(low)
+
+
 def _one_sided(name, limit):
     """A limit split into conditions of one bound each, (name, side, bound)."""
     return [(name, side, bound) for side, bound in (("min", limit.min), ("max", limit.max))
@@ -156,6 +163,9 @@ class Search:
     def __init__(self, table, query, avt=None):
         if table.kind != query.type:
             raise SizerError(f"table holds {table.kind}, query asks for {query.type}")
+        if table.meta.get("corner") != query.corner:
+            raise CornerError(f"table was filled at corner '{table.meta.get('corner')}', "
+                              f"query asks for '{query.corner}'")
         self.table = table
         self.query = query
         self.avt = avt
@@ -300,12 +310,18 @@ class Search:
         # search never trades a wide finger for many narrow ones.
         fingers = (self.query.fingers,) if self.query.fingers else FINGER_STEPS
         for ng in fingers:
-            found = self._best(coarse * GRID_UM, ng)
-            if found is None:
+            widths = self._smallest_width(coarse * GRID_UM, ng)
+            area = np.where(widths > 0, widths * coarse, np.inf)
+            if not np.any(np.isfinite(area)):
                 continue
-            # Every grid length between the neighbours of the coarse optimum
-            k = found[0]
-            near = np.arange(coarse[max(k - 1, 0)], coarse[min(k + 1, len(coarse) - 1)] + 1)
+
+            # Area over L can dip twice, where one limit sets W at short L and
+            # another at long L. The least coarse sample need not lie in the
+            # deeper dip, and every grid length between the neighbours of each
+            # low point is searched.
+            last = len(coarse) - 1
+            near = np.unique(np.concatenate([np.arange(coarse[max(k - 1, 0)], coarse[min(k + 1, last)] + 1)
+                                             for k in _low_points(area)]))
             k, finger = self._best(near * GRID_UM, ng)
             return self._answer(int(near[k]), finger, ng)
         raise SizerError(self._explain())

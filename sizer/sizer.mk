@@ -23,7 +23,12 @@ $(SIZER_BUILD)/%/summary.json: $(SIZER_SOURCES)
 # ------------------------------------------------------------------------------
 # Tests, benchmark and recorded queries
 # ------------------------------------------------------------------------------
-sizer-test:
+# tests/test_sizer.py sizes one query on the ss tables and fills them when they
+# are stale. Both test targets wait for them here, because a fill from the test
+# beside the tables target of a parallel make would write the same files.
+pytest: $(SIZER_BUILD)/ss/summary.json
+
+sizer-test: $(SIZER_BUILD)/ss/summary.json
 	$(PYTHON) -m pytest -q tests/test_sizer.py
 
 sizer-bench: $(SIZER_BUILD)/tt/summary.json

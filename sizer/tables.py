@@ -14,9 +14,9 @@ import numpy as np
 from scipy.interpolate import BSpline, NdBSpline, make_interp_spline
 
 from . import confirm, spice
-from .errors import RangeError, SimulationError, TableError
+from .errors import CornerError, RangeError, SimulationError, TableError
 
-FORMAT = 2
+FORMAT = 3
 
 QUANTITIES = ("ids", "gm", "gds", "sid", "sfl")
 AXES = ("vgs", "vds", "length", "width")
@@ -211,9 +211,10 @@ def fill(kind, header, corner, folder):
 # Storage
 # ------------------------------------------------------------------------------
 
-def _digest(axes, values, noise_frequency):
+def _digest(axes, values, noise_frequency, corner):
     digest = hashlib.sha256()
     digest.update(repr(noise_frequency).encode())
+    digest.update(repr(corner).encode())
     for name in AXES:
         digest.update(np.ascontiguousarray(axes[name], dtype="<f8").tobytes())
     for name in QUANTITIES:
@@ -228,7 +229,8 @@ def table_path(folder, kind):
 def save(table, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    meta = dict(table.meta, sha256=_digest(table.axes, table.values, table.meta.get("noise_frequency_hz")))
+    meta = dict(table.meta, sha256=_digest(table.axes, table.values, table.meta.get("noise_frequency_hz"),
+                                           table.meta.get("corner")))
     arrays = {f"axis_{name}": table.axes[name] for name in AXES}
     arrays.update({name: table.values[name] for name in QUANTITIES})
     path = table_path(folder, table.kind)
@@ -238,7 +240,8 @@ def save(table, folder):
     return path
 
 
-def load(folder, kind):
+def load(folder, kind, corner):
+    """The table of one device type, refused unless it was filled at corner."""
     path = table_path(folder, kind)
     if not path.is_file():
         raise TableError(f"no {kind} table at {path}; fill it with 'make tables' "
@@ -252,11 +255,13 @@ def load(folder, kind):
         raise TableError(f"table {path} is unreadable ({type(exc).__name__}: {exc}); fill it again") from exc
 
     if meta.get("format") != FORMAT:
-        raise TableError(f"table {path} has format {meta.get('format')}, expected {FORMAT}")
+        raise TableError(f"table {path} has format {meta.get('format')}, expected {FORMAT}; fill it again")
     if meta.get("device") != kind:
         raise TableError(f"table {path} holds '{meta.get('device')}', expected {kind}")
-    if meta.get("sha256") != _digest(axes, values, meta.get("noise_frequency_hz")):
+    if meta.get("sha256") != _digest(axes, values, meta.get("noise_frequency_hz"), meta.get("corner")):
         raise TableError(f"table {path} does not match its checksum; fill it again")
+    if meta.get("corner") != corner:
+        raise CornerError(f"table {path} was filled at corner '{meta.get('corner')}', not '{corner}'")
     return DeviceTable(axes, values, meta, source=path)
 
 

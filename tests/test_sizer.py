@@ -6,19 +6,23 @@
 import json
 import math
 import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sizer import agreement, benchmark, cli, confirm, corner, mismatch, queries, search, sharedspice, spice, tables
-from sizer.errors import RangeError, SimulationError, SizerError, TableError
+from sizer.errors import CornerError, RangeError, SimulationError, SizerError, TableError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # ------------------------------------------------------------------------------
 # Square-law tables
 # ------------------------------------------------------------------------------
 # IDS = k/2 (W/L) Vov^2 (1 + lambda VDS) with lambda = LAMBDA_UM / L, so every
-# answer below follows by hand. The variants scale k with the finger width,
-# make gds grow with the overdrive, or add flicker noise of
+# answer below follows by hand. The variants scale k with the finger width or
+# the length, make gds grow with the overdrive, or add flicker noise of
 # KF gm^2 / (W L f) per finger.
 
 K = 400e-6
@@ -33,9 +37,9 @@ def narrow_width(width):
     return 1 + 0.3 * np.exp(-width / 0.5)
 
 
-def square_law_values(axes, width_factor=None, gds_overdrive=False, kf=0.0):
+def square_law_values(axes, width_factor=None, length_factor=None, gds_overdrive=False, kf=0.0):
     vgs, vds, length, width = np.meshgrid(*(axes[name] for name in tables.AXES), indexing="ij")
-    k = K * (width_factor(width) if width_factor else 1.0)
+    k = K * (width_factor(width) if width_factor else 1.0) * (length_factor(length) if length_factor else 1.0)
     overdrive = vgs - VT
     lam = LAMBDA_UM / length
     ids = 0.5 * k / length * overdrive ** 2 * (1 + lam * vds)
@@ -58,12 +62,12 @@ def square_law_axes():
     }
 
 
-def square_law_table(kind="nmos", frequency=FREQUENCY, scale=None, **variant):
+def square_law_table(kind="nmos", frequency=FREQUENCY, scale=None, corner_name="tt", **variant):
     axes = square_law_axes()
     values = square_law_values(axes, **variant)
     for name, factor in (scale or {}).items():
         values[name] = values[name] * factor
-    return tables.DeviceTable(axes, values, {"format": tables.FORMAT, "device": kind, "corner": "tt",
+    return tables.DeviceTable(axes, values, {"format": tables.FORMAT, "device": kind, "corner": corner_name,
                                              "header": "* none\n", "noise_frequency_hz": frequency})
 
 
@@ -156,6 +160,55 @@ def test_fingers_when_one_is_too_narrow(table):
     answer = search.size(table, query)
     assert answer.ng == 3
     assert answer.w / answer.ng <= 10.0
+
+
+# ------------------------------------------------------------------------------
+# Two dips of area over L
+# ------------------------------------------------------------------------------
+# k grows as exp(ln(L / 0.13 um)^2), so at the gm minimum (Vov 0.2 V) the area
+# rises from L = 0.13 um, peaks near 0.4 um and falls beyond it. ro is
+# (L / LAMBDA_UM + VDS) / IDS whatever W and k are, and an ro maximum cuts off
+# every L above a chosen length. Cut at 1.185 um, the long dip (1.18 um) lies
+# 11% below the short one (0.13 um), although the nearest coarse sample
+# (1.08 um) lies above it. Cut at 1.085 um, the long dip lies 8% above it.
+
+def length_gain(length):
+    return np.exp(np.log(length / 0.13) ** 2)
+
+
+@pytest.fixture(scope="module")
+def dip_table():
+    return square_law_table(length_factor=length_gain)
+
+
+def dip_width(length, ids, vds):
+    return 2 * ids * length / (K * length_gain(length) * 0.2 ** 2 * (1 + LAMBDA_UM / length * vds))
+
+
+@pytest.mark.parametrize("longest, length, width", [(1.185, 1.18, 0.87), (1.085, 0.13, 8.90)])
+def test_deeper_dip_is_found(dip_table, longest, length, width):
+    ids, vds = 800e-6, 0.6
+    ro_max = (longest / LAMBDA_UM + vds) / ids
+    lengths = np.arange(13, round(longest * 100) + 1) * search.GRID_UM
+    widths = np.array([grid_up(w) for w in dip_width(lengths, ids, vds)])
+    area = lengths * widths
+    best = int(np.argmin(area))
+    assert (lengths[best], widths[best]) == (pytest.approx(length), pytest.approx(width))
+    assert abs(area[-1] / area[0] - 1) > 0.05
+
+    query = search.Query("nmos", "tt", vds=vds, ids=ids, limits={"gm": {"min": 10 * ids}, "ro": {"max": ro_max}})
+    answer = search.size(dip_table, query)
+    assert answer.ng == 1
+    assert answer.l == pytest.approx(length, abs=1e-9)
+    assert answer.w == pytest.approx(width, abs=1.01 * search.GRID_UM)
+    assert answer.ro <= ro_max and answer.gm >= 10 * ids * (1 - 1e-9)
+
+
+def test_low_points():
+    inf = math.inf
+    assert list(search._low_points(np.array([3.0, 2.0, 4.0, 1.0, inf, inf]))) == [1, 3]
+    assert list(search._low_points(np.array([inf, 1.0, 2.0, 2.0, 1.5]))) == [1, 4]
+    assert list(search._low_points(np.array([inf, inf]))) == []
 
 
 # ------------------------------------------------------------------------------
@@ -424,10 +477,10 @@ def test_si_numbers():
 
 def test_missing_table_fails(tmp_path, capsys):
     with pytest.raises(TableError, match="no tables"):
-        corner.load_corner(tmp_path / "tt", "nmos")
+        corner.load_corner(tmp_path / "tt", "nmos", "tt")
     (tmp_path / "tt").mkdir()
     with pytest.raises(TableError, match="no nmos table"):
-        corner.load_corner(tmp_path / "tt", "nmos")
+        corner.load_corner(tmp_path / "tt", "nmos", "tt")
     code, _, err = run_cli(["size", "--tables", str(tmp_path), "--type", "nmos", "--vds", "0.6",
                             "--ids", "50u", "--no-confirm"], capsys)
     assert code == 1 and "no nmos table" in err
@@ -438,7 +491,7 @@ def test_truncated_table_fails(table_root):
     data = path.read_bytes()
     path.write_bytes(data[:len(data) // 2])
     with pytest.raises(TableError, match="unreadable"):
-        tables.load(table_root / "tt", "nmos")
+        tables.load(table_root / "tt", "nmos", "tt")
 
 
 def test_garbled_table_fails(table_root):
@@ -448,7 +501,7 @@ def test_garbled_table_fails(table_root):
     data[middle:middle + 64] = bytes(64)
     path.write_bytes(bytes(data))
     with pytest.raises(TableError):
-        tables.load(table_root / "tt", "nmos")
+        tables.load(table_root / "tt", "nmos", "tt")
 
 
 def test_edited_table_fails_checksum(table_root):
@@ -458,13 +511,57 @@ def test_edited_table_fails_checksum(table_root):
     arrays["ids"] = arrays["ids"] * 2
     np.savez(path, **arrays)
     with pytest.raises(TableError, match="checksum"):
-        tables.load(table_root / "tt", "nmos")
+        tables.load(table_root / "tt", "nmos", "tt")
 
 
 def test_wrong_device_fails(table_root):
     shutil.copy(tables.table_path(table_root / "tt", "nmos"), tables.table_path(table_root / "tt", "pmos"))
     with pytest.raises(TableError, match="expected pmos"):
-        tables.load(table_root / "tt", "pmos")
+        tables.load(table_root / "tt", "pmos", "tt")
+
+
+@pytest.mark.parametrize("stored, asked", [("ss", "tt"), ("tt", "ss")])
+def test_table_of_another_corner_fails(tmp_path, capsys, stored, asked):
+    tables.save(square_law_table(corner_name=stored), tmp_path / stored)
+    shutil.copytree(tmp_path / stored, tmp_path / asked)
+    assert tables.load(tmp_path / stored, "nmos", stored).meta["corner"] == stored
+    with pytest.raises(CornerError, match=f"filled at corner '{stored}', not '{asked}'"):
+        corner.load_corner(tmp_path / asked, "nmos", asked)
+    code, _, err = run_cli(["size", "--tables", str(tmp_path), "--corner", asked, "--type", "nmos",
+                            "--vds", "0.6", "--ids", "50u", "--length", "0.5", "--no-confirm"], capsys)
+    assert code == 1 and f"filled at corner '{stored}', not '{asked}'" in err
+
+    path = tmp_path / "block.toml"
+    path.write_text(QUERY_FILE.replace('corner = "tt"', f'corner = "{asked}"'))
+    with pytest.raises(CornerError, match=f"filled at corner '{stored}', not '{asked}'"):
+        queries.solve(queries.read(path), tmp_path)
+
+    # A table handed to the search directly is held to the query's corner too
+    query = search.Query("nmos", asked, vds=0.6, ids=50e-6, limits={"length": 0.5})
+    with pytest.raises(CornerError, match=f"'{stored}', query asks for '{asked}'"):
+        search.size(square_law_table(corner_name=stored), query)
+
+
+def test_edited_corner_fails_checksum(table_root):
+    path = tables.table_path(table_root / "tt", "nmos")
+    with np.load(path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    meta = json.loads(str(arrays["meta"]))
+    arrays["meta"] = np.array(json.dumps(dict(meta, corner="ss")))
+    np.savez(path, **arrays)
+    with pytest.raises(TableError, match="checksum"):
+        tables.load(table_root / "tt", "nmos", "ss")
+
+
+def test_old_format_fails(table_root):
+    path = tables.table_path(table_root / "tt", "nmos")
+    with np.load(path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    meta = json.loads(str(arrays["meta"]))
+    arrays["meta"] = np.array(json.dumps(dict(meta, format=tables.FORMAT - 1)))
+    np.savez(path, **arrays)
+    with pytest.raises(TableError, match=f"format {tables.FORMAT - 1}, expected {tables.FORMAT}"):
+        tables.load(table_root / "tt", "nmos", "tt")
 
 
 def test_bad_values_fail():
@@ -483,7 +580,7 @@ def test_bad_values_fail():
 
 
 def test_noise_frequency_is_kept_and_checked(table_root):
-    assert tables.load(table_root / "tt", "nmos").meta["noise_frequency_hz"] == 1e6
+    assert tables.load(table_root / "tt", "nmos", "tt").meta["noise_frequency_hz"] == 1e6
     for frequency in (None, 0.0, -1e6, "1 MHz", True):
         meta = {"device": "nmos"} if frequency is None else {"device": "nmos", "noise_frequency_hz": frequency}
         with pytest.raises(TableError, match="noise_frequency_hz"):
@@ -497,7 +594,7 @@ def test_noise_frequency_is_kept_and_checked(table_root):
     arrays["meta"] = np.array(json.dumps(dict(meta, noise_frequency_hz=1e5)))
     np.savez(path, **arrays)
     with pytest.raises(TableError, match="checksum"):
-        tables.load(table_root / "tt", "nmos")
+        tables.load(table_root / "tt", "nmos", "tt")
 
 
 def test_fill_checks_flicker_slope(tmp_path, monkeypatch):
@@ -697,6 +794,20 @@ def test_corrupt_pelgrom_fit_fails(tmp_path):
         mismatch.load_avt(tmp_path, "nmos", "tt")
 
 
+@pytest.mark.parametrize("stored, asked", [("ss", "tt"), ("tt", "ss")])
+def test_pelgrom_fit_of_another_corner_fails(tmp_path, capsys, stored, asked):
+    folder = tmp_path / asked
+    write_fit(folder, json.dumps({kind: dict(fit, corner=stored) for kind, fit in FIT.items()}))
+    assert mismatch.load_avt(folder, "nmos", stored) == pytest.approx(3.9e-3)
+    with pytest.raises(CornerError, match=f"made at corner '{stored}', not '{asked}'"):
+        mismatch.load_avt(folder, "nmos", asked)
+    tables.save(square_law_table(corner_name=asked), folder)
+    code, _, err = run_cli(["size", "--tables", str(tmp_path), "--corner", asked, "--type", "nmos",
+                            "--vds", "0.6", "--ids", "20u", "--length", "1", "--sigma-vt-max", "2m",
+                            "--no-confirm"], capsys)
+    assert code == 1 and f"made at corner '{stored}', not '{asked}'" in err
+
+
 def test_corner_seeds_differ():
     seeds = [mismatch.corner_seed(corner_name) for corner_name in ("tt", "ss", "ff")]
     assert len(set(seeds)) == 3
@@ -877,3 +988,33 @@ def test_benchmark_error_known_answer():
     for bad in ([1.0, 0.0], [1.0, math.nan], [1.0, -1.0]):
         with pytest.raises(SimulationError):
             benchmark.worst_error_pct([1.0, 1.0], bad)
+
+
+# ------------------------------------------------------------------------------
+# Filled tables
+# ------------------------------------------------------------------------------
+# The ss tables of make tables, filled into build/sizer when they are missing or
+# older than the sizer's sources (20 to 40 s).
+
+@pytest.fixture(scope="module")
+def ss_nmos():
+    result = subprocess.run(["make", "--no-print-directory", "build/sizer/ss/summary.json"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return corner.load_corner(ROOT / "build" / "sizer" / "ss", "nmos", "ss")
+
+
+# Every grid L from 0.13 to 10 um against every grid W from 0.15 to 10 um (one
+# finger) through the ss table gave the least area at L 0.43 um, W 1.18 um,
+# where the gm limit sets W. Area over L dips at L 0.13 um as well (W 3.98 um,
+# 0.5174 um2), where the noise limit sets W, 2% above the least.
+SS_LEAST = {"l": 0.43, "w": 1.18, "area": 0.5074}
+
+
+def test_least_area_on_the_ss_table(ss_nmos):
+    query = search.Query("nmos", "ss", vds=0.3, ids=2e-6, limits={"gm": {"min": 40e-6}, "noise": {"max": 1e-12}})
+    answer = search.size(ss_nmos, query)
+    assert answer.area == pytest.approx(SS_LEAST["area"], rel=0.005), \
+        f"W {answer.w} um, L {answer.l} um against W {SS_LEAST['w']} um, L {SS_LEAST['l']} um"
+    assert answer.l == pytest.approx(SS_LEAST["l"], abs=0.05)
+    assert answer.gm >= 40e-6 and answer.noise <= 1e-12
