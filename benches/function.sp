@@ -10,7 +10,7 @@ abolut function: a weight pattern and its complement written and read by MACs
 * SAR control from its RTL, playing two patterns and five MACs each
 .model column_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/function.stim"]
-+ lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
++ lib_args=["libvvp"] delay=1p queue_size=256 irreversible=1
 
 .control
 set num_threads=1

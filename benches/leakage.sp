@@ -10,7 +10,7 @@ abolut leakage: VDDA current in power-down with the weights held
 * SAR control from its RTL, held in power-down while a pattern is written
 .model column_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/leakage.stim"]
-+ lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
++ lib_args=["libvvp"] delay=1p queue_size=256 irreversible=1
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ abolut transfer: sums 0 to 16 back to back through the whole column
 * SAR control from its RTL, playing all weights one and 17 sums
 .model column_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/transfer.stim"]
-+ lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
++ lib_args=["libvvp"] delay=1p queue_size=256 irreversible=1
 
 * Every latch starts at one from the operating point, as the stimulus's preset
 * line says, so the run spends no cycles on writes. The function bench writes

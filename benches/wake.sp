@@ -10,7 +10,7 @@ abolut wake: power-down release to the first correct code
 * SAR control from its RTL, released from power-down with START high
 .model column_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/column_tb.vvp" "+stimulus:$ROOT/tests/cases/wake.stim"]
-+ lib_args=["libvvp"] delay=0.35n queue_size=256 irreversible=1
++ lib_args=["libvvp"] delay=1p queue_size=256 irreversible=1
 
 * The gated driver rails start discharged, as after a long power-down, and the
 * post script requires them still at VSS when PD falls.

@@ -8,11 +8,10 @@
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* The WWL, BL and BLB drivers sit on a bench supply of their own, so that
-* VVDDA carries the current of the IP alone.
+* The bench's own drivers are bridges, so VVDDA carries the current of the IP
+* alone.
 VVDDA  vdda   0 {vdd}
 VVDDD  vddd   0 {vdd_logic}
-VBENCH vbench 0 {vdd}
 
 * reset level through its source impedance
 VVRST  vrst_source 0 0.40
@@ -21,9 +20,10 @@ RVRST  vrst_source vrst 1k
 * ------------------------------------------------------------------------------
 * Clock
 * ------------------------------------------------------------------------------
-* 200 MHz, first rising edge at 2.5 ns
+* 200 MHz, first rising edge at 2.5 ns, through 1 kOhm onto one gate's input
 VCLK   clk_source 0 PULSE(0 {vdd_logic} 2.475n 50p 50p 2.45n 5n)
-XCLK   clk clk_source vddd 0 sg13g2_buf_1
+RCLK   clk_source clk 1k
+CCLK   clk 0 2.3f
 
 * ------------------------------------------------------------------------------
 * Bridges
@@ -61,31 +61,12 @@ ACONTROL [ rtl_clk rtl_rst_n rtl_pd rtl_start rtl_act15 rtl_act14 rtl_act13 rtl_
 * ------------------------------------------------------------------------------
 * Controller inputs
 * ------------------------------------------------------------------------------
-* Every pin reaches the RTL through a kit buffer, the load the logic puts on it.
-XSENSE_CLK      sense_clk      clk      vddd 0 sg13g2_buf_1
-XSENSE_RST_N    sense_rst_n    rst_n    vddd 0 sg13g2_buf_1
-XSENSE_PD       sense_pd       pd       vddd 0 sg13g2_buf_1
-XSENSE_START    sense_start    start    vddd 0 sg13g2_buf_1
-XSENSE_ACT15    sense_act15    act15    vddd 0 sg13g2_buf_1
-XSENSE_ACT14    sense_act14    act14    vddd 0 sg13g2_buf_1
-XSENSE_ACT13    sense_act13    act13    vddd 0 sg13g2_buf_1
-XSENSE_ACT12    sense_act12    act12    vddd 0 sg13g2_buf_1
-XSENSE_ACT11    sense_act11    act11    vddd 0 sg13g2_buf_1
-XSENSE_ACT10    sense_act10    act10    vddd 0 sg13g2_buf_1
-XSENSE_ACT9     sense_act9     act9     vddd 0 sg13g2_buf_1
-XSENSE_ACT8     sense_act8     act8     vddd 0 sg13g2_buf_1
-XSENSE_ACT7     sense_act7     act7     vddd 0 sg13g2_buf_1
-XSENSE_ACT6     sense_act6     act6     vddd 0 sg13g2_buf_1
-XSENSE_ACT5     sense_act5     act5     vddd 0 sg13g2_buf_1
-XSENSE_ACT4     sense_act4     act4     vddd 0 sg13g2_buf_1
-XSENSE_ACT3     sense_act3     act3     vddd 0 sg13g2_buf_1
-XSENSE_ACT2     sense_act2     act2     vddd 0 sg13g2_buf_1
-XSENSE_ACT1     sense_act1     act1     vddd 0 sg13g2_buf_1
-XSENSE_ACT0     sense_act0     act0     vddd 0 sg13g2_buf_1
+* The bench's own pins reach the RTL through the bridge alone, and each carries
+* one kit gate's input capacitance. CMPOUT keeps its kit buffer, the load that
+* the control puts on the comparator.
 XSENSE_CMPOUT   sense_cmpout   cmpout   vddd 0 sg13g2_buf_1
-ASENSE [ sense_clk sense_rst_n sense_pd sense_start sense_act15 sense_act14 sense_act13
-+ sense_act12 sense_act11 sense_act10 sense_act9 sense_act8 sense_act7 sense_act6
-+ sense_act5 sense_act4 sense_act3 sense_act2 sense_act1 sense_act0 sense_cmpout ]
+ASENSE [ clk rst_n pd start act15 act14 act13 act12 act11 act10 act9 act8 act7 act6 act5
++ act4 act3 act2 act1 act0 sense_cmpout ]
 + [ rtl_clk rtl_rst_n rtl_pd rtl_start rtl_act15 rtl_act14 rtl_act13 rtl_act12 rtl_act11
 + rtl_act10 rtl_act9 rtl_act8 rtl_act7 rtl_act6 rtl_act5 rtl_act4 rtl_act3 rtl_act2
 + rtl_act1 rtl_act0 rtl_cmpout ]
@@ -94,11 +75,55 @@ ASENSE [ sense_clk sense_rst_n sense_pd sense_start sense_act15 sense_act14 sens
 * ------------------------------------------------------------------------------
 * Controller outputs
 * ------------------------------------------------------------------------------
-ACTRL [ rtl_actq15 rtl_actq14 rtl_actq13 rtl_actq12 rtl_actq11 rtl_actq10 rtl_actq9
-+ rtl_actq8 rtl_actq7 rtl_actq6 rtl_actq5 rtl_actq4 rtl_actq3 rtl_actq2 rtl_actq1
-+ rtl_actq0 rtl_eval rtl_rstl rtl_dac4 rtl_dac3 rtl_dac2 rtl_dac1 rtl_dac0 rtl_half
-+ rtl_cmpclk rtl_pda_n rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 rtl_valid
-+ rtl_ready ]
+* CLK pin to output pin of the routed sar_ctrl at the slow Liberty (flow bench,
+* 1.08 V, 125 C, 5% derate), rounded towards less settling time: the register
+* outputs and RSTL up, CMPCLK down, since an early CMPCLK shortens the DAC's
+* half cycle. Every line then passes its bridge's edge and a kit gate of the
+* same size, so the windows between the lines keep the STA's figures. The
+* delays sit in XSPICE's event queue rather than in the RTL, because Icarus
+* cannot take back an event it has run ahead to when ngspice rejects a step.
+.model delay_register d_buffer rise_delay=1.17n fall_delay=1.17n input_load=1e-15
+.model delay_reset    d_buffer rise_delay=1.10n fall_delay=1.10n input_load=1e-15
+.model delay_compare  d_buffer rise_delay=0.49n fall_delay=0.49n input_load=1e-15
+ADELAY_ACTQ15  rtl_actq15  late_actq15  delay_register
+ADELAY_ACTQ14  rtl_actq14  late_actq14  delay_register
+ADELAY_ACTQ13  rtl_actq13  late_actq13  delay_register
+ADELAY_ACTQ12  rtl_actq12  late_actq12  delay_register
+ADELAY_ACTQ11  rtl_actq11  late_actq11  delay_register
+ADELAY_ACTQ10  rtl_actq10  late_actq10  delay_register
+ADELAY_ACTQ9   rtl_actq9   late_actq9   delay_register
+ADELAY_ACTQ8   rtl_actq8   late_actq8   delay_register
+ADELAY_ACTQ7   rtl_actq7   late_actq7   delay_register
+ADELAY_ACTQ6   rtl_actq6   late_actq6   delay_register
+ADELAY_ACTQ5   rtl_actq5   late_actq5   delay_register
+ADELAY_ACTQ4   rtl_actq4   late_actq4   delay_register
+ADELAY_ACTQ3   rtl_actq3   late_actq3   delay_register
+ADELAY_ACTQ2   rtl_actq2   late_actq2   delay_register
+ADELAY_ACTQ1   rtl_actq1   late_actq1   delay_register
+ADELAY_ACTQ0   rtl_actq0   late_actq0   delay_register
+ADELAY_EVAL    rtl_eval    late_eval    delay_register
+ADELAY_RSTL    rtl_rstl    late_rstl    delay_reset
+ADELAY_DAC4    rtl_dac4    late_dac4    delay_register
+ADELAY_DAC3    rtl_dac3    late_dac3    delay_register
+ADELAY_DAC2    rtl_dac2    late_dac2    delay_register
+ADELAY_DAC1    rtl_dac1    late_dac1    delay_register
+ADELAY_DAC0    rtl_dac0    late_dac0    delay_register
+ADELAY_HALF    rtl_half    late_half    delay_register
+ADELAY_CMPCLK  rtl_cmpclk  late_cmpclk  delay_compare
+ADELAY_PDA_N   rtl_pda_n   late_pda_n   delay_register
+ADELAY_CODE4   rtl_code4   late_code4   delay_register
+ADELAY_CODE3   rtl_code3   late_code3   delay_register
+ADELAY_CODE2   rtl_code2   late_code2   delay_register
+ADELAY_CODE1   rtl_code1   late_code1   delay_register
+ADELAY_CODE0   rtl_code0   late_code0   delay_register
+ADELAY_VALID   rtl_valid   late_valid   delay_register
+ADELAY_READY   rtl_ready   late_ready   delay_register
+
+ACTRL [ late_actq15 late_actq14 late_actq13 late_actq12 late_actq11 late_actq10
++ late_actq9 late_actq8 late_actq7 late_actq6 late_actq5 late_actq4 late_actq3
++ late_actq2 late_actq1 late_actq0 late_eval late_rstl late_dac4 late_dac3 late_dac2
++ late_dac1 late_dac0 late_half late_cmpclk late_pda_n late_code4 late_code3 late_code2
++ late_code1 late_code0 late_valid late_ready ]
 + [ bridge_actq15 bridge_actq14 bridge_actq13 bridge_actq12 bridge_actq11 bridge_actq10
 + bridge_actq9 bridge_actq8 bridge_actq7 bridge_actq6 bridge_actq5 bridge_actq4
 + bridge_actq3 bridge_actq2 bridge_actq1 bridge_actq0 bridge_eval bridge_rstl
@@ -141,19 +166,19 @@ XCTRL_CODE0   code0   bridge_code0   vddd 0 sg13g2_buf_1
 XCTRL_VALID   valid   bridge_valid   vddd 0 sg13g2_buf_1
 XCTRL_READY   ready   bridge_ready   vddd 0 sg13g2_buf_1
 
-* next stage on the IP outputs
-XLOAD_CODE4   load_code4   code4   vddd 0 sg13g2_buf_1
-XLOAD_CODE3   load_code3   code3   vddd 0 sg13g2_buf_1
-XLOAD_CODE2   load_code2   code2   vddd 0 sg13g2_buf_1
-XLOAD_CODE1   load_code1   code1   vddd 0 sg13g2_buf_1
-XLOAD_CODE0   load_code0   code0   vddd 0 sg13g2_buf_1
-XLOAD_VALID   load_valid   valid   vddd 0 sg13g2_buf_1
-XLOAD_READY   load_ready   ready   vddd 0 sg13g2_buf_1
+* next stage on the IP outputs, one kit gate's input each
+CLOAD_CODE4  code4  0 2.3f
+CLOAD_CODE3  code3  0 2.3f
+CLOAD_CODE2  code2  0 2.3f
+CLOAD_CODE1  code1  0 2.3f
+CLOAD_CODE0  code0  0 2.3f
+CLOAD_VALID  valid  0 2.3f
+CLOAD_READY  ready  0 2.3f
 
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* RST_N, PD, START and ACT at VDDD levels
+* RST_N, PD, START and ACT at VDDD levels, each through 1 kOhm
 ALOGIC [ rtl_drive_rst_n rtl_drive_pd rtl_drive_start rtl_drive_act15 rtl_drive_act14
 + rtl_drive_act13 rtl_drive_act12 rtl_drive_act11 rtl_drive_act10 rtl_drive_act9
 + rtl_drive_act8 rtl_drive_act7 rtl_drive_act6 rtl_drive_act5 rtl_drive_act4
@@ -164,27 +189,46 @@ ALOGIC [ rtl_drive_rst_n rtl_drive_pd rtl_drive_start rtl_drive_act15 rtl_drive_
 + bridge_drive_act6 bridge_drive_act5 bridge_drive_act4 bridge_drive_act3
 + bridge_drive_act2 bridge_drive_act1 bridge_drive_act0 ]
 + bridge_logic
-XDRIVE_RST_N  rst_n  bridge_drive_rst_n  vddd 0 sg13g2_buf_1
-XDRIVE_PD     pd     bridge_drive_pd     vddd 0 sg13g2_buf_1
-XDRIVE_START  start  bridge_drive_start  vddd 0 sg13g2_buf_1
-XDRIVE_ACT15  act15  bridge_drive_act15  vddd 0 sg13g2_buf_1
-XDRIVE_ACT14  act14  bridge_drive_act14  vddd 0 sg13g2_buf_1
-XDRIVE_ACT13  act13  bridge_drive_act13  vddd 0 sg13g2_buf_1
-XDRIVE_ACT12  act12  bridge_drive_act12  vddd 0 sg13g2_buf_1
-XDRIVE_ACT11  act11  bridge_drive_act11  vddd 0 sg13g2_buf_1
-XDRIVE_ACT10  act10  bridge_drive_act10  vddd 0 sg13g2_buf_1
-XDRIVE_ACT9   act9   bridge_drive_act9   vddd 0 sg13g2_buf_1
-XDRIVE_ACT8   act8   bridge_drive_act8   vddd 0 sg13g2_buf_1
-XDRIVE_ACT7   act7   bridge_drive_act7   vddd 0 sg13g2_buf_1
-XDRIVE_ACT6   act6   bridge_drive_act6   vddd 0 sg13g2_buf_1
-XDRIVE_ACT5   act5   bridge_drive_act5   vddd 0 sg13g2_buf_1
-XDRIVE_ACT4   act4   bridge_drive_act4   vddd 0 sg13g2_buf_1
-XDRIVE_ACT3   act3   bridge_drive_act3   vddd 0 sg13g2_buf_1
-XDRIVE_ACT2   act2   bridge_drive_act2   vddd 0 sg13g2_buf_1
-XDRIVE_ACT1   act1   bridge_drive_act1   vddd 0 sg13g2_buf_1
-XDRIVE_ACT0   act0   bridge_drive_act0   vddd 0 sg13g2_buf_1
+RDRIVE_RST_N  bridge_drive_rst_n  rst_n  1k
+RDRIVE_PD     bridge_drive_pd     pd     1k
+RDRIVE_START  bridge_drive_start  start  1k
+RDRIVE_ACT15  bridge_drive_act15  act15  1k
+RDRIVE_ACT14  bridge_drive_act14  act14  1k
+RDRIVE_ACT13  bridge_drive_act13  act13  1k
+RDRIVE_ACT12  bridge_drive_act12  act12  1k
+RDRIVE_ACT11  bridge_drive_act11  act11  1k
+RDRIVE_ACT10  bridge_drive_act10  act10  1k
+RDRIVE_ACT9   bridge_drive_act9   act9   1k
+RDRIVE_ACT8   bridge_drive_act8   act8   1k
+RDRIVE_ACT7   bridge_drive_act7   act7   1k
+RDRIVE_ACT6   bridge_drive_act6   act6   1k
+RDRIVE_ACT5   bridge_drive_act5   act5   1k
+RDRIVE_ACT4   bridge_drive_act4   act4   1k
+RDRIVE_ACT3   bridge_drive_act3   act3   1k
+RDRIVE_ACT2   bridge_drive_act2   act2   1k
+RDRIVE_ACT1   bridge_drive_act1   act1   1k
+RDRIVE_ACT0   bridge_drive_act0   act0   1k
+CPIN_RST_N  rst_n  0 2.3f
+CPIN_PD     pd     0 2.3f
+CPIN_START  start  0 2.3f
+CPIN_ACT15  act15  0 2.3f
+CPIN_ACT14  act14  0 2.3f
+CPIN_ACT13  act13  0 2.3f
+CPIN_ACT12  act12  0 2.3f
+CPIN_ACT11  act11  0 2.3f
+CPIN_ACT10  act10  0 2.3f
+CPIN_ACT9   act9   0 2.3f
+CPIN_ACT8   act8   0 2.3f
+CPIN_ACT7   act7   0 2.3f
+CPIN_ACT6   act6   0 2.3f
+CPIN_ACT5   act5   0 2.3f
+CPIN_ACT4   act4   0 2.3f
+CPIN_ACT3   act3   0 2.3f
+CPIN_ACT2   act2   0 2.3f
+CPIN_ACT1   act1   0 2.3f
+CPIN_ACT0   act0   0 2.3f
 
-* WWL, BL and BLB at VDDA levels from the bench supply
+* WWL, BL and BLB at VDDA levels, each through 1 kOhm
 ABENCH [ rtl_drive_wwl15 rtl_drive_wwl14 rtl_drive_wwl13 rtl_drive_wwl12 rtl_drive_wwl11
 + rtl_drive_wwl10 rtl_drive_wwl9 rtl_drive_wwl8 rtl_drive_wwl7 rtl_drive_wwl6
 + rtl_drive_wwl5 rtl_drive_wwl4 rtl_drive_wwl3 rtl_drive_wwl2 rtl_drive_wwl1
@@ -195,32 +239,32 @@ ABENCH [ rtl_drive_wwl15 rtl_drive_wwl14 rtl_drive_wwl13 rtl_drive_wwl12 rtl_dri
 + bridge_drive_wwl3 bridge_drive_wwl2 bridge_drive_wwl1 bridge_drive_wwl0
 + bridge_drive_bl bridge_drive_blb ]
 + bridge_bench
-XDRIVE_WWL15  wwl15  bridge_drive_wwl15  vbench 0 sg13g2_buf_1
-XDRIVE_WWL14  wwl14  bridge_drive_wwl14  vbench 0 sg13g2_buf_1
-XDRIVE_WWL13  wwl13  bridge_drive_wwl13  vbench 0 sg13g2_buf_1
-XDRIVE_WWL12  wwl12  bridge_drive_wwl12  vbench 0 sg13g2_buf_1
-XDRIVE_WWL11  wwl11  bridge_drive_wwl11  vbench 0 sg13g2_buf_1
-XDRIVE_WWL10  wwl10  bridge_drive_wwl10  vbench 0 sg13g2_buf_1
-XDRIVE_WWL9   wwl9   bridge_drive_wwl9   vbench 0 sg13g2_buf_1
-XDRIVE_WWL8   wwl8   bridge_drive_wwl8   vbench 0 sg13g2_buf_1
-XDRIVE_WWL7   wwl7   bridge_drive_wwl7   vbench 0 sg13g2_buf_1
-XDRIVE_WWL6   wwl6   bridge_drive_wwl6   vbench 0 sg13g2_buf_1
-XDRIVE_WWL5   wwl5   bridge_drive_wwl5   vbench 0 sg13g2_buf_1
-XDRIVE_WWL4   wwl4   bridge_drive_wwl4   vbench 0 sg13g2_buf_1
-XDRIVE_WWL3   wwl3   bridge_drive_wwl3   vbench 0 sg13g2_buf_1
-XDRIVE_WWL2   wwl2   bridge_drive_wwl2   vbench 0 sg13g2_buf_1
-XDRIVE_WWL1   wwl1   bridge_drive_wwl1   vbench 0 sg13g2_buf_1
-XDRIVE_WWL0   wwl0   bridge_drive_wwl0   vbench 0 sg13g2_buf_1
-XDRIVE_BL     bl_drive  bridge_drive_bl   vbench 0 sg13g2_buf_1
-XDRIVE_BLB    blb_drive bridge_drive_blb  vbench 0 sg13g2_buf_1
+RDRIVE_WWL15  bridge_drive_wwl15  wwl15  1k
+RDRIVE_WWL14  bridge_drive_wwl14  wwl14  1k
+RDRIVE_WWL13  bridge_drive_wwl13  wwl13  1k
+RDRIVE_WWL12  bridge_drive_wwl12  wwl12  1k
+RDRIVE_WWL11  bridge_drive_wwl11  wwl11  1k
+RDRIVE_WWL10  bridge_drive_wwl10  wwl10  1k
+RDRIVE_WWL9   bridge_drive_wwl9   wwl9   1k
+RDRIVE_WWL8   bridge_drive_wwl8   wwl8   1k
+RDRIVE_WWL7   bridge_drive_wwl7   wwl7   1k
+RDRIVE_WWL6   bridge_drive_wwl6   wwl6   1k
+RDRIVE_WWL5   bridge_drive_wwl5   wwl5   1k
+RDRIVE_WWL4   bridge_drive_wwl4   wwl4   1k
+RDRIVE_WWL3   bridge_drive_wwl3   wwl3   1k
+RDRIVE_WWL2   bridge_drive_wwl2   wwl2   1k
+RDRIVE_WWL1   bridge_drive_wwl1   wwl1   1k
+RDRIVE_WWL0   bridge_drive_wwl0   wwl0   1k
+RDRIVE_BL     bridge_drive_bl     bl_drive  1k
+RDRIVE_BLB    bridge_drive_blb    blb_drive 1k
 
 * ------------------------------------------------------------------------------
 * Column
 * ------------------------------------------------------------------------------
 * The array sits at the bench's own level beside the periphery, so that latch
 * probes (xarray.xrow0.q) reach an extracted cim_column as well.
-* BL and BLB come from the bench supply, so their pin current is sensed here
-* and added to the IP's own.
+* BL and BLB come from the bench's bridges, so their pin current is sensed
+* here and added to the IP's own.
 VSENSE_BL   bl_drive  bl  0
 VSENSE_BLB  blb_drive blb 0
 
