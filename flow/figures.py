@@ -18,6 +18,8 @@ START_LINE = re.compile(r"^Startpoint: ")
 TYPE_LINE = re.compile(r"^Path Type: (max|min)$")
 SLACK_LINE = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)$")
 AREA_LINE = re.compile(rf"^Design area ({NUMBER}) um\^2 ")
+DELAY_KEYS = ("cmpout_max_ns", "cmpout_min_ns")
+DELAY_LINE = re.compile(r"^(\w+) = (\d+\.\d+)$")
 
 
 class FigureError(Exception):
@@ -86,8 +88,34 @@ def timing(path, corner):
     return worst["max"], worst["min"], areas[0]
 
 
-def figures(route_metrics, logs):
-    """The figures in print order, from the metrics file and {corner: log}."""
+def cmpout_delays(path):
+    """{key: ns} of the CMPOUT delays that decision.py wrote for the SDC, read
+    as strictly as the SDC reads them."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: {error}") from error
+    found = {}
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = DELAY_LINE.match(line)
+        if match is None or match.group(1) not in DELAY_KEYS or match.group(1) in found:
+            raise FigureError(f"{path}:{number}: unread line: {line}")
+        found[match.group(1)] = float(match.group(2))
+    missing = [key for key in DELAY_KEYS if key not in found]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+    if not 0 < found["cmpout_min_ns"] <= found["cmpout_max_ns"]:
+        raise FigureError(f"{path}: earliest {found['cmpout_min_ns']:g} ns against latest "
+                          f"{found['cmpout_max_ns']:g} ns")
+    return {key: found[key] for key in DELAY_KEYS}
+
+
+def figures(route_metrics, logs, delays):
+    """The figures in print order, from the metrics file, {corner: log} and
+    the CMPOUT delay file."""
     found = {"route_violations": route_violations(route_metrics)}
     areas = []
     for corner in CORNERS:
@@ -98,15 +126,16 @@ def figures(route_metrics, logs):
     if len(set(areas)) != 1:
         raise FigureError(f"the corners give design areas {areas}")
     found["area_um2"] = areas[0]
+    found.update(cmpout_delays(delays))
     return found
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: figures.py ROUTE_METRICS SLOW_LOG FAST_LOG", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: figures.py ROUTE_METRICS SLOW_LOG FAST_LOG CMPOUT_DELAYS", file=sys.stderr)
         return 2
     try:
-        found = figures(argv[1], dict(zip(CORNERS, argv[2:])))
+        found = figures(argv[1], dict(zip(CORNERS, argv[2:4])), argv[4])
     except FigureError as error:
         print(f"figures.py: {error}", file=sys.stderr)
         return 1

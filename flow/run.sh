@@ -37,6 +37,10 @@ step() {
 rm -rf "$WORK"
 mkdir -p "$WORK"
 cd "$WORK"
+
+# The SDC reads CMPOUT's input delays from the comparator's decision deck.
+export CMPOUT_DELAY_FILE=$WORK/cmpout_delay.txt
+step decision python3 "$ROOT/flow/decision.py" "$CMPOUT_DELAY_FILE"
 step flow orfs route
 
 # ------------------------------------------------------------------------------
@@ -49,4 +53,4 @@ for corner in slow fast; do
 done
 
 python3 "$ROOT/flow/figures.py" "$LOGS/5_2_route.json" \
-    "$LOGS/6_timing_slow.log" "$LOGS/6_timing_fast.log"
+    "$LOGS/6_timing_slow.log" "$LOGS/6_timing_fast.log" "$CMPOUT_DELAY_FILE"

@@ -66,12 +66,16 @@ set_output_delay {*}$outside -min 0.0 $outputs
 set_output_delay {*}$outside -max 1.5 [get_ports rstl]
 set_output_delay {*}$outside -min 0.0 [get_ports rstl]
 
-# CMPOUT returns 1.55 ns after CMPCLK rises at the slow corner (the buffer onto
-# CMPCLK, the decision at 1 mV, the SR latch and the buffer on CMPOUT). The
-# same chain took 0.43 ns at ff, 1.32 V, -40 C with SL at either end of its
-# swing, and the minimum is that figure rounded down.
-set_input_delay -clock cmpclk -max 1.55 [get_ports cmpout]
-set_input_delay -clock cmpclk -min 0.40 [get_ports cmpout]
+# CMPOUT returns after CMPCLK rises by the comparator's decision and its SR
+# latch, which flow/decision.py measures on the decision deck before the flow
+# starts: the slower sign at 1 mV at ss_1v08_0c is the latest, and SL at either
+# end of its swing at ff, 1.32 V (85 C and -40 C) the earliest. The IP has no
+# buffer between these ports and the comparator, and the buffer on CMPOUT is
+# the port's driving cell above.
+source [file join [file dirname $::env(SAR_CTRL_SDC)] cmpout_delay.tcl]
+lassign [read_cmpout_delays $::env(CMPOUT_DELAY_FILE)] cmpout_latest cmpout_earliest
+set_input_delay -clock cmpclk -max $cmpout_latest   [get_ports cmpout]
+set_input_delay -clock cmpclk -min $cmpout_earliest [get_ports cmpout]
 
 # RST_N is released through the synchroniser, so its path keeps only a bound.
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports rst_n]

@@ -42,7 +42,7 @@ report_design_area
 set record $reports/6_timing_$corner.rpt
 report_clock_properties > $record
 report_clock_latency >> $record
-report_checks -from [get_ports cmpout] -group_path_count 5 -digits 4 -fields {slew cap} >> $record
+report_checks -from [get_ports cmpout] -path_delay min_max -group_path_count 5 -digits 4 -fields {slew cap} >> $record
 report_checks -to [get_pins cmpclk_gate/B_N] -path_delay min_max -digits 4 >> $record
 report_checks -to [get_ports cmpclk] -unconstrained -digits 4 >> $record
 report_worst_slack -max -digits 4 >> $record

@@ -4,7 +4,9 @@
 # ==============================================================================
 """Column model against the transistor column's MAC phase at one corner.
 
-signoff runs it from the project's root as `python3 -m model.bench`.
+signoff runs it from the project's root as `python3 -m model.bench`. With
+--levels it runs only the MAC and line decks and compares V(SL), without the
+comparator's decks or codes.
 """
 
 import argparse
@@ -28,6 +30,10 @@ MODEL = ROOT / "model"
 # every corner on two cores, so the two chains shorten that check by a third.
 BLOCK_DECKS = ("mac", "line", "decision", "offset")
 CHAINS = (("mac",), ("line", "decision", "offset"))
+
+# V(SL) alone needs the MAC phase and the line's parameters.
+LEVEL_DECKS = ("mac", "line")
+LEVEL_CHAINS = (("mac",), ("line",))
 
 RTL_TOP = "model_tb"
 
@@ -108,13 +114,17 @@ def run_ngspice(name, deck, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    # wait4 gives each deck's own CPU time while the chains run side by side
     with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"model: deck {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU")
     text = log.read_text()
-    if result.returncode != 0:
+    if process.returncode != 0:
         tail = "\n".join(text.splitlines()[-5:])
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}\n{tail}")
+        raise BenchError(f"{name}: ngspice exited with {process.returncode}\n{tail}")
     figures.check_log(text, name)
     return text
 
@@ -127,13 +137,13 @@ def run_chain(names, folder, includes, step_scale):
     return logs
 
 
-def run_decks(folder, includes, step_scale):
-    """Every deck of BLOCK_DECKS, the chains side by side. A chain stops at its
+def run_decks(folder, includes, step_scale, chains=CHAINS):
+    """Every deck of the chains, which run side by side. A chain stops at its
     first failure, and the bench fails if any chain failed."""
     logs = {}
     errors = []
-    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
-        futures = [pool.submit(run_chain, chain, folder, includes, step_scale) for chain in CHAINS]
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        futures = [pool.submit(run_chain, chain, folder, includes, step_scale) for chain in chains]
         for future in futures:
             try:
                 logs.update(future.result())
@@ -141,7 +151,7 @@ def run_decks(folder, includes, step_scale):
                 errors.append(str(exc))
     if errors:
         raise BenchError("\n".join(errors))
-    missing = [name for name in BLOCK_DECKS if name not in logs]
+    missing = [name for chain in chains for name in chain if name not in logs]
     if missing:
         raise BenchError(f"decks not run: {', '.join(missing)}")
     return logs
@@ -154,7 +164,9 @@ def run_model(folder, parameters_path, activations):
     """Compile and run model_tb; returns its output."""
     activations_path = folder / "activations.txt"
     activations_path.write_text("".join(f"{pattern:04x}\n" for pattern in activations))
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [MODEL / "column_model.sv", MODEL / "column_system.sv", MODEL / "model_tb.sv"]
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "control_outputs.sv",
+                                                     MODEL / "column_model.sv", MODEL / "column_system.sv",
+                                                     MODEL / "model_tb.sv"]
     image = folder / "model_tb.vvp"
     compile_log = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", RTL_TOP, "-o", str(image)]
                                  + [str(source) for source in sources],
@@ -179,35 +191,35 @@ def thermometer(total):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def bench(folder, corner, step_scale=1.0):
+def bench(folder, corner, step_scale=1.0, levels=False):
     includes = includes_from_environment()
     check_netlist(includes["cells.spice"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    logs = run_decks(folder, includes, step_scale)
+    logs = run_decks(folder, includes, step_scale, LEVEL_CHAINS if levels else CHAINS)
     parameters = figures.line_parameters(logs["line"])
-    parameters.update(figures.decision_parameters(logs["decision"]))
-    parameters.update(figures.offset_parameters(logs["offset"]))
+    if not levels:
+        parameters.update(figures.decision_parameters(logs["decision"]))
+        parameters.update(figures.offset_parameters(logs["offset"]))
     transistor = figures.transistor_levels(logs["mac"])
 
     parameters_path = folder / "model_params.txt"
-    parameters_path.write_text(figures.parameter_text(parameters, corner))
+    parameters_path.write_text(figures.parameter_text(parameters, corner, comparator=not levels))
     output = run_model(folder, parameters_path, [thermometer(total) for total in range(figures.SUMS)])
     model, codes = figures.model_levels(output)
 
     count = parameters["cell_mv"]
     error, worst = figures.largest_error(transistor, model, count)
-    code_errors = sum(1 for total, code in enumerate(codes) if code != total)
 
     for total, (level, modelled) in enumerate(zip(transistor, model)):
         print(f"model: sum {total:2d} transistors {level:.6f} V, model {modelled:.6f} V, "
               f"{(modelled - level) * 1e3 / count:+.4f} counts, code {codes[total]}")
     print(f"model: largest error at sum {worst}")
 
-    results = {
-        "sum_line_error_counts": error,
-        "worst_sum": worst,
-        "code_errors": code_errors,
+    results = {"sum_line_error_counts": error, "worst_sum": worst}
+    if not levels:
+        results["code_errors"] = sum(1 for total, code in enumerate(codes) if code != total)
+    results.update({
         "count_mv": count,
         "count_vrst_mv": parameters["cell_vrst_mv"],
         "attenuation_pct": 100 * count * 1e-3 / parameters["vdda_v"],
@@ -215,15 +227,18 @@ def bench(folder, corner, step_scale=1.0):
         "ref_pedestal_mv": parameters["ref_pedestal_mv"],
         "ref_coupling_pct": 100 * parameters["ref_coupling"],
         "half_counts": parameters["half_mv"] / count,
-    }
+    })
     for bit in range(figures.DAC_BITS):
         results[f"dac{bit}_counts"] = parameters[f"dac{bit}_mv"] / count
-    results.update({
-        "offset_mv": parameters["offset_mv"],
-        "decision_ns": parameters["decision_ns"],
-        "fast_decision_ns": parameters["fast_decision_ns"],
-        "regeneration_ns": parameters["regeneration_ns"],
-    })
+    for plate in figures.SETTLE_STEPS:
+        results[f"{plate}_tau_ns"] = parameters[f"{plate}_tau_ns"]
+    if not levels:
+        results.update({
+            "offset_mv": parameters["offset_mv"],
+            "decision_ns": parameters["decision_ns"],
+            "fast_decision_ns": parameters["fast_decision_ns"],
+            "regeneration_ns": parameters["regeneration_ns"],
+        })
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in results.items():
@@ -235,6 +250,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--step-scale", type=float, default=1.0,
                         help="factor on every transient's largest step (0.5 halves it)")
+    parser.add_argument("--levels", action="store_true",
+                        help="V(SL) alone, from the MAC and line decks")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -245,7 +262,7 @@ def main(argv=None):
     if not 0 < args.step_scale <= 1:
         parser.error("--step-scale must lie in (0, 1]")
     try:
-        bench(Path(folder), corner, args.step_scale)
+        bench(Path(folder), corner, args.step_scale, args.levels)
     except (BenchError, FigureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -19,8 +19,11 @@ module column_model (
     output logic        cmpout
 );
 
-    localparam int ROWS = 16;
-    localparam int BITS = 5;
+    localparam int ROWS    = 16;
+    localparam int BITS    = 5;
+    localparam int HALF    = ROWS;
+    localparam int DAC     = ROWS + 1;
+    localparam int PLATES  = ROWS + 1 + BITS;
 
     // line voltages, readable from the bench
     real v_sl;
@@ -40,6 +43,10 @@ module column_model (
     real decision_delay;     // CMPCLK rise to CMPOUT at 1 mV, ns
     real fast_delay;         // the same at 25 mV and above, ns
     real regeneration;       // regeneration time constant, ns
+    real cell_tau;           // settling time constant of a cell plate, ns
+    real half_tau;           // the same of the half unit, ns
+    real dac_tau  [BITS];    // the same of each DAC group, ns
+    bit  comparator_known;   // the file holds the comparator's figures
 
     // ---------------------------------------------------------------------------
     // Mismatch and noise, off unless asked for
@@ -61,7 +68,12 @@ module column_model (
     // ---------------------------------------------------------------------------
     // Parameter file
     // ---------------------------------------------------------------------------
-    localparam int KEYS = 15;
+    localparam int KEYS = 22;
+
+    // The comparator's four keys may be left out together, for a bench that
+    // reads the sum line alone; every decision is then unknown.
+    localparam int FIRST_COMPARATOR_KEY = 11;
+    localparam int LAST_COMPARATOR_KEY  = 14;
 
     function automatic string key_name(input int index);
         case (index)
@@ -79,7 +91,14 @@ module column_model (
             11:      return "offset_mv";
             12:      return "decision_ns";
             13:      return "fast_decision_ns";
-            default: return "regeneration_ns";
+            14:      return "regeneration_ns";
+            15:      return "cell_tau_ns";
+            16:      return "half_tau_ns";
+            17:      return "dac0_tau_ns";
+            18:      return "dac1_tau_ns";
+            19:      return "dac2_tau_ns";
+            20:      return "dac3_tau_ns";
+            default: return "dac4_tau_ns";
         endcase
     endfunction
 
@@ -120,8 +139,11 @@ module column_model (
         end
         $fclose(file);
 
+        comparator_known = 1'b0;
+        for (int k = FIRST_COMPARATOR_KEY; k <= LAST_COMPARATOR_KEY; k++)
+            comparator_known |= seen[k];
         for (int k = 0; k < KEYS; k++)
-            if (!seen[k])
+            if (!seen[k] && (comparator_known || k < FIRST_COMPARATOR_KEY || k > LAST_COMPARATOR_KEY))
                 $fatal(1, "column_model: %s has no key %s", path, key_name(k));
 
         vrst           = values[0];
@@ -132,13 +154,22 @@ module column_model (
         half_step      = 1e-3 * values[5];
         for (int k = 0; k < BITS; k++)
             dac_step[k] = 1e-3 * values[6 + k];
-        offset         = 1e-3 * values[11];
-        decision_delay = values[12];
-        fast_delay     = values[13];
-        regeneration   = values[14];
+        cell_tau       = values[15];
+        half_tau       = values[16];
+        for (int k = 0; k < BITS; k++)
+            dac_tau[k] = values[17 + k];
+        for (int k = 15; k < KEYS; k++)
+            if (values[k] < 0.0)
+                $fatal(1, "column_model: %s gives %s a negative time", path, key_name(k));
 
-        if (fast_delay <= 0.0 || decision_delay < fast_delay || regeneration < 0.0)
-            $fatal(1, "column_model: %s holds no usable decision times", path);
+        if (comparator_known) begin
+            offset         = 1e-3 * values[11];
+            decision_delay = values[12];
+            fast_delay     = values[13];
+            regeneration   = values[14];
+            if (fast_delay <= 0.0 || decision_delay < fast_delay || regeneration < 0.0)
+                $fatal(1, "column_model: %s holds no usable decision times", path);
+        end
     endtask
 
     function automatic real gaussian();
@@ -160,6 +191,7 @@ module column_model (
             dac_error[k] = cap_sigma * units / (1 << k);
         end
         offset_draw = offset_sigma * gaussian();
+        seat_plates();
     endtask
 
     initial begin
@@ -204,60 +236,140 @@ module column_model (
     // ---------------------------------------------------------------------------
     // Sum line
     // ---------------------------------------------------------------------------
-    // Every plate moves SL by its own step. Released at t0 with the plates in
-    // state p(t0), the lines stand at
+    // Every plate moves SL by its own step, settling from wherever it stood
+    // with its own time constant. Released at t0, the lines stand at
     //
-    //   V(SL)  = VRST + Vped + sum over plates of step * (p(t) - p(t0))
+    //   V(SL)  = VRST + Vped + sum over plates of q(t) - q(t0)
     //   V(REF) = VRST + Vped,ref + coupling * (V(SL) - VRST - Vped)
     //
-    // which for N active ones, the half unit and the DAC's trial bits is
+    // where q is the share of its step that a plate has moved SL by, which
+    // approaches step * p, p being the plate's state (1 at VDDA). Settled, N
+    // active ones, the half unit and the DAC's trial bits give
     // VRST + Vped + (N + 1/2 - trial units) counts.
     logic [ROWS-1:0] plates;
     logic            line_known;
     logic            line_open;
-    real             plates_open;
+    real             charge_open;
     real             v_open;
+
+    real     moved_from [PLATES];
+    real     moved_to   [PLATES];
+    realtime moved_at   [PLATES];
+
+    // Share of the steps still to come at the last decision, V
+    real  plate_residue;
+    real  dac_residue;
+    event sampled;
 
     assign plates = actq & {ROWS{eval & ~pda}} & weight;
 
-    function automatic real plate_voltage();
+    function automatic real plate_step(input int plate);
+        if (plate < ROWS)  return cell_step * (1.0 + cell_error[plate]);
+        if (plate == HALF) return half_step * (1.0 + half_error);
+        return dac_step[plate - DAC] * (1.0 + dac_error[plate - DAC]);
+    endfunction
+
+    function automatic real plate_tau(input int plate);
+        if (plate < ROWS)  return cell_tau;
+        if (plate == HALF) return half_tau;
+        return dac_tau[plate - DAC];
+    endfunction
+
+    // An unknown plate counts as low; the line is then unknown.
+    function automatic real plate_target(input int plate);
+        logic state;
+        if (plate < ROWS)       state = plates[plate];
+        else if (plate == HALF) state = half;
+        else                    state = dac[plate - DAC];
+        return state === 1'b1 ? plate_step(plate) : 0.0;
+    endfunction
+
+    function automatic real plate_charge(input int plate, input realtime now);
+        real tau;
+        tau = plate_tau(plate);
+        if (tau <= 0.0)
+            return moved_to[plate];
+        return moved_to[plate] + (moved_from[plate] - moved_to[plate]) * $exp(-(now - moved_at[plate]) / tau);
+    endfunction
+
+    function automatic real line_charge(input realtime now);
         real total = 0.0;
-        for (int i = 0; i < ROWS; i++)
-            if (plates[i] === 1'b1) total += cell_step * (1.0 + cell_error[i]);
-        if (half === 1'b1) total += half_step * (1.0 + half_error);
-        for (int k = 0; k < BITS; k++)
-            if (dac[k] === 1'b1) total += dac_step[k] * (1.0 + dac_error[k]);
+        for (int p = 0; p < PLATES; p++)
+            total += plate_charge(p, now);
         return total;
     endfunction
 
+    // A plate whose drive changes starts from where it stands now.
+    task automatic move_plates();
+        real target;
+        for (int p = 0; p < PLATES; p++) begin
+            target = plate_target(p);
+            if (target != moved_to[p]) begin
+                moved_from[p] = plate_charge(p, $realtime);
+                moved_to[p]   = target;
+                moved_at[p]   = $realtime;
+            end
+        end
+    endtask
+
+    // Every plate at rest in its present state, as after a new draw
+    task automatic seat_plates();
+        for (int p = 0; p < PLATES; p++) begin
+            moved_to[p]   = plate_target(p);
+            moved_from[p] = moved_to[p];
+            moved_at[p]   = $realtime;
+        end
+    endtask
+
+    // V(SL) and V(REF) at this instant. A bench may hold v_sl with force.
+    task automatic update_lines();
+        if (!line_open) begin
+            v_sl  = vrst;
+            v_ref = vrst;
+        end else begin
+            v_sl  = v_open + line_charge($realtime) - charge_open;
+            v_ref = vrst + ref_pedestal + ref_coupling * (v_sl - v_open);
+        end
+    endtask
+
+    task automatic measure_residues();
+        plate_residue = 0.0;
+        dac_residue   = 0.0;
+        for (int p = 0; p < PLATES; p++)
+            if (p < DAC) plate_residue += moved_to[p] - plate_charge(p, $realtime);
+            else         dac_residue   += moved_to[p] - plate_charge(p, $realtime);
+        plate_residue = plate_residue < 0.0 ? -plate_residue : plate_residue;
+        dac_residue   = dac_residue < 0.0 ? -dac_residue : dac_residue;
+    endtask
+
     initial begin
-        line_open   = 1'b0;
-        line_known  = 1'b1;
-        plates_open = 0.0;
-        v_open      = 0.0;
+        line_open     = 1'b0;
+        line_known    = 1'b1;
+        charge_open   = 0.0;
+        v_open        = 0.0;
+        plate_residue = 0.0;
+        dac_residue   = 0.0;
     end
 
     // In power-down and while RSTL is high the switches hold both lines at
     // VRST. The line is unknown while RSTL, PDA or a moving plate is.
     always @(plates or half or dac or rstl or pda) begin
+        move_plates();
         if (pda === 1'b1 || rstl === 1'b1) begin
             line_open  = 1'b0;
             line_known = 1'b1;
-            v_sl       = vrst;
-            v_ref      = vrst;
         end else if (rstl === 1'b0 && pda === 1'b0) begin
             if (!line_open) begin
                 line_open   = 1'b1;
-                plates_open = plate_voltage();
+                charge_open = line_charge($realtime);
                 ktc_draw    = ktc_rms * gaussian();
                 v_open      = vrst + pedestal + ktc_draw;
             end
             line_known = (^{plates, half, dac}) !== 1'bx;
-            v_sl  = v_open + plate_voltage() - plates_open;
-            v_ref = vrst + ref_pedestal + ref_coupling * (v_sl - v_open);
         end else begin
             line_known = 1'b0;
         end
+        update_lines();
     end
 
     // ---------------------------------------------------------------------------
@@ -296,8 +408,12 @@ module column_model (
         real  difference;
         real  delay;
 
+        update_lines();
+        measure_residues();
+        -> sampled;
+
         difference = v_sl - v_ref - offset - offset_draw + noise_rms * gaussian();
-        if (!line_known || cmpclk !== 1'b1) begin
+        if (!line_known || !comparator_known || cmpclk !== 1'b1) begin
             outcome = 1'bx;
             delay   = decision_delay;
         end else begin

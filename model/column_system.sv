@@ -4,7 +4,8 @@
 // ==============================================================================
 // The benches around the model (model_tb, workload_tb, logic_bench) drive the
 // IP's pins and watch the control's outputs to the column, so those nets are
-// brought out as outputs as well.
+// brought out as outputs as well. Every output of the control reaches the
+// column and the pins through the routed delays of control_outputs.
 
 `timescale 1ns/1ps
 
@@ -31,6 +32,11 @@ module column_system (
     output logic        cmpout
 );
 
+    logic [15:0] actq_early;
+    logic        eval_early, rstl_early, half_early, cmpclk_early, pda_early;
+    logic        valid_early, ready_early;
+    logic [4:0]  dac_early, code_early;
+
     sar_ctrl control (
         .clk    (clk),
         .rst_n  (rst_n),
@@ -38,16 +44,39 @@ module column_system (
         .start  (start),
         .act    (act),
         .cmpout (cmpout),
-        .actq   (actq),
-        .eval   (eval),
-        .rstl   (rstl),
-        .dac    (dac),
-        .half   (half),
-        .cmpclk (cmpclk),
-        .pda    (pda),
-        .code   (code),
-        .valid  (valid),
-        .ready  (ready)
+        .actq   (actq_early),
+        .eval   (eval_early),
+        .rstl   (rstl_early),
+        .dac    (dac_early),
+        .half   (half_early),
+        .cmpclk (cmpclk_early),
+        .pda    (pda_early),
+        .code   (code_early),
+        .valid  (valid_early),
+        .ready  (ready_early)
+    );
+
+    control_outputs routed (
+        .actq_in   (actq_early),
+        .eval_in   (eval_early),
+        .rstl_in   (rstl_early),
+        .dac_in    (dac_early),
+        .half_in   (half_early),
+        .cmpclk_in (cmpclk_early),
+        .pda_in    (pda_early),
+        .code_in   (code_early),
+        .valid_in  (valid_early),
+        .ready_in  (ready_early),
+        .actq      (actq),
+        .eval      (eval),
+        .rstl      (rstl),
+        .dac       (dac),
+        .half      (half),
+        .cmpclk    (cmpclk),
+        .pda       (pda),
+        .code      (code),
+        .valid     (valid),
+        .ready     (ready)
     );
 
     column_model column (

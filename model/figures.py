@@ -19,6 +19,14 @@ HALF_WINDOW = 2
 DAC_WINDOWS = {0: (2, 3), 1: (4, 5), 2: (6, 7), 4: (8, 9), 3: (10, 11)}
 LOW_CELL_WINDOWS = (11, 12)
 
+# Each plate settles from its pin to 1/128 count of its reading, which comes
+# 2.45 ns after the edge of its source. The plates and the DAC groups settle
+# after these steps: the cell at VRST, the half unit and each group's fall.
+READ_AFTER_EDGE_NS = 2.45
+SETTLED_COUNTS = 1 / 128
+SETTLE_STEPS = {"cell": "cell_vrst_mv", "half": "half_mv"}
+SETTLE_STEPS.update({f"dac{bit}": f"dac{bit}_mv" for bit in range(DAC_BITS)})
+
 # Decision times are taken at 1 mV and 25 mV.
 SLOW_INPUT_MV = 1.0
 FAST_INPUT_MV = 25.0
@@ -77,6 +85,7 @@ def line_parameters(text):
     """
     names = ["vdda_v", "vrst_v", "latch_errors"]
     names += [f"sl_{k}" for k in range(WINDOWS)] + [f"ref_{k}" for k in range(WINDOWS)]
+    names += [f"settle_{plate}_ns" for plate in SETTLE_STEPS]
     figures = read_figures(text, names, "line")
     vdda = figures["vdda_v"]
     vrst = figures["vrst_v"]
@@ -112,7 +121,29 @@ def line_parameters(text):
     for name in ("cell_vrst_mv", "cell_mv", "half_mv") + tuple(f"dac{bit}_mv" for bit in range(DAC_BITS)):
         if parameters[name] <= 0:
             raise FigureError(f"line: step {name} is {parameters[name]:g} mV, not positive")
+    parameters.update(settling(figures, parameters))
     return parameters
+
+
+def settling(figures, parameters):
+    """{plate_tau_ns: ns} of each plate from the line deck's settling times.
+
+    A plate that enters the band of SETTLED_COUNTS around its reading t after
+    its pin is given the single time constant that enters it at the same
+    time, t / ln(step / band), so the model meets the band when the column
+    does. The delay through the driver is folded into that constant.
+    """
+    band_mv = SETTLED_COUNTS * parameters["cell_mv"]
+    constants = {}
+    for plate, step in SETTLE_STEPS.items():
+        settle = figures[f"settle_{plate}_ns"]
+        if not 0 < settle < READ_AFTER_EDGE_NS:
+            raise FigureError(f"line: {plate} settles in {settle:g} ns, outside the "
+                              f"{READ_AFTER_EDGE_NS:g} ns before its reading")
+        if parameters[step] <= band_mv:
+            raise FigureError(f"line: step {step} of {parameters[step]:g} mV lies within the band")
+        constants[f"{plate}_tau_ns"] = settle / math.log(parameters[step] / band_mv)
+    return constants
 
 
 # ------------------------------------------------------------------------------
@@ -212,15 +243,21 @@ def largest_error(transistor, model, count_mv):
 # ------------------------------------------------------------------------------
 # Parameter file of column_model
 # ------------------------------------------------------------------------------
-MODEL_KEYS = ("vrst_v", "pedestal_mv", "ref_pedestal_mv", "ref_coupling", "cell_mv", "half_mv",
-              "dac0_mv", "dac1_mv", "dac2_mv", "dac3_mv", "dac4_mv",
-              "offset_mv", "decision_ns", "fast_decision_ns", "regeneration_ns")
+LINE_KEYS = ("vrst_v", "pedestal_mv", "ref_pedestal_mv", "ref_coupling", "cell_mv", "half_mv",
+             "dac0_mv", "dac1_mv", "dac2_mv", "dac3_mv", "dac4_mv",
+             "cell_tau_ns", "half_tau_ns", "dac0_tau_ns", "dac1_tau_ns", "dac2_tau_ns",
+             "dac3_tau_ns", "dac4_tau_ns")
+COMPARATOR_KEYS = ("offset_mv", "decision_ns", "fast_decision_ns", "regeneration_ns")
+MODEL_KEYS = LINE_KEYS + COMPARATOR_KEYS
 
 
-def parameter_text(parameters, corner):
-    missing = [key for key in MODEL_KEYS if key not in parameters]
+def parameter_text(parameters, corner, comparator=True):
+    """The parameter file of column_model. Without the comparator's keys the
+    model reads the sum line alone and decides nothing."""
+    keys = MODEL_KEYS if comparator else LINE_KEYS
+    missing = [key for key in keys if key not in parameters]
     if missing:
         raise FigureError(f"model parameters lack {', '.join(missing)}")
     lines = [f"# column_model parameters at {corner}, from the block runs of the model bench"]
-    lines += [f"{key:<18} = {parameters[key]:.9g}" for key in MODEL_KEYS]
+    lines += [f"{key:<18} = {parameters[key]:.9g}" for key in keys]
     return "\n".join(lines) + "\n"

@@ -91,7 +91,7 @@ XBOUT cmpout_load cmpout vbnch 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(sl) v(ref) v(vdda) v(vrst_src)
+save v(sl) v(ref) v(vdda) v(vrst_src) v(eval) v(half) v(dac0) v(dac1) v(dac2) v(dac3) v(dac4)
 + v(xarray.xrow0_q) v(xarray.xrow1_q) v(xarray.xrow2_q) v(xarray.xrow3_q)
 + v(xarray.xrow4_q) v(xarray.xrow5_q) v(xarray.xrow6_q) v(xarray.xrow7_q)
 + v(xarray.xrow8_q) v(xarray.xrow9_q) v(xarray.xrow10_q) v(xarray.xrow11_q)
@@ -122,6 +122,86 @@ while window < 13
   echo "ref_$&window = $&replica"
   let window = window + 1
 end
+
+* ------------------------------------------------------------------------------
+* Settling
+* ------------------------------------------------------------------------------
+* As the settle bench times the plates and the DAC: each source's pin at half
+* the supply to the last time SL lies more than 1/128 count from its reading.
+* The count is the cell step 6.5 counts below VRST. A time of -1 or less marks
+* a measure that failed, which the bench rejects.
+let half_supply = vsup/2
+let count_low = -1
+let count_high = -1
+meas tran count_low find v(sl) at=62.45n
+meas tran count_high find v(sl) at=67.45n
+let band = (count_high - count_low)/128
+
+* cell of row 0, EVAL rising at 10 ns
+meas tran reading find v(sl) at=12.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(eval)=$&half_supply rise=1 from=10n to=12.45n
+meas tran t_out when distance=$&band cross=last from=10n to=12.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_cell_ns = $&settle"
+
+* half unit, HALF rising at 15 ns
+meas tran reading find v(sl) at=17.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(half)=$&half_supply rise=1 from=15n to=17.45n
+meas tran t_out when distance=$&band cross=last from=15n to=17.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_half_ns = $&settle"
+
+* DAC groups falling: DAC0 at 20 ns, DAC1 at 30, DAC2 at 40, DAC4 at 50, DAC3 at 60
+meas tran reading find v(sl) at=22.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(dac0)=$&half_supply fall=1 from=20n to=22.45n
+meas tran t_out when distance=$&band cross=last from=20n to=22.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_dac0_ns = $&settle"
+
+meas tran reading find v(sl) at=32.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(dac1)=$&half_supply fall=1 from=30n to=32.45n
+meas tran t_out when distance=$&band cross=last from=30n to=32.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_dac1_ns = $&settle"
+
+meas tran reading find v(sl) at=42.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(dac2)=$&half_supply fall=1 from=40n to=42.45n
+meas tran t_out when distance=$&band cross=last from=40n to=42.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_dac2_ns = $&settle"
+
+meas tran reading find v(sl) at=52.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(dac4)=$&half_supply fall=1 from=50n to=52.45n
+meas tran t_out when distance=$&band cross=last from=50n to=52.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_dac4_ns = $&settle"
+
+meas tran reading find v(sl) at=62.45n
+let distance = abs(v(sl) - reading)
+let t_pin = -1
+let t_out = -1
+meas tran t_pin when v(dac3)=$&half_supply fall=1 from=60n to=62.45n
+meas tran t_out when distance=$&band cross=last from=60n to=62.45n
+let settle = (t_out - t_pin)*1e9
+echo "settle_dac3_ns = $&settle"
 
 * ------------------------------------------------------------------------------
 * Latch check

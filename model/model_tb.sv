@@ -10,8 +10,10 @@ module model_tb;
     localparam real PERIOD = 5.0;
     localparam int  ROWS   = 16;
 
-    // V(SL) is read 50 ps before CMPCLK would rise at S+1.5, as in the
-    // transistor deck, with every plate and the 16-unit trial settled.
+    // V(SL) is read 2.45 ns after EVAL, where the transistor deck reads it,
+    // 50 ps before its CMPCLK would rise at S+1.5. The routed delays move
+    // EVAL later than CMPCLK, so the reading follows EVAL; the model's
+    // decisions do not move SL.
     localparam real READ_AFTER_EVAL = PERIOD / 2 - 0.05;
 
     logic        clk = 1'b0;
@@ -83,6 +85,7 @@ module model_tb;
 
         @(posedge eval);
         #(READ_AFTER_EVAL);
+        dut.column.update_lines();
         $display("model_tb: sum %0d v_sl %.9f v_ref %.9f", sum, dut.column.v_sl, dut.column.v_ref);
 
         @(posedge valid);

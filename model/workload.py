@@ -105,7 +105,9 @@ def run(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     image = out / "workload_tb.vvp"
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [MODEL / "column_model.sv", MODEL / "column_system.sv", MODEL / "workload_tb.sv"]
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches" / "cosim" / "control_outputs.sv",
+                                                     MODEL / "column_model.sv", MODEL / "column_system.sv",
+                                                     MODEL / "workload_tb.sv"]
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "workload_tb", "-o", str(image)]
                               + [str(source) for source in sources], capture_output=True, text=True)
     if compiled.returncode != 0:

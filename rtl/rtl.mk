@@ -55,6 +55,7 @@ build/rtl/sar_ctrl_reset_tb.vvp: $(RTL_SOURCES) tests/rtl/sar_ctrl_reset_tb.sv
 # ------------------------------------------------------------------------------
 # Logic bench around the column model
 # ------------------------------------------------------------------------------
-build/rtl/logic_bench.vvp: $(RTL_SOURCES) model/column_model.sv model/column_system.sv tests/rtl/logic_bench.sv
+build/rtl/logic_bench.vvp: $(RTL_SOURCES) benches/cosim/control_outputs.sv model/column_model.sv \
+                           model/column_system.sv tests/rtl/logic_bench.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s logic_bench -o $@ $^

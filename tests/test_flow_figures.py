@@ -16,6 +16,9 @@ spec.loader.exec_module(figures)
 
 SLOW = (CASES / "timing_slow.log").read_text()
 FAST = (CASES / "timing_fast.log").read_text()
+DELAYS = ("# CMPOUT after CMPCLK rises at the comparator, written by flow/decision.py\n"
+          "cmpout_max_ns = 1.3414\n"
+          "cmpout_min_ns = 0.3372\n")
 
 
 def write(tmp_path, name, text):
@@ -39,7 +42,8 @@ def paths(text):
 def test_known_figures(tmp_path, capsys):
     slow = write(tmp_path, "slow.log", SLOW)
     fast = write(tmp_path, "fast.log", FAST)
-    code = figures.main(["figures.py", str(CASES / "route.json"), str(slow), str(fast)])
+    delays = write(tmp_path, "cmpout_delay.txt", DELAYS)
+    code = figures.main(["figures.py", str(CASES / "route.json"), str(slow), str(fast), str(delays)])
     assert code == 0
     assert capsys.readouterr().out.splitlines() == [
         "route_violations = 2",
@@ -48,6 +52,8 @@ def test_known_figures(tmp_path, capsys):
         "setup_slack_fast_ns = 0.6541",
         "hold_slack_fast_ns = -0.0125",
         "area_um2 = 3680",
+        "cmpout_max_ns = 1.3414",
+        "cmpout_min_ns = 0.3372",
     ]
 
 
@@ -120,6 +126,41 @@ def test_log_without_hold_paths_fails(tmp_path):
 def test_swapped_corner_logs_fail(tmp_path, capsys):
     slow = write(tmp_path, "slow.log", SLOW)
     fast = write(tmp_path, "fast.log", FAST)
-    code = figures.main(["figures.py", str(CASES / "route.json"), str(fast), str(slow)])
+    delays = write(tmp_path, "cmpout_delay.txt", DELAYS)
+    code = figures.main(["figures.py", str(CASES / "route.json"), str(fast), str(slow), str(delays)])
     assert code == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# CMPOUT delays from the decision deck
+# ------------------------------------------------------------------------------
+def test_cmpout_delays_known(tmp_path):
+    assert figures.cmpout_delays(write(tmp_path, "d.txt", DELAYS)) == {
+        "cmpout_max_ns": 1.3414, "cmpout_min_ns": 0.3372}
+
+
+def test_cmpout_delays_missing_file_fails(tmp_path, capsys):
+    slow = write(tmp_path, "slow.log", SLOW)
+    fast = write(tmp_path, "fast.log", FAST)
+    code = figures.main(["figures.py", str(CASES / "route.json"), str(slow), str(fast),
+                         str(tmp_path / "absent.txt")])
+    assert code == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cmpout_min_ns = 0.3372\n", ""),
+    ("cmpout_max_ns = 1.3414\n", ""),
+    ("0.3372", "0.33x2"),
+    ("0.3372", "-0.3372"),
+    ("cmpout_min_ns = 0.3372", "cmpout_min_ns = 0.3372 ns"),
+    ("cmpout_min_ns = 0.3372\n", "cmpout_min_ns = 0.3372\ncmpout_min_ns = 0.3000\n"),
+    ("cmpout_min_ns = 0.3372\n", "cmpout_min_ns = 0.3372\ncmpout_typ_ns = 0.5000\n"),
+    # earliest and latest swapped
+    ("cmpout_max_ns = 1.3414\ncmpout_min_ns = 0.3372", "cmpout_max_ns = 0.3372\ncmpout_min_ns = 1.3414"),
+])
+def test_cmpout_delays_garbled_fail(tmp_path, old, new):
+    assert old in DELAYS
+    with pytest.raises(figures.FigureError):
+        figures.cmpout_delays(write(tmp_path, "d.txt", DELAYS.replace(old, new)))

@@ -19,6 +19,17 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# Settling times of the line deck, in the order it prints them
+SETTLE_LINES = ("settle_cell_ns = 0.64\nsettle_half_ns = 0.76\nsettle_dac0_ns = 0.63\n"
+                "settle_dac1_ns = 1.04\nsettle_dac2_ns = 1.19\nsettle_dac4_ns = 1.2\n"
+                "settle_dac3_ns = 1.35\n")
+
+
+def line_log():
+    """The line deck's case log with its settling times."""
+    return replaced(case("model_line.log"), "latch_errors = 0\n", SETTLE_LINES + "latch_errors = 0\n")
+
+
 def without(text, prefix):
     """The text with the line that starts with prefix taken out."""
     lines = text.splitlines()
@@ -67,7 +78,7 @@ def test_simulator_error_fails(line):
 
 
 def test_clean_log_passes():
-    figures.check_log(case("model_line.log"), "line")
+    figures.check_log(line_log(), "line")
     figures.check_log("latch_errors = 0\nrange_errors = 0\n", "line")
 
 
@@ -75,32 +86,36 @@ def test_clean_log_passes():
 # Sum line
 # ------------------------------------------------------------------------------
 def test_line_parameters_known():
-    parameters = figures.line_parameters(case("model_line.log"))
+    parameters = figures.line_parameters(line_log())
     expected = {
         "vdda_v": 1.2, "vrst_v": 0.4, "pedestal_mv": -3.0, "ref_pedestal_mv": -2.9,
         "cell_vrst_mv": 23.0, "cell_mv": 22.8, "half_mv": 12.0,
         "dac0_mv": 23.0, "dac1_mv": 46.0, "dac2_mv": 92.0, "dac3_mv": 184.0, "dac4_mv": 368.0,
         "ref_coupling": 0.0125,
+        "cell_tau_ns": 0.131667, "half_tau_ns": 0.180515, "dac0_tau_ns": 0.129609,
+        "dac1_tau_ns": 0.187255, "dac2_tau_ns": 0.190490, "dac3_tau_ns": 0.194519,
+        "dac4_tau_ns": 0.157205,
     }
     assert parameters.keys() == expected.keys()
     for name, value in expected.items():
-        assert parameters[name] == pytest.approx(value, rel=1e-9, abs=1e-9), name
+        tolerance = 1e-5 if name.endswith("_tau_ns") else 1e-9
+        assert parameters[name] == pytest.approx(value, rel=tolerance, abs=1e-9), name
 
 
 def test_line_missing_window_fails():
     with pytest.raises(FigureError, match="no figure sl_12"):
-        figures.line_parameters(without(case("model_line.log"), "sl_12 "))
+        figures.line_parameters(without(line_log(), "sl_12 "))
 
 
 def test_line_lost_latch_fails():
     with pytest.raises(FigureError, match="latches"):
-        figures.line_parameters(replaced(case("model_line.log"), "latch_errors = 0", "latch_errors = 1"))
+        figures.line_parameters(replaced(line_log(), "latch_errors = 0", "latch_errors = 1"))
 
 
 def test_line_failed_measure_fails():
     # a failed measure leaves -1 V, which lies outside the rails
     with pytest.raises(FigureError, match="outside the rails"):
-        figures.line_parameters(replaced(case("model_line.log"), "sl_9 = 0.064", "sl_9 = -1"))
+        figures.line_parameters(replaced(line_log(), "sl_9 = 0.064", "sl_9 = -1"))
 
 
 @pytest.mark.parametrize("old, new, step", [
@@ -109,7 +124,34 @@ def test_line_failed_measure_fails():
 ])
 def test_line_step_of_wrong_sign_fails(old, new, step):
     with pytest.raises(FigureError, match=step):
-        figures.line_parameters(replaced(case("model_line.log"), old, new))
+        figures.line_parameters(replaced(line_log(), old, new))
+
+
+def test_settling_constant_meets_the_band_when_the_column_does():
+    # 16 counts of 22.8 mV settle to 1/128 count in 1.2 ns: e^(-1.2 / tau) is
+    # the band over the step
+    parameters = figures.line_parameters(line_log())
+    band = 22.8 / 128
+    assert 368.0 * math.exp(-1.2 / parameters["dac4_tau_ns"]) == pytest.approx(band)
+
+
+@pytest.mark.parametrize("value", ["-1E+09", "0", "2.5", "-1.2"])
+def test_settling_outside_the_reading_window_fails(value):
+    text = replaced(line_log(), "settle_dac4_ns = 1.2", f"settle_dac4_ns = {value}")
+    with pytest.raises(FigureError, match="dac4 settles"):
+        figures.line_parameters(text)
+
+
+def test_settling_missing_fails():
+    with pytest.raises(FigureError, match="no figure settle_half_ns"):
+        figures.line_parameters(without(line_log(), "settle_half_ns"))
+
+
+def test_settling_of_a_step_within_the_band_fails():
+    # DAC0 at 0.1 mV: a step the band already holds has no time constant
+    text = replaced(line_log(), "sl_3 = 0.409", "sl_3 = 0.4319")
+    with pytest.raises(FigureError, match="dac0_mv"):
+        figures.line_parameters(text)
 
 
 # ------------------------------------------------------------------------------
@@ -226,6 +268,17 @@ def test_error_lengths_must_agree():
 def test_parameter_text_missing_key_fails():
     with pytest.raises(FigureError, match="decision_ns"):
         figures.parameter_text({key: 1.0 for key in figures.MODEL_KEYS if key != "decision_ns"}, "tt")
+    with pytest.raises(FigureError, match="dac3_tau_ns"):
+        figures.parameter_text({key: 1.0 for key in figures.MODEL_KEYS if key != "dac3_tau_ns"}, "tt",
+                               comparator=False)
+
+
+def test_parameter_text_without_the_comparator():
+    parameters = {key: 1.0 for key in figures.LINE_KEYS}
+    keys = [line.split()[0] for line in figures.parameter_text(parameters, "tt", comparator=False).splitlines()
+            if not line.startswith("#")]
+    assert keys == list(figures.LINE_KEYS)
+    assert not set(keys) & set(figures.COMPARATOR_KEYS)
 
 
 # ------------------------------------------------------------------------------
@@ -265,6 +318,18 @@ def test_chains_hold_every_deck_once():
     names = [name for chain in bench.CHAINS for name in chain]
     assert sorted(names) == sorted(bench.BLOCK_DECKS)
     assert len(names) == len(set(names))
+    levels = [name for chain in bench.LEVEL_CHAINS for name in chain]
+    assert sorted(levels) == sorted(bench.LEVEL_DECKS)
+    assert set(levels) < set(bench.BLOCK_DECKS)
+
+
+def test_levels_run_only_their_decks(monkeypatch, tmp_path):
+    supplied = dict(INCLUDES, **{"abolut.sp": "/a", "sg13g2_stdcell.spice": "/s"})
+    run = []
+    monkeypatch.setattr(bench, "run_ngspice", lambda name, deck, folder: run.append(name) or f"log of {name}")
+    logs = bench.run_decks(tmp_path, supplied, 1.0, bench.LEVEL_CHAINS)
+    assert sorted(run) == ["line", "mac"]
+    assert logs == {"mac": "log of mac", "line": "log of line"}
 
 
 @pytest.mark.parametrize("failing", ["mac", "line", "offset"])

@@ -37,7 +37,8 @@ module column_model_tb;
         end
     endtask
 
-    // Parameters of tests/cases/model_params.txt
+    // Parameters of tests/cases/model_params.txt and the settling time
+    // constants that test_model_rtl.py adds to them
     localparam real VRST     = 0.400;
     localparam real PEDESTAL = -0.003;
     localparam real REF_PED  = -0.002;
@@ -47,6 +48,8 @@ module column_model_tb;
     localparam real DAC4     = 0.320;
     localparam real OFFSET   = 0.0005;
     localparam real DECISION = 0.8;
+    localparam real PLATE_TAU = 0.1;
+    localparam real DAC4_TAU  = 0.2;
 
     task automatic write_row(input int row, input logic line, input logic line_bar);
         bl  = line;
@@ -84,6 +87,7 @@ module column_model_tb;
         write_row(5, 1'b0, 1'b1);
         expect_bit("weight 3 written in power-down", dut.weight[3], 1'b1);
         expect_bit("weight 5 written in power-down", dut.weight[5], 1'b0);
+        dut.update_lines();
         expect_volts("SL in power-down", dut.v_sl, VRST);
 
         // both bit lines high write nothing
@@ -97,26 +101,42 @@ module column_model_tb;
         rstl = 1'b0;
         actq = 16'h0008;
         eval = 1'b1;
-        #1 expect_volts("SL in power-down with RSTL low", dut.v_sl, VRST);
+        #1 dut.update_lines();
+        expect_volts("SL in power-down with RSTL low", dut.v_sl, VRST);
         eval = 1'b0;
         rstl = 1'b1;
         #1 pda = 1'b0;
 
-        // MAC of row 3 (one) and row 5 (zero) with the 16-unit trial
+        // MAC of row 3 (one) and row 5 (zero) with the 16-unit trial, each
+        // plate settling with its own time constant
         actq = 16'h0028;
         #1 rstl = 1'b0;
-        #1 expect_volts("SL after the reset opens", dut.v_sl, VRST + PEDESTAL);
+        #1 dut.update_lines();
+        expect_volts("SL after the reset opens", dut.v_sl, VRST + PEDESTAL);
         expect_volts("REF after the reset opens", dut.v_ref, VRST + REF_PED);
         eval = 1'b1;
         half = 1'b1;
         dac  = 5'b01111;
-        #1 expect_volts("SL at 1 + 1/2 - 16 counts", dut.v_sl, VRST + PEDESTAL + CELL + HALF - DAC4);
+        #(DAC4_TAU) dut.update_lines();
+        expect_volts("SL one DAC time constant into the trial", dut.v_sl,
+                     VRST + PEDESTAL + (CELL + HALF) * (1.0 - $exp(-DAC4_TAU / PLATE_TAU))
+                     - DAC4 * (1.0 - $exp(-1.0)));
+        #(5.0 - DAC4_TAU) dut.update_lines();
+        expect_volts("SL at 1 + 1/2 - 16 counts", dut.v_sl, VRST + PEDESTAL + CELL + HALF - DAC4);
         expect_volts("REF through the coupling", dut.v_ref, VRST + REF_PED + COUPLING * (CELL + HALF - DAC4));
         clock(2.0);
         expect_bit("decision below REF", cmpout, 1'b0);
+        expect_volts("DAC still to settle at a late decision", dut.dac_residue, 0.0);
 
-        // the 16-unit trial returned leaves SL 1.5 counts above its release
+        // the 16-unit trial returned leaves SL 1.5 counts above its release,
+        // but two time constants after the DAC moved 16 e^-2 counts are still
+        // to come, and the comparator sees SL below REF
         dac = 5'b11111;
+        #(2.0 * DAC4_TAU) cmpclk = 1'b1;
+        #2 cmpclk = 1'b0;
+        #1 expect_bit("decision on a DAC not yet settled", cmpout, 1'b0);
+        expect_volts("DAC still to settle at an early decision", dut.dac_residue, DAC4 * $exp(-2.0));
+        expect_volts("plates still to settle at an early decision", dut.plate_residue, 0.0);
         clock(2.0);
         expect_bit("decision above REF", cmpout, 1'b1);
 

@@ -43,6 +43,10 @@ module logic_bench;
 
     localparam real LATE_DECISION_NS = 0.6 * PERIOD;
 
+    // The error budget leaves the plates and the DAC 1/128 count each of
+    // settling at every decision.
+    localparam real SETTLED_COUNTS = 1.0 / 128;
+
     task automatic fail(input string message);
         failures++;
         if (failures <= 20)
@@ -140,14 +144,37 @@ module logic_bench;
     // Monitors
     // ---------------------------------------------------------------------------
     // Unknown outputs of the control, checked on every change once reset has
-    // been asserted. Icarus's $isunknown misreads concatenations, so the
-    // reduction XOR stands in. CMPOUT is unknown until the first decision,
-    // as a latch that powers up is, and is checked where it is captured.
+    // reached them through their routed delays. Icarus's $isunknown misreads
+    // concatenations, so the reduction XOR stands in. CMPOUT is unknown until
+    // the first decision, as a latch that powers up is, and is checked where
+    // it is captured.
     always @(actq or eval or rstl or dac or half or cmpclk or pda or code or valid or ready) begin
         #0;
         if (monitoring && (^{actq, eval, rstl, dac, half, cmpclk, pda, code, valid, ready}) === 1'bx)
             fail($sformatf("unknown output actq=%h eval=%b rstl=%b dac=%b half=%b cmpclk=%b pda=%b code=%b valid=%b ready=%b",
                            actq, eval, rstl, dac, half, cmpclk, pda, code, valid, ready));
+    end
+
+    // Settling at every decision of an open line. The control's outputs reach
+    // the model after their routed delays, so a DAC that settles too slowly
+    // for the half cycle before CMPCLK is caught here, well before its error
+    // can move a code.
+    real worst_plate_counts = 0.0;
+    real worst_dac_counts   = 0.0;
+
+    always @(dut.column.sampled) begin
+        real plate_counts;
+        real dac_counts;
+        if (monitoring && dut.column.line_open && dut.column.line_known) begin
+            plate_counts = dut.column.plate_residue / dut.column.cell_step;
+            dac_counts   = dut.column.dac_residue / dut.column.cell_step;
+            if (plate_counts > worst_plate_counts) worst_plate_counts = plate_counts;
+            if (dac_counts > worst_dac_counts)     worst_dac_counts   = dac_counts;
+            if (plate_counts > SETTLED_COUNTS)
+                fail($sformatf("plates %.4f count from settled at CMPCLK", plate_counts));
+            if (dac_counts > SETTLED_COUNTS)
+                fail($sformatf("DAC %.4f count from settled at CMPCLK", dac_counts));
+        end
     end
 
     // Power-down state, half a cycle after each edge
@@ -233,16 +260,18 @@ module logic_bench;
         // reset, asserted between edges, the weights written in power-down
         cycles(1);
         #1.3 rst_n = 1'b0;
-        monitoring = 1'b1;
+        #(PERIOD / 2) monitoring = 1'b1;
         cycles(2);
         #0.7 rst_n = 1'b1;
         write_weights(16'hFFFF);
         cycles(1);
         pd = 1'b0;
 
-        // every sum, one conversion at a time
+        // every sum, one conversion at a time, the last one let finish
+        // before the power-down that follows
         for (int total = 0; total <= 16; total++)
             convert(rows_of(total, total));
+        wait_ready();
 
         // back to back with START held, a new pattern every conversion
         power_down_and_write(16'hA5C3);
@@ -327,6 +356,8 @@ module logic_bench;
                            aborted));
         $display("logic_bench: %0d conversions taken, %0d delivered, %0d aborted, %0d late",
                  taken, delivered, aborted, late_codes);
+        $display("logic_bench: at CMPCLK the plates were at most %.2e count and the DAC %.2e count from settled",
+                 worst_plate_counts, worst_dac_counts);
         $display("failures = %0d", failures);
         $finish;
     end
