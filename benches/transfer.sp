@@ -45,11 +45,8 @@ save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xarray.xrow8.q) v(xarray.xrow9.q) v(xarray.xrow10.q) v(xarray.xrow11.q)
 + v(xarray.xrow12.q) v(xarray.xrow13.q) v(xarray.xrow14.q) v(xarray.xrow15.q)
 
-* 126 stimulus lines, one a cycle. The first argument also sets the first
-* steps that ngspice takes: at 0.5 ns, mismatch sample 6 at tt_1v20_27c stopped
-* at 0.85 ns on "Timestep too small"; at 0.1 ns it runs through (design notes,
-* 1.20). The largest step stays 0.5 ns.
-tran 0.1n 630n 0 0.5n
+* 126 stimulus lines, one a cycle
+tran 0.5n 630n 0 0.5n
 
 * probes under plain names, which stay when an extracted array renames its nets
 let latch0  = v(xarray.xrow0.q)

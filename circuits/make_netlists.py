@@ -105,6 +105,13 @@ def periphery_body():
     yield "* comparator"
     yield f"xcmp   {sl} {ref} CMPCLK CMPOUT VDDA VSS strongarm"
     yield ""
+    yield "* reset level decoupling"
+    yield "* VRST alone is a few fF behind its 1 kOhm source, a 10 ps time constant that"
+    yield "* the reset switches kick by tens of mV at each edge and that stops the solver"
+    yield "* in some mismatch draws. The MIM sits over the periphery."
+    yield ("xcvrst VRST VSS cap_cmim w=26u l=26u  $ 1.02 pF: 1 ns with the source, above the"
+           " 0.5 ns largest step; a kick of 2 fC moves VRST by 2 mV")
+    yield ""
     yield "* estimated wire loads"
     yield f"Csl    {sl:<4s} VSS 6f     $ SL from the array to the comparator"
     yield f"Cref   {ref:<4s} VSS 6f     $ REF alongside it"
