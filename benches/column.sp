@@ -12,44 +12,41 @@
 * ------------------------------------------------------------------------------
 * Supplies and controller nets
 * ------------------------------------------------------------------------------
-* RSTL opens at 5 ns. EVAL and HALF rise and the DAC takes code N at 10 ns; the
-* settling window ends at 12.45 ns, where CMPCLK would rise. DAC0 then moves one
-* unit at 13 ns, towards VDDA when bit 0 of N is set and away from it otherwise,
-* and the step read at 15.45 ns is the count of this run. The post script
-* turns the two readings of each sum into its distance from half a count.
-.param sum = 16
-.param bit0 = {floor(sum/1)  - 2*floor(sum/2)}
-.param bit1 = {floor(sum/2)  - 2*floor(sum/4)}
-.param bit2 = {floor(sum/4)  - 2*floor(sum/8)}
-.param bit3 = {floor(sum/8)  - 2*floor(sum/16)}
-.param bit4 = {floor(sum/16) - 2*floor(sum/32)}
+* RSTL opens at 1 ns. EVAL and HALF rise and the DAC takes code N at 6 ns; the
+* settling window ends at 8.45 ns, where CMPCLK would rise. DAC0 then moves one
+* unit at 9 ns, towards VDDA when bit 0 of N is set and away from it otherwise,
+* and the step read at 11.45 ns is the count of this run. The post script
+* turns the two readings of each sum into its distance from half a count. The
+* operating point is the reset state, so nothing moves before RSTL opens.
+* The loop below sets ACTQ and the DAC code of each sum in place, so that the
+* deck is loaded only once. The levels written here are those of sum 0.
 VDDA  vdda  0 {vdd}
 VBNCH vbnch 0 {vdd}
 VREF  vrst_src 0 0.40
 RRST  vrst_src vrst 1k
-VRSTL  rstl_in  0 PWL(0 {vdd}  5n {vdd}  5.05n 0)
-VEVAL  eval_in  0 PWL(0 0  10n 0  10.05n {vdd})
-VDAC0  dac0_in  0 PWL(0 {vdd}  10n {vdd}  10.05n {vdd*(1-bit0)}  13n {vdd*(1-bit0)}  13.05n {vdd*bit0})
-VDAC1  dac1_in  0 PWL(0 {vdd}  10n {vdd}  10.05n {vdd*(1-bit1)})
-VDAC2  dac2_in  0 PWL(0 {vdd}  10n {vdd}  10.05n {vdd*(1-bit2)})
-VDAC3  dac3_in  0 PWL(0 {vdd}  10n {vdd}  10.05n {vdd*(1-bit3)})
-VDAC4  dac4_in  0 PWL(0 {vdd}  10n {vdd}  10.05n {vdd*(1-bit4)})
-VACT0   actq0_in 0 {vdd*(sum > 0)}
-VACT1   actq1_in 0 {vdd*(sum > 1)}
-VACT2   actq2_in 0 {vdd*(sum > 2)}
-VACT3   actq3_in 0 {vdd*(sum > 3)}
-VACT4   actq4_in 0 {vdd*(sum > 4)}
-VACT5   actq5_in 0 {vdd*(sum > 5)}
-VACT6   actq6_in 0 {vdd*(sum > 6)}
-VACT7   actq7_in 0 {vdd*(sum > 7)}
-VACT8   actq8_in 0 {vdd*(sum > 8)}
-VACT9   actq9_in 0 {vdd*(sum > 9)}
-VACT10  actq10_in 0 {vdd*(sum > 10)}
-VACT11  actq11_in 0 {vdd*(sum > 11)}
-VACT12  actq12_in 0 {vdd*(sum > 12)}
-VACT13  actq13_in 0 {vdd*(sum > 13)}
-VACT14  actq14_in 0 {vdd*(sum > 14)}
-VACT15  actq15_in 0 {vdd*(sum > 15)}
+VRSTL  rstl_in  0 PWL(0 {vdd}  1n {vdd}  1.05n 0)
+VEVAL  eval_in  0 PWL(0 0  6n 0  6.05n {vdd})
+VDAC0  dac0_in  0 PWL(0 {vdd}  6n {vdd}  6.05n {vdd}  9n {vdd}  9.05n 0)
+VDAC1  dac1_in  0 PWL(0 {vdd}  6n {vdd}  6.05n {vdd})
+VDAC2  dac2_in  0 PWL(0 {vdd}  6n {vdd}  6.05n {vdd})
+VDAC3  dac3_in  0 PWL(0 {vdd}  6n {vdd}  6.05n {vdd})
+VDAC4  dac4_in  0 PWL(0 {vdd}  6n {vdd}  6.05n {vdd})
+VACT0   actq0_in 0 0
+VACT1   actq1_in 0 0
+VACT2   actq2_in 0 0
+VACT3   actq3_in 0 0
+VACT4   actq4_in 0 0
+VACT5   actq5_in 0 0
+VACT6   actq6_in 0 0
+VACT7   actq7_in 0 0
+VACT8   actq8_in 0 0
+VACT9   actq9_in 0 0
+VACT10  actq10_in 0 0
+VACT11  actq11_in 0 0
+VACT12  actq12_in 0 0
+VACT13  actq13_in 0 0
+VACT14  actq14_in 0 0
+VACT15  actq15_in 0 0
 XBRSTL rstl  rstl_in  vbnch 0 sg13g2_buf_1
 XBEVAL eval  eval_in  vbnch 0 sg13g2_buf_1
 XBHALF half  eval_in  vbnch 0 sg13g2_buf_1
@@ -132,16 +129,48 @@ save v(vdda) v(sl) v(ref) v(xcol.xrow0.q) v(xcol.xrow1.q) v(xcol.xrow2.q) v(xcol
 * ------------------------------------------------------------------------------
 * Sums 0 to 16
 * ------------------------------------------------------------------------------
+let vsup = @vdda[dc]
 let latch_errors = 0
 let index = 0
 while index <= 16
-  alterparam sum = $&index
-  reset
-  tran 10p 16n 0 20p
-  let vsup = v(vdda)[0]
+  * rows 0 to N-1 active, DAC code N, DAC0 stepped towards bit 0 of N
+  let levels = vsup*(vector(16) lt index)
+  alter vact0 dc = levels[0]
+  alter vact1 dc = levels[1]
+  alter vact2 dc = levels[2]
+  alter vact3 dc = levels[3]
+  alter vact4 dc = levels[4]
+  alter vact5 dc = levels[5]
+  alter vact6 dc = levels[6]
+  alter vact7 dc = levels[7]
+  alter vact8 dc = levels[8]
+  alter vact9 dc = levels[9]
+  alter vact10 dc = levels[10]
+  alter vact11 dc = levels[11]
+  alter vact12 dc = levels[12]
+  alter vact13 dc = levels[13]
+  alter vact14 dc = levels[14]
+  alter vact15 dc = levels[15]
+  let bits = floor(index/2^vector(5)) - 2*floor(index/2^(vector(5) + 1))
+  let codes = vsup*(1 - bits)
+  let step_level = vsup*bits[0]
+  let code = codes[0]
+  alter @vdac0[pwl] = [ 0 $&vsup  6n $&vsup  6.05n $&code  9n $&code  9.05n $&step_level ]
+  let code = codes[1]
+  alter @vdac1[pwl] = [ 0 $&vsup  6n $&vsup  6.05n $&code ]
+  let code = codes[2]
+  alter @vdac2[pwl] = [ 0 $&vsup  6n $&vsup  6.05n $&code ]
+  let code = codes[3]
+  alter @vdac3[pwl] = [ 0 $&vsup  6n $&vsup  6.05n $&code ]
+  let code = codes[4]
+  alter @vdac4[pwl] = [ 0 $&vsup  6n $&vsup  6.05n $&code ]
+
+  * CMPCLK stays low and no latch decides, so the largest step can be 50 ps.
+  * At 25 ps no residue moves by 0.0002 count.
+  tran 10p 12n 0 50p
   let diff = v(sl) - v(ref)
-  meas tran window find diff at=12.45n
-  meas tran stepped find diff at=15.45n
+  meas tran window find diff at=8.45n
+  meas tran stepped find diff at=11.45n
   echo "column: sum $&index window $&window stepped $&stepped"
 
   * latch check at the end of the run

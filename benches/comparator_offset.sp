@@ -10,7 +10,9 @@
 VVDDA  vdda   0 {vdd}
 VBENCH vbench 0 {vdd}
 
-* one decision per transient, CLK rising at 2.5 ns
+* One decision per transient, CLK rising at 2.5 ns. The output latch can find
+* itself balanced between its rails at the operating point (fs_1v08_85c), and
+* its state at the clock edge moves the offset, so the clock keeps its delay.
 VCLK   clk_source 0 PULSE(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 XCLK   clk clk_source vbench 0 sg13g2_buf_1
 
@@ -40,63 +42,55 @@ set num_threads=1
 save v(vdda) v(out) v(xdut.op) v(xdut.om)
 
 * ------------------------------------------------------------------------------
-* Range check
-* ------------------------------------------------------------------------------
-* At both ends of the search range the decision must be right and every output
-* at its rail, or the sample is outside the range and the run fails.
-let range = 10m
-let step = 0
-let bad = 0
-while step < 2
-  let half_difference = range/2
-  if step = 0
-    let half_difference = -range/2
-  end
-  alter VDIFFP dc = $&half_difference
-  alter VDIFFM dc = $&half_difference
-  tran 10p 4.9n 0 10p
-  let vsup = v(vdda)[0]
-  let last = length(v(out)) - 1
-  let winner = v(xdut.om)[last]
-  let loser = v(xdut.op)[last]
-  let level = v(out)[last]
-  if step = 0
-    let winner = v(xdut.op)[last]
-    let loser = v(xdut.om)[last]
-    let level = vsup - v(out)[last]
-  end
-  if winner < 0.9*vsup or loser > 0.1*vsup or level < 0.9*vsup
-    let bad = bad + 1
-  end
-  destroy all
-  let step = step + 1
-end
-if bad > 0
-  echo "comparator_offset: wrong or unsettled decision at +-10 mV"
-  quit 1
-end
-
-* ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
 * Eleven halvings leave 10 uV of the 20 mV range, under 1% of the offset's sigma.
+let range = 10m
 let lower = -range
 let upper = range
+let steps = 11
+let middles = vector(steps)*0
+let settled = vector(steps)*0
 let step = 0
-while step < 11
+while step < steps
   let middle = (lower + upper)/2
   let half_difference = middle/2
   alter VDIFFP dc = $&half_difference
   alter VDIFFM dc = $&half_difference
   tran 10p 4.9n 0 10p
+  let vsup = v(vdda)[0]
   let last = length(v(xdut.om)) - 1
-  if v(xdut.om)[last] > v(xdut.op)[last]
+  let high = v(xdut.om)[last]
+  let low = v(xdut.op)[last]
+  let level = v(out)[last]
+  let middles[step] = middle
+  if high > low
+    let settled[step] = (high gt 0.9*vsup)*(low lt 0.1*vsup)*(level gt 0.9*vsup)
     let upper = middle
   else
+    let settled[step] = (low gt 0.9*vsup)*(high lt 0.1*vsup)*(level lt 0.1*vsup)
     let lower = middle
   end
   destroy all
   let step = step + 1
+end
+
+* ------------------------------------------------------------------------------
+* Range and decisions
+* ------------------------------------------------------------------------------
+* An offset outside +-10 mV leaves an end of the range unmoved, and so does a
+* comparator that decides the wrong way. Every run more than 1 mV from the
+* offset must end with each output at its rail. A run closer to it may still
+* be regenerating when the transient ends.
+if lower = -range or upper = range
+  echo "comparator_offset: offset outside +-10 mV, or a wrong decision"
+  quit 1
+end
+let far = abs(middles - (lower + upper)/2) gt 1m
+let unsettled = far*(1 - settled)
+if mean(unsettled) > 0
+  echo "comparator_offset: unsettled decision more than 1 mV from the offset"
+  quit 1
 end
 let offset_mv = 500*(lower + upper)
 echo "offset_mv = $&offset_mv"

@@ -27,7 +27,8 @@ pytestmark = pytest.mark.ngspice
 # while CLK is high: om wins when the held difference is above its offset,
 # which moves by history times the previous decision (+1 for OUT high, -1
 # for OUT low). Its decision follows CLK by delay, the time that a 1 V/ns
-# ramp started at CLK's mid-rail takes to reach delay in ns.
+# ramp started at CLK's mid-rail takes to reach delay in ns, and its outputs
+# swing over that fraction of VDD.
 BUFFER = """
 .subckt sg13g2_buf_1 X A VPWR VGND
 B1 X 0 V = V(A)
@@ -41,7 +42,7 @@ C1 plus minus {1.5e-3*w*l + 4e-11*2*(w + l)}
 """
 
 
-def comparator(offset=0.0, history=0.0, delay=0.1e-9, polarity=1, leak=1e6):
+def comparator(offset=0.0, history=0.0, delay=0.1e-9, polarity=1, leak=1e6, swing=1.0):
     return f"""
 .subckt strongarm INP INM CLK OUT VDD VSS
 Bclock clock 0 V = 0.5*(1 + tanh((V(CLK) - {VDD / 2})/0.002))
@@ -53,8 +54,8 @@ Bsample 0 sample I = 1m*(1 - V(clock))*(V(INP) - V(INM) - V(sample))
 Csample sample 0 1f
 Rsample sample 0 1e12
 Bthreshold threshold 0 V = {offset} + {history}*(2*V(prev)/{VDD} - 1)
-Bom om 0 V = {VDD}*V(gate)*0.5*(1 + {polarity}*tanh((V(sample) - V(threshold))/10u))
-Bop op 0 V = {VDD}*V(gate)*0.5*(1 - {polarity}*tanh((V(sample) - V(threshold))/10u))
+Bom om 0 V = {swing * VDD}*V(gate)*0.5*(1 + {polarity}*tanh((V(sample) - V(threshold))/10u))
+Bop op 0 V = {swing * VDD}*V(gate)*0.5*(1 - {polarity}*tanh((V(sample) - V(threshold))/10u))
 Bout 0 OUT I = 1m*V(gate)*(V(om) - V(OUT))
 Cout OUT 0 1f
 Rout OUT 0 1e12
@@ -146,6 +147,20 @@ def test_offset_outside_range_fails(tmp_path):
     assert "offset_mv" not in figures
 
 
+@pytest.mark.parametrize("offset_mv", [-9.995, 9.995])
+def test_offset_at_an_end_of_the_range_fails(tmp_path, offset_mv):
+    code, figures, out = run_deck(tmp_path, "comparator_offset.sp", comparator(offset=offset_mv * 1e-3))
+    assert code != 0
+    assert "offset_mv" not in figures
+
+
+def test_offset_short_swing_fails(tmp_path):
+    code, figures, out = run_deck(tmp_path, "comparator_offset.sp", comparator(offset=2e-3, swing=0.8))
+    assert code != 0
+    assert "offset_mv" not in figures
+    assert "unsettled" in out
+
+
 # ------------------------------------------------------------------------------
 # comparator_history
 # ------------------------------------------------------------------------------
@@ -232,6 +247,14 @@ def test_column_threshold_outside_range_fails(tmp_path):
     code, figures, out = run_deck(tmp_path, "column_threshold.sp", cells)
     assert code != 0
     assert "threshold_counts" not in figures
+
+
+def test_column_threshold_short_swing_fails(tmp_path):
+    cells = column() + comparator(offset=2e-3, swing=0.8)
+    code, figures, out = run_deck(tmp_path, "column_threshold.sp", cells)
+    assert code != 0
+    assert "threshold_counts" not in figures
+    assert "unsettled" in out
 
 
 def test_column_threshold_swapped_comparator_fails(tmp_path):
