@@ -87,7 +87,7 @@ VDDD         supply        SAR control, from the same source as VDDA and never
                            more than 50 mV below it
 VSS          ground        shared
 VRST         analog input  reset level of SL and REF, 0.40 V, from a source of
-                           1 kOhm or less
+                           1 kOhm or less, decoupled inside by 1.02 pF
 CLK          input         200 MHz
 RST_N        input         reset of the SAR control, active low, asserted at
                            once and released through a two-flop synchroniser;
@@ -134,8 +134,8 @@ Sample to valid code is six cycles plus the clock-to-output of the control,
 30.56 ns at the slow corner (row conversion_time), against eight cycles. Each
 decision must fit the half cycle from CLK falling to the capturing edge. The
 routed control is timed with a generated clock on its CMPCLK gate and CMPOUT
-arriving 1.55 ns after CMPCLK rises (0.40 ns at least), which covers the
-buffers, a decision at 1 mV and the SR latch at the slow corner (section 10).
+arriving after CMPCLK rises by the comparator's decision at 1 mV and its SR
+latch at the slow corner, as the decision deck gives them (section 10).
 
 4.2 Power-down and wake-up
 --------------------------
@@ -905,7 +905,8 @@ The column's outline is that of layout/cim_column.py's GDS. The control's
 figures come from the stock OpenROAD flow of the bench ``flow`` (floorplan at
 35% utilisation, then resizing and the clock tree). The wordline drivers, DAC
 drivers, reset switches and comparator are not drawn yet, so the IP has no
-total area.
+total area. VRST's 1.02 pF decoupling capacitor (a MIM capacitor of 26 um
+square) is to be placed over the periphery when the periphery is drawn.
 
 9 Model
 =======
@@ -918,8 +919,14 @@ SL released at t0 and each plate moving SL by its own step, it evaluates
     V(REF) = VRST + Vped,ref + k (V(SL) - VRST - Vped)
 
 where p is a plate's state (1 at VDDA), so that N active ones, the half unit
-and the 16-unit trial give VRST + Vped + (N + 1/2 - 16) counts. The comparator
-takes SL - REF less its offset at the rising edge of CMPCLK and decides after
+and the 16-unit trial give VRST + Vped + (N + 1/2 - 16) counts once settled.
+Each plate moves SL towards its new share exponentially, from wherever it
+stood, with a time constant of its own (one for the cells, one for the half
+unit and one for each DAC group). The control's outputs reach the model after
+their routed delays (1.17 ns after CLK rises for the registers, RSTL 1.10 ns
+and CMPCLK 0.49 ns after CLK falls), so the DAC has 1.82 ns from its pin to
+CMPCLK. The comparator takes SL - REF less its offset, as it stands at the
+rising edge of CMPCLK, and decides after
 
     t(v) = t(1 mV) + tau ln(1 mV / abs(v)),  at least t(25 mV)
 
@@ -939,6 +946,11 @@ count (cell step)                        model/line.sp: one cell step taken 6.5 
 half-unit and DAC group steps            model/line.sp: each step alone, each DAC group
                                          down from VRST + 1.5 counts and back
 k (REF against SL)                       model/line.sp: REF on the 16-unit step
+settling time constants                  model/line.sp: each source's pin at half the
+                                         supply to SL within 1/128 count of its reading
+                                         (the settle bench's measure) for the cell at
+                                         VRST, the half unit and each DAC group's fall,
+                                         taken as t / ln(step / band)
 t(1 mV), t(25 mV), tau                   model/decision.sp: CLK to OUT at 1 and 25 mV of
                                          either sign on 560 fF lines, slower edge
 offset                                   model/offset.sp: bisection, nominal devices
@@ -964,6 +976,13 @@ t(25 mV) (ns)        0.659        1.094       0.480        0.808       0.889
 tau (ps)             43.1         76.9        30.6         53.6        58.0
 ===================  ===========  ==========  ===========  ==========  ===========
 
+A time constant taken this way brings the model into the band exactly when
+the column gets there, with the driver's delay folded in. At tt_1v20_27c the
+16-unit group settled in 1.256 ns from its pin (tau 165 ps) against 1.223 ns in
+the settle bench, and the slowest group was the 8-unit one (tau 196 ps). The
+logic bench (section 10) fails when the plates or the DAC are more than 1/128
+count from settled at any rising edge of CMPCLK.
+
 For sums 0 to 16 the model and the extracted column's MAC phase (V(SL) at the
 end of the settling window before CMPCLK) differed by at most the following
 amounts, in counts of the same corner (row model, limit 0.25 count): 0.0085
@@ -975,6 +994,27 @@ step, 0.536 to 0.542 count over the corners, is a row of its own
 moves out of range (planted fault sum_line_half_midpoint_phase). At
 fs_1v08_85c, halving the largest step of every model deck moved the row by
 0.0001 count (design notes, section 3.5).
+
+The row model holds each corner at its own temperature only. The row
+model_temperature holds the same comparison at 0 and 85 C with each corner's
+process and supply, through the bench ``model_levels``, which runs the same
+MAC and line decks without the comparator's decks and codes. Between the two
+rows the model is held at 0 and 85 C with every corner's process and supply,
+and at 27 C with the typical one, and at no other temperature or supply. The
+following table gives
+the largest error in counts from ``signoff sim signoff/abolut.toml
+model_levels`` at the five corners, the worst being 0.0641 count at ss,
+1.08 V and 85 C.
+
+===========  ======  ======
+Corner       0 C     85 C
+===========  ======  ======
+tt_1v20_27c  0.0065  0.0187
+ss_1v08_0c   0.0333  0.0641
+ff_1v32_85c  0.0072  0.0178
+sf_1v08_0c   0.0192  0.0342
+fs_1v08_85c  0.0424  0.0491
+===========  ======  ======
 
 The model does not carry the comparator's history on SL: after decisions, SL
 sits up to 5.7 mV lower (design notes, section 3.6). REF takes the same kick,
@@ -1008,7 +1048,8 @@ Constraint                      Value
 clock CLK                       5 ns, 0.05 ns uncertainty
 CMPCLK                          combinational generated clock on the gate's
                                 output, forwarded on the port
-CMPOUT input delay              1.55 ns after CMPCLK rises, 0.40 ns at least
+CMPOUT input delay              1.341 ns after CMPCLK rises, 0.337 ns at least,
+                                from the decision deck
 enable at the CMPCLK gate       data checks with 0.05 ns setup and hold
 derate                          5% on cell and net delays, early and late
 other inputs                    2.0 ns, 0.1 ns at least, from the mean clock
@@ -1017,11 +1058,13 @@ outputs                         2.0 ns (RSTL 1.5 ns) from the mean clock
                                 arrival, 10 fF load
 ==============================  ==============================================
 
-The 1.55 ns of CMPOUT are the items of the slow comparator round trip (buffer
-onto CMPCLK 0.15 ns, decision at 1 mV 1.10 ns, SR latch 0.15 ns, buffer on
-CMPOUT 0.15 ns). The minimum of 0.40 ns is the same chain at ff, 1.32 V and
--40 C with SL at either end of its swing (0.43 ns in a scratch comparator
-deck), rounded down.
+Before the flow starts, flow/decision.py runs the comparator with its SR
+latch (flow/decision.sp) and writes the two CMPOUT delays that the SDC reads,
+measured from CMPCLK at the comparator's pin to OUT. The latest is the slower
+sign at 1 mV at ss_1v08_0c (1.341 ns), and the earliest is SL at either end of
+its swing at ff and 1.32 V, at 85 C and at -40 C (0.337 ns, at -40 C). The
+flow stops when the file is missing or holds anything else. The buffer on
+CMPOUT is the port's driving cell.
 
 The flow bench in the run of section 5 gave the following figures of the
 routed control, in 55 s.
@@ -1053,12 +1096,32 @@ The reset test (tests/rtl/sar_ctrl_reset_tb.sv) reported 0 unknown outputs
 after an asynchronous reset. The planted fault sar_ctrl_lsb_trial_missing,
 which leaves bit 0 untried, makes the logic bench report failures.
 
-In the whole-column benches, the control's outputs reach the column 0.35 ns
-after CLK, the clock-to-output of one flop at the slow Liberty. In the routed
-control they arrive about 1.14 ns after the CLK pin at the slow Liberty, 0.58
-ns of it the clock tree, and CMPCLK is delayed by the same tree; the DAC, which
-settles in 1.49 ns at ss_1v08_0c against its 2 ns line, keeps less margin than
-the benches show (design notes, section 3.7).
+In the whole-column benches the control's outputs reach the column after the
+routed control's delays at the slow Liberty, each rounded towards less
+settling time. The following table gives them beside the flow bench's
+figures, from the CLK pin to the output pin.
+
+==============================  ===========  ====================================
+Outputs                         Bench delay  Flow bench, slow Liberty
+==============================  ===========  ====================================
+register outputs (ACTQ, EVAL,   1.17 ns      PDA 1.161 ns, DAC[4] 1.139 ns,
+HALF, DAC, PDA, CODE, VALID,    after CLK    EVAL 1.119 ns, HALF 1.120 ns
+READY)                          rises
+RSTL                            1.10 ns      1.070 ns
+                                after CLK
+                                falls
+CMPCLK                          0.49 ns      0.492 ns (clock network)
+                                after CLK
+                                falls
+==============================  ===========  ====================================
+
+The DAC then has 1.82 ns from its pin to the rising edge of CMPCLK. The delays
+sit in XSPICE buffers after the co-simulation, and benches/cosim/control_outputs.sv
+gives the model's benches the same figures (a test holds the two equal). The
+model's line deck gives the slowest DAC group, the 8-unit one, 1.90 ns at
+ss_1v08_0c to come within 1/128 count, so at CMPCLK it still lies about 0.01
+count from settled there, while every code of the transfer bench at
+ss_1v08_0c is right (design notes, section 1.31).
 
 11 Sizer
 ========

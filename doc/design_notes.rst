@@ -564,6 +564,174 @@ model bench now runs the two as chains side by side, and ``.ci/run`` runs the
 tests beside the sign-off once what signoff reads is built; the next whole
 runs took 25.9 and 25.4 minutes (section 2).
 
+1.31 Settling in the model, the model at 0 and 85 C, and CMPOUT's delays
+------------------------------------------------------------------------
+
+Each plate of the column model now moves SL exponentially, with a time
+constant per source from the model's line deck: the time from the source's
+pin to SL within 1/128 count of its reading (the settle bench's measure),
+divided by ln(step / band). At tt_1v20_27c the 16-unit group took 1.256 ns
+against 1.223 ns in the settle bench, and halving the largest step moved no
+settling time by more than 3 ps. The control reaches the model through the
+routed delays of control_outputs.sv, made transport delays as the XSPICE
+buffers of the transistor benches are, because an inertial delay swallowed
+the 0.5 ns RSTL pulse between back-to-back conversions. The logic bench fails
+at any CMPCLK where the plates or the DAC are more than 1/128 count from
+settled. At tt the DAC was at most 0.0008 count away, and the planted fault
+logic_model_dac_slow (DAC time constants doubled) left it up to 0.078 count away
+with every code still right. With the line deck's parameters at ss_1v08_0c
+the 8-unit group needs 1.90 ns, more than the 1.82 ns that the routed delays
+leave, and the logic bench reports it 0.0105 count from settled. The settle
+bench times only the 16-unit group, so this was not seen before. The row
+model_temperature runs the MAC and line decks alone at 0 and 85 C, 4% less
+than the whole model bench, and gave at most 0.0641 count (ss, 1.08 V,
+85 C). Its ten runs cost about 24 CPU minutes on the loaded machine, about
+11 on an idle one, and four of them repeat a corner's own temperature. The
+flow now takes CMPOUT's input delays from a decision deck of its own, 1.3414
+ns at 1 mV at ss_1v08_0c and 0.3372 ns with SL at the bottom of its swing at
+ff, 1.32 V and -40 C, in place of the typed 1.55 and 0.40 ns. The setup
+slack at the slow Liberty rose from 0.29 to 0.44 ns.
+
+1.32 Routed delays inside the co-simulation
+--------------------------------------------
+
+The routed control's output delays were first applied in the RTL around
+sar_ctrl inside d_cosim (a wrapper of continuous assignments with the delays
+of control_outputs.sv). The transfer bench then stopped on "time reversal in
+Icarus Shim VPI": Icarus had run ahead to a delayed event that ngspice then
+took back by rejecting a time step, which an irreversible co-simulation cannot
+undo. The delays now sit in XSPICE d_buffer models after d_cosim, whose own
+delay is 1 ps, the least that it takes, and control_outputs.sv gives the same
+delays to the model's benches only. tests/test_model_rtl.py holds the two sets
+of figures equal.
+
+1.33 Reset level stopping the solver
+------------------------------------
+
+In a review run, 2 of 20 fresh mismatch draws of the transfer bench at ss_1v08_0c stopped on
+"Timestep too small", one at 116 ns with trouble at node vrst and one at
+581 ns, so a mismatch row whose samples are redrawn could fail unmeasured.
+VRST came into the IP behind its 1 kOhm source with 5 fF of wire and the
+reset switches' junctions, a time constant of about 10 ps against steps of up
+to 0.5 ns. The switches kick that node at each of their edges, by up to 27 mV
+after start-up and 198 mV at the first reset (first 45 ns of the nominal
+transfer run at ss_1v08_0c, scratch deck with VRST saved), and the
+trapezoidal rule rings on a node whose time constant is far below its step.
+This agrees with note 1.20, where damped trapezoidal or Gear integration
+carried the draw that stopped while 100 fF on VRST, still a time constant of
+100 ps, did not, and with the node that ngspice names. The IP now decouples VRST with one 1.02 pF MIM
+capacitor (26 um square, over the periphery), which gives VRST a time
+constant of 1 ns with its source and holds the kicks after start-up to
+2.2 mV in the same scratch deck. The transfer deck returns to the 0.5 ns print step of the other
+whole-column decks, and the solver settings stay the one trtol=1 of the
+configuration.
+
+The draws that stopped could not be rerun as they were, because the harness
+change of section 3.9 redraws the samples. With the new harness and 5 fF,
+the 20 draws of seed 2027 at ss_1v08_0c all ran through (0.1 ns print step).
+With the capacitor and the 0.5 ns print step, the 20 draws at ss_1v08_0c and
+at ff_1v32_85c all ran through with every code right (section 3.10).
+
+The capacitor gives VRST a memory of the reset. When RSTL closes, SL and REF
+(about 1 pF together) meet VRST some millivolts away and share charge with it,
+and the 2.5 ns until the next sample edge leave about 0.5 mV of that step.
+It is common to SL and REF, so no code moves and the reset residue (SL - REF
+2.5 ns after closing) rose only from 2.4e-7 to 4.1e-6 count at tt_1v20_27c.
+The model, which compares V(SL) alone and takes VRST as settled, moved from
+0.0085 to 0.0268 count at tt_1v20_27c against its 0.25 count line. A
+capacitor far below the lines' 1 pF would recover within the 2.5 ns but leave
+the node stiff again, so the line is taken as it is.
+
+1.34 Block benches over their share of the CI time
+---------------------------------------------------
+
+Three block benches took about 3,650 of the CPU seconds of the whole CI run
+(section 2): ``column_threshold`` with its 20 samples at ff_1v32_85c,
+``comparator_offset`` with 100 samples at five corners, and the ``column``
+bench of signoff/cim_column.toml. ngspice's own counters put nearly all of it
+in device evaluation at time points set by the largest step. Before any change
+a run of ``column_threshold`` held 11,940 time points in 15 transients of
+15 ns and loaded the deck 16 times, a run of ``column`` held 14,076 in 17
+transients of 16 ns and loaded it 18 times, and in both the first 5 ns repeat
+the operating point, which is the reset state. The benches now do the
+following:
+
+- ``column_threshold`` starts its timeline 4 ns earlier (RSTL opens at 1 ns)
+  and moves the probe's step with ``alter``, so the deck is loaded once. The
+  two range-check transients are gone. A threshold outside the range, or a
+  comparator that decides the wrong way, leaves an end of the range unmoved
+  and fails the run, and every search run more than 1 V of VINJ
+  (0.08 count) from the threshold must end with both outputs at their rails.
+  The run at the middle of the last bracket is gone as well, because SL and
+  REF move linearly with VINJ while they float and the mean of the two ends'
+  readings stands for it. The twelve halvings stay, since they leave
+  0.0006 count at ff_1v32_85c against the 0.001 count to which the 0.257 line
+  is given, and eleven would leave 0.0012.
+- ``comparator_offset`` drops its two range-check transients in the same way,
+  with a rail check on every run more than 1 mV from the offset. The eleven
+  halvings stay, because a sigma cannot move by more than the 4.9 uV that
+  each sample can, which is half the last digit of the 1.32 mV line.
+- ``column`` starts 4 ns earlier, sets ACTQ and the DAC code of each sum with
+  ``alter``, so the deck is loaded once, and runs at a 50 ps largest step in
+  place of 20 ps, since CMPCLK stays low and no latch decides.
+
+The table below gives the CPU time of each bench's old and new deck run side
+by side on the same machine (ff_1v32_85c nominal for ``column_threshold``,
+tt_1v20_27c for the others, 20 samples for ``comparator_offset``).
+
+===================  ===========  ===========  ============
+Bench                Old deck     New deck     Time points
+===================  ===========  ===========  ============
+column_threshold     94.3 s       52.8 s       11,940 to 7,148
+comparator_offset    3.07 s       2.63 s       6,552 to 5,544
+column               129.0 s      52.5 s       14,076 to 4,812
+===================  ===========  ===========  ============
+
+Every printed figure was compared between the old and new decks.
+``column_threshold`` with 20 samples at ff_1v32_85c (``signoff sim``) moved
+by at most 0.000004 count, the worst
+sample staying at -0.2575 count, and the nominal runs at the other four
+corners match the README to the digits given. ``comparator_offset`` gave the
+same offset in every one of 100 samples at tt_1v20_27c, ss_1v08_0c and
+fs_1v08_85c, and the same sigma at ff_1v32_85c and sf_1v08_0c. ``column``
+moved no residue by more than 0.00008 count at tt_1v20_27c and fs_1v08_85c.
+Its centring reads 0.0406 for 0.0405 at tt_1v20_27c and 0.0404 for 0.0405 at
+fs_1v08_85c, from 0.040524 to 0.040554 and from 0.040458 to 0.040448 count.
+With the step halved to 25 ps (benches/halve_step.py) no residue moved by more
+than 0.0001 count at tt_1v20_27c, ss_1v08_0c and fs_1v08_85c. A 100 ps step
+moved one residue at ss_1v08_0c by 0.0006 count and was not kept.
+
+Two shorter runs were tried and not kept. A 40 ps step in
+``column_threshold`` moved sample 6 by 0.0012 count. In ``comparator_offset``
+a clock at 0.5 ns in place of 2.5 ns changed 10 of the 100 samples at
+fs_1v08_85c by up to 1 mV, and the sigma from 1.583 to 1.555 mV. The output
+latch of strongarm holds its last decision while CLK is low, and at that
+corner the operating point can leave it balanced between its rails
+(0.52 V on OUT and qb), from where it resolves during the delay before the
+clock. Its state at the clock edge then moves the offset, so the clock keeps
+its 2.5 ns delay. The latch was at a rail in the ``column_threshold`` runs
+looked at (tt_1v20_27c and fs_1v08_85c nominal).
+
+The halving record found the ``column_threshold`` figures unconverged at the
+20 ps step that the deck has always had. With the step halved to 10 ps the
+20 samples at ff_1v32_85c moved by up to 0.0012 count (``signoff sim`` of
+the halved copy), and
+the worst, sample 6, went from -0.2575 to -0.2564 count, inside the 0.257
+line. At 5 ps sample 6 reads -0.2564 count again (0.00005 count from 10 ps).
+The row's figure therefore did not count at 20 ps, and the deck now runs at
+10 ps. The new deck at 10 ps costs 89.0 s against 98.7 s for the old deck at
+20 ps, side by side on the same machine. With VRST's capacitor of note 1.33 as
+well, the 20 samples at ff_1v32_85c span -0.2563 to +0.1734 count
+(``signoff sim ... column_threshold --samples 20``), so the row
+column_threshold_mismatch is met, 0.0007 count inside its line.
+
+The model's MAC deck (model/mac.sp), which runs in the model bench, in the
+model_levels bench and in the planted fault of the half unit, twenty times
+in a whole run, moved from a 20 ps to a 50 ps largest step. It decides no
+latch, and at ss_1v08_0c and 85 C no reading of SL or REF moved by more than
+0.019 mV (0.001 count) when the step was halved to 25 ps. A run took 47 s of
+CPU against 78 s at 20 ps on the same loaded machine.
+
 2 Run times
 ===========
 
@@ -839,13 +1007,15 @@ This was seen at tt only and not mended.
 3.7 Output delay of the routed control
 --------------------------------------
 
-The whole-column benches take the controller's outputs 0.35 ns after CLK, the
-clock-to-output of one flop at the slow Liberty. In the routed control the
-outputs arrive about 1.14 ns after the CLK pin at the slow Liberty, 0.58 ns of
-it the clock tree, and CMPCLK is delayed by the same tree, so the DAC loses
-about 0.3 ns of the half cycle in which it settles against the plan. The DAC
-settles in 1.49 ns at ss_1v08_0c (row dac_settle) within the 2 ns line, so
-the margin is smaller than the benches show. The benches were not changed.
+Until this record the whole-column benches took every controller output
+0.35 ns after its CLK edge, while the routed control drives the DAC about
+1.14 ns after the CLK pin at the slow Liberty, so the DAC's half cycle was
+0.8 ns longer in the benches than on silicon. The benches now take the routed
+delays of datasheet section 10 (1.17 ns for the registers, RSTL 1.10 ns and
+CMPCLK 0.49 ns after their edges), which leave the DAC 1.82 ns from its pin to
+CMPCLK. The bench's stimulus pins (RST_N, PD, START, ACT, WWL, BL, BLB) change
+1 ps after the falling CLK edge instead of 0.35 ns. Section 3.9 gives the
+figures that moved.
 
 3.8 Code-error rate of a workload through the model
 ---------------------------------------------------
@@ -862,3 +1032,71 @@ gave 0 errors at tt_1v20_27c and ff_1v32_85c, and with the offset sigma
 tripled and quadrupled at tt_1v20_27c it gave 2,293 and 12,561 errors, so the
 record is not blind to errors. The ``signoff sim`` steps of the make target,
 which redo the model and comparator runs, were not run for this record.
+
+3.9 Bench harness without stimulus buffers
+------------------------------------------
+
+The whole-column decks drove their own pins through kit buffers: the clock,
+RST_N, PD, START, the sixteen ACT pins and the sense buffers in front of the
+RTL, the static WWL, BL and BLB drivers and the loads on the IP's outputs.
+None of them stands for a driver of the IP, so each became a bridge through
+1 kOhm with one kit gate's input capacitance (2.3 fF) on the pin. The
+controller's output buffers (ACTQ to READY) and the buffer that CMPOUT drives
+stay, since they are the control's own drivers and the comparator's load.
+Run side by side on the same loaded machine, the nominal transfer deck at
+tt_1v20_27c took 423 s of CPU before and 288 s after (ngspice's rusage, 16,000
+time points in both, device evaluation 374 s against 249 s).
+
+Each step was run at tt_1v20_27c with ``signoff sim signoff/abolut.toml
+function transfer wake leakage --samples 0``: the committed benches (before),
+the buffers removed with the old 0.35 ns delays (buffers), and the buffers
+removed with the routed delays of section 3.7 (routed). The following table
+gives every row's figure, extracted column.
+
+=======================  ============  ============  ============  =======
+Row                      Before        Buffers       Routed        Unit
+=======================  ============  ============  ============  =======
+conversion_time          30.4953       30.4515       31.2722       ns
+energy                   2.77522       2.77513       2.77469       pJ
+wake_up                  6.99883       7.11407       7.46304       ns
+wake_rails_discharged    0.679184      0.678278      0.676389      mV
+leakage                  1.66544       1.66544       1.66544       nA
+leakage_supply_split     1.52056       1.52056       1.52056       nA
+leakage_drift            0.000281      0.000204      0.000209      %
+sl_ref_mv (transfer)     0.0056692     0.0057261     0.0037077     mV
+=======================  ============  ============  ============  =======
+
+Every other row (function, function_typical, mac_transfer and the latch and
+controller checks of the four benches) read 0 in all three runs. Removing the
+buffers moved the conversion time by -0.044 ns, the delay of the clock buffer
+that no longer stands before the RTL, and the wake-up time by +0.115 ns,
+because the post script times the release at the PD pin, which now falls
+that much sooner after its bridge, while the sample edge stays where it was.
+The routed delays then add 0.82 ns to the conversion time (VALID 1.17 ns
+after CLK instead of 0.35 ns) and 0.35 ns to the wake-up time (PD now changes
+1 ps after its CLK edge instead of 0.35 ns). Energy moved by 0.02% and the
+leakage figures not at all.
+
+3.10 Transfer at another seed
+-----------------------------
+
+The transfer bench was run outside CI with 20 mismatch samples at seed 2027,
+which the configuration never uses, at the two extreme corners:
+``signoff sim signoff/abolut.toml transfer --corner ss_1v08_0c --samples 20
+--seed 2027`` and the same at ff_1v32_85c, on the circuits and benches here
+(VRST decoupled, routed delays, 0.5 ns print step, extracted column). Each
+corner's nominal run and all 20 samples ran to the end, no run stopped on a
+time step, and every run read all 17 codes right. The following table gives
+the range of the samples' figures.
+
+===========  ============  ===================  ==================  ====================
+Corner       Runs ended    Codes right          Conversion (ns)     SL - REF at reset (mV)
+===========  ============  ===================  ==================  ====================
+ss_1v08_0c   21 of 21      17 of 17 in each     31.290 to 31.303    0.026 to 0.456
+ff_1v32_85c  21 of 21      17 of 17 in each     31.248 to 31.265    0.0004 to 0.025
+===========  ============  ===================  ==================  ====================
+
+Before the capacitor, the 20 samples of the same seed at ss_1v08_0c with the
+new harness and a 0.1 ns print step also ran to the end with every code
+right. The runs took 5,416 s and 5,193 s of single-thread time on a loaded
+machine.

@@ -17,7 +17,11 @@ the plan and the specification added three more cases (R1 to R3), each of
 which was then checked with the shortest run that shows it, or, for a part not
 built yet, written into that part's pending row. A review of the first landed
 column (its netlists, decks and waveforms, a whole run on a clean clone and
-reruns of single benches) added L1 to L19. Each finding is kept below
+reruns of single benches) added L1 to L19. A review of the built specification
+(its benches, their cost and timing, the model, the flow and the sizer) added
+B1 to B20, of which B11 to B16, B19 and B20 are entered here. The others
+belong to the error budget and the array and are not entered yet. Each finding
+is kept below
 with its severity, the fix now in the design, and the bench or run that covers
 it.
 Runs are named as ``bench`` at a corner; every bench is a deck under benches/
@@ -63,8 +67,9 @@ names that part, and the part stands in signoff/pending.
        comparator round trip 2.7 to 3.7 ns against a 2.5 ns half cycle, so
        each capture takes the previous decision.
      - serious
-     - d_cosim delay 0.35 ns, every adc_bridge with one threshold at half of
-       vdd_logic and 1 ps delays, no bridge parameter left at its default.
+     - Controller outputs after the routed control's delays (B11), d_cosim
+       delay 1 ps, every adc_bridge with one threshold at half of vdd_logic
+       and 1 ps delays, no bridge parameter left at its default.
      - ``transfer`` and ``function`` at every corner, ss_1v08_0c and
        fs_1v08_85c among them, through the harness of every whole-column deck
    * - DR4
@@ -126,8 +131,9 @@ names that part, and the part stands in signoff/pending.
        CMPOUT input delay of 1.90 ns from the falling edge, is replaced,
        because a bound from the CLK port cannot hold once the clock tree
        balances the gate with the registers (L15). The flow puts a generated
-       clock on the CMPCLK gate and gives CMPOUT an input delay of 1.55 ns
-       from its rising edge, 0.40 ns at least, at the slow and fast Liberty.
+       clock on the CMPCLK gate and gives CMPOUT an input delay from its rising
+       edge, at the slow and fast Liberty, that the decision deck gives
+       (B13).
      - ``flow`` (rows flow_setup_slow, flow_hold_slow, flow_setup_fast,
        flow_hold_fast)
    * - R3
@@ -336,3 +342,93 @@ names that part, and the part stands in signoff/pending.
        test_cli_repeated_limit_fails_in_both_orders,
        test_missing_pelgrom_fit_fails, test_corrupt_pelgrom_fit_fails,
        test_corner_seeds_differ
+   * - B11
+     - The routed control drives the DAC 1.14 ns after CLK at the slow
+       Liberty, the benches 0.35 ns: the DAC then has 1.85 ns against its
+       1.68 ns settling at ss, 0.17 ns of margin that no bench sees.
+     - serious
+     - The whole-column benches take the controller's outputs after the
+       routed delays (registers 1.17 ns after CLK rises, RSTL 1.10 ns and
+       CMPCLK 0.49 ns after it falls), in XSPICE buffers after the
+       co-simulation. The DAC has 1.82 ns from its pin to CMPCLK. The model's
+       line deck gives the 8-unit DAC group 1.90 ns at ss_1v08_0c, which
+       stays open for the error budget.
+     - ``transfer``, ``function``, ``wake`` and ``leakage`` at every corner
+       (rows mac_transfer, function, conversion_time at ss_1v08_0c, every
+       code right); tests/test_model_rtl.py:
+       test_routed_delays_match_the_harness
+   * - B12
+     - The model and the logic bench apply DAC steps at once, so a DAC up to
+       2.49 ns late passes both.
+     - moderate
+     - Each plate of the model settles with a time constant of its own from
+       the model's line deck (the settle bench's measure), and the logic
+       bench runs the control through the routed delays and fails when the
+       plates or the DAC are more than 1/128 count from settled at CMPCLK.
+     - ``logic`` (row logic_bench) with the planted fault
+       logic_model_dac_slow (DAC time constants doubled);
+       tests/rtl/column_model_tb.sv and tests/test_model_rtl.py
+   * - B13
+     - The flow's CMPOUT input delay uses the 1.10 ns decision limit and a
+       0.15 ns SR latch; the decision deck gives 1.34 ns from CLK to OUT at
+       ss.
+     - moderate
+     - flow/decision.py runs the comparator with its SR latch before the
+       flow: 1.341 ns at 1 mV at ss_1v08_0c as the latest, 0.337 ns at ff,
+       1.32 V and -40 C as the earliest. The SDC reads them, and the flow
+       stops on a missing or garbled file.
+     - ``flow`` (rows flow_setup_slow, flow_hold_fast and the others);
+       tests/test_flow_decision.py
+   * - B14
+     - The model's error at ss, 1.08 V, 85 C is 0.065 count, 30% over the
+       worst of the five corners (0.049).
+     - moderate
+     - Row model_temperature runs the model's MAC and line decks at 0 and
+       85 C at every corner, and the datasheet says which conditions the
+       model rows cover.
+     - ``model_levels`` at every corner, at 0 and 85 C (row
+       model_temperature)
+   * - B15
+     - A sizer table of another corner is accepted silently (an ss table
+       under tt answers 1.74 against 1.99 um).
+     - moderate
+     - A table and a Pelgrom fit carry their corner, the table's inside its
+       checksum, and the loader refuses another corner's.
+     - tests/test_sizer.py: test_table_of_another_corner_fails,
+       test_edited_corner_fails_checksum,
+       test_pelgrom_fit_of_another_corner_fails
+   * - B16
+     - One of ten held-out sizing queries is not least-area (2% larger): the
+       area over L has two low points and the refinement looks only near the
+       first.
+     - moderate
+     - The length is refined around every low point of the coarse area over
+       L, and the least area of all is kept.
+     - tests/test_sizer.py: test_deeper_dip_is_found,
+       test_least_area_on_the_ss_table (ss NMOS, VDS 0.3 V, IDS 2 uA,
+       gm >= 40 uS, noise <= 1 pA/sqrt(Hz): W 1.18 um, L 0.43 um);
+       ``make sizing`` (query example_two_dips)
+   * - B19
+     - CI takes 215 CPU minutes (49 minutes wall on 8 cores shared with
+       other runs), so on a 2-core machine it would pass 108 minutes of the
+       120 allowed before any array or drawn periphery is added.
+     - serious
+     - The whole-column decks drive their own pins from bridges through
+       1 kOhm in place of kit buffers, and the block benches' searches and
+       steps were cut with their figures shown unmoved (design notes,
+       sections 1.34 and 3.9).
+     - The CPU table of the whole ``.ci/run`` on a clean clone (design
+       notes, section 2)
+   * - B20
+     - Fresh mismatch draws at ss_1v08_0c: 2 of 20 transfer runs stop on
+       'Timestep too small' (one at 116 ns with trouble at node vrst, one at
+       581 ns), so a mismatch row whose samples are redrawn can fail
+       unmeasured.
+     - serious
+     - VRST is decoupled inside the IP by a 1.02 pF MIM capacitor, so its
+       time constant with the 1 kOhm source is 1 ns instead of about 10 ps,
+       and the transfer deck is back to the 0.5 ns print step of the other
+       decks (design notes, section 1.33).
+     - ``transfer`` at ss_1v08_0c and ff_1v32_85c with 20 samples at seed
+       2027, every run complete and every code right (design notes, section
+       3.10), outside CI; ``transfer`` with 20 samples at tt_1v20_27c in CI
