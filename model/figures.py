@@ -140,8 +140,12 @@ def settling(figures, parameters):
         if not 0 < settle < READ_AFTER_EDGE_NS:
             raise FigureError(f"line: {plate} settles in {settle:g} ns, outside the "
                               f"{READ_AFTER_EDGE_NS:g} ns before its reading")
+        # A step no larger than the band lies within it from its edge, so the
+        # model takes it at once. A half unit that has lost its step must still
+        # reach the model's rows, which judge it.
         if parameters[step] <= band_mv:
-            raise FigureError(f"line: step {step} of {parameters[step]:g} mV lies within the band")
+            constants[f"{plate}_tau_ns"] = 0.0
+            continue
         constants[f"{plate}_tau_ns"] = settle / math.log(parameters[step] / band_mv)
     return constants
 

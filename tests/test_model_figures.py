@@ -135,6 +135,18 @@ def test_settling_constant_meets_the_band_when_the_column_does():
     assert 368.0 * math.exp(-1.2 / parameters["dac4_tau_ns"]) == pytest.approx(band)
 
 
+def test_step_within_the_band_settles_at_once():
+    # a half unit of 0.15 mV against a band of 22.8/128 = 0.178 mV, as when its
+    # midpoint is held at VSS; the other plates keep their constants
+    parameters = figures.line_parameters(line_log())
+    figures_in = {f"settle_{plate}_ns": 1.2 for plate in figures.SETTLE_STEPS}
+    constants = figures.settling(figures_in, dict(parameters, half_mv=0.15))
+    assert constants["half_tau_ns"] == 0.0
+    assert constants["dac4_tau_ns"] == pytest.approx(1.2 / math.log(368.0 / (22.8 / 128)))
+    constants = figures.settling(figures_in, dict(parameters, half_mv=0.2))
+    assert constants["half_tau_ns"] == pytest.approx(1.2 / math.log(0.2 / (22.8 / 128)))
+
+
 @pytest.mark.parametrize("value", ["-1E+09", "0", "2.5", "-1.2"])
 def test_settling_outside_the_reading_window_fails(value):
     text = replaced(line_log(), "settle_dac4_ns = 1.2", f"settle_dac4_ns = {value}")
@@ -147,11 +159,12 @@ def test_settling_missing_fails():
         figures.line_parameters(without(line_log(), "settle_half_ns"))
 
 
-def test_settling_of_a_step_within_the_band_fails():
-    # DAC0 at 0.1 mV: a step the band already holds has no time constant
-    text = replaced(line_log(), "sl_3 = 0.409", "sl_3 = 0.4319")
-    with pytest.raises(FigureError, match="dac0_mv"):
-        figures.line_parameters(text)
+def test_line_step_within_the_band_has_no_time_constant():
+    # DAC0 at 0.1 mV: a step the band already holds is taken at once
+    parameters = figures.line_parameters(replaced(line_log(), "sl_3 = 0.409", "sl_3 = 0.4319"))
+    assert parameters["dac0_mv"] == pytest.approx(0.1, abs=1e-6)
+    assert parameters["dac0_tau_ns"] == 0.0
+    assert parameters["dac1_tau_ns"] > 0.1
 
 
 # ------------------------------------------------------------------------------

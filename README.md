@@ -113,18 +113,25 @@ decks under model/ at the same corner, never from the run it is compared
 with. The bench `model` (`python3 -m model.bench`) runs those decks, the MAC
 phase of the extracted column for sums 0 to 16 (V(SL) read just before CMPCLK
 would rise, with the 16-unit trial applied), and the model under the RTL of
-sar_ctrl in Icarus, and prints the largest difference in counts. The model's
-benches (model/model_tb.sv, model/workload_tb.sv and the logic bench) take
-sar_ctrl and the model wired together as in the IP from model/column_system.sv.
+sar_ctrl in Icarus, and prints the largest difference in counts. Each plate
+of the model settles with a time constant of its own from the line deck. The
+model's benches (model/model_tb.sv, model/workload_tb.sv and the logic bench)
+take sar_ctrl and the model wired together as in the IP from
+model/column_system.sv, the control's outputs arriving after the routed
+control's delays (benches/cosim/control_outputs.sv, the figures that the
+whole-column decks use). The bench `model_levels` runs the same MAC and line
+decks at 0 and 85 C at every corner (row model_temperature).
 
 The bench `logic` (benches/logic.sh) runs two Icarus benches. The
 self-checking bench tests/rtl/logic_bench.sv runs sar_ctrl around the model
 with a scoreboard that pairs every START with its VALID, back-to-back
 conversions, PD and START at every step of a conversion, weights written in
-power-down, a comparator whose decisions come too late, and a monitor of
-unknown outputs. The reset test tests/rtl/sar_ctrl_reset_tb.sv fails on any
+power-down, a comparator whose decisions come too late, a check that the
+plates and the DAC lie within 1/128 count of settled at every CMPCLK, and a
+monitor of unknown outputs. The reset test tests/rtl/sar_ctrl_reset_tb.sv fails on any
 unknown output after an asynchronous reset. The bench `flow` (flow/run.sh)
-runs the kit's stock OpenROAD flow on sar_ctrl with the slow and fast Liberty,
+runs the comparator's decision deck for CMPOUT's input delays (flow/decision.py),
+then the kit's stock OpenROAD flow on sar_ctrl with the slow and fast Liberty,
 a 5% derate, a 5 ns clock and a generated clock on the CMPCLK gate, and
 prints route violations and setup and hold slack at both corners.
 
