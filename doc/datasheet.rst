@@ -131,7 +131,7 @@ S+7     earliest next sample edge
 ======  ======================================================================
 
 Sample to valid code is six cycles plus the clock-to-output of the control,
-30.56 ns at the slow corner (row conversion_time), against eight cycles. Each
+31.30 ns at the slow corner (row conversion_time), against eight cycles. Each
 decision must fit the half cycle from CLK falling to the capturing edge. The
 routed control is timed with a generated clock on its CMPCLK gate and CMPOUT
 arriving after CMPCLK rises by the comparator's decision at 1 mV and its SR
@@ -146,7 +146,7 @@ DAC's NMOS plate drivers. The cells stay on VDDA and
 keep their weights, which can still be written, and ACTL stays low. PDA falls
 at the first rising edge that sees PD low, READY rises with it, and a START at
 the next edge samples. From the release of PD to the sample edge of the first
-correct conversion takes 6.95 to 7.04 ns over the corners (row wake_up),
+correct conversion takes 7.46 ns at every corner (row wake_up),
 against 20 ns and the stretch goal of 10 ns.
 
 5 Electrical characteristics
@@ -154,7 +154,7 @@ against 20 ns and the stretch goal of 10 ns.
 
 Every figure of this section comes from one CI run, the whole run of ``signoff
 run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone with an empty
-HOME on 25 December 2026, started 17:26 UTC (the run named in sections 6 to 10
+HOME on 26 December 2026, started 02:40 UTC (the run named in sections 6 to 10
 as well), and from the run of ``signoff run signoff/cim_column.toml`` made
 beside it. The tables give every row of the two sign-off configurations with
 its limit, the bench that made it and its figure at each corner; a row held at
@@ -232,7 +232,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - transfer
      - extracted column
      -
-     - 30.56
+     - 31.3
      -
      -
      -
@@ -240,20 +240,20 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 20 ns
      - wake
      - extracted column
-     - 6.999
-     - 6.951
-     - 7.04
-     - 6.982
-     - 6.981
+     - 7.463
+     - 7.463
+     - 7.463
+     - 7.463
+     - 7.463
    * - wake_up_stretch
      - <= 10 ns
      - wake
      - extracted column
-     - 6.999
-     - 6.951
-     - 7.04
-     - 6.982
-     - 6.981
+     - 7.463
+     - 7.463
+     - 7.463
+     - 7.463
+     - 7.463
    * - leakage
      - <= 100 nA
      - leakage
@@ -285,11 +285,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 0.25 counts
      - model
      - model against extracted column
-     - 0.008479
-     - 0.03357
-     - 0.01786
-     - 0.01936
-     - 0.04916
+     - 0.02686
+     - 0.0534
+     - 0.0391
+     - 0.03816
+     - 0.06042
    * - sizer_agreement
      - >= 95 %
      - sizer
@@ -330,7 +330,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - >= 0 ns
      - flow
      - routed control
-     - 0.2927
+     - 0.4355
      -
      -
      -
@@ -339,7 +339,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - >= 0 ns
      - flow
      - routed control
-     - 0.2342
+     - 0.2422
      -
      -
      -
@@ -348,7 +348,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - >= 0 ns
      - flow
      - routed control
-     - 0.6541
+     - 0.7332
      -
      -
      -
@@ -357,7 +357,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - >= 0 ns
      - flow
      - routed control
-     - 0.0737
+     - 0.0738
      -
      -
      -
@@ -413,16 +413,16 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      - -0.1802
      - -0.165
-     - -0.2004
+     - -0.2005
      - -0.1802
      - -0.1807
    * - plate_settle
      - <= 1.5 ns
      - settle
      - extracted column
-     - 0.8634
+     - 0.863
      - 1.179
-     - 0.8715
+     - 0.8714
      - 1.014
      - 1.099
    * - dac_settle
@@ -431,18 +431,18 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      - 1.223
      - 1.683
-     - 1.123
+     - 1.122
      - 1.569
-     - 1.522
+     - 1.521
    * - reset_residue
      - <= 0.0078 counts
      - settle
      - extracted column
-     - 2.437e-07
-     - 7.418e-05
-     - 4.859e-06
-     - 1.312e-05
-     - 2.569e-05
+     - 4.055e-06
+     - 8.966e-05
+     - 1.138e-05
+     - 1.912e-05
+     - 3.721e-05
    * - cells_leakage
      - <= 40 nA
      - block_leakage
@@ -582,11 +582,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 100 mV
      - wake
      - extracted column
-     - 0.6792
-     - 0.04109
-     - 40.34
-     - 0.418
-     - 5.408
+     - 0.6764
+     - 0.0409
+     - 40.19
+     - 0.4162
+     - 5.385
    * - comparator_history
      - -0.5 to 0.5 mV
      - comparator_history
@@ -602,7 +602,7 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - extracted column
      -
      -
-     - -0.2575 (worst of 20) unmet
+     - -0.2563 (worst of 20)
      -
      -
    * - column_threshold_latches
@@ -618,11 +618,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - -0.052 to 0.052 counts
      - column_threshold
      - extracted column
-     - -0.002184
-     - -0.00154
-     - -0.007489
-     - -0.01952
-     - -0.002235
+     - -0.002306
+     - -0.001615
+     - -0.007459
+     - -0.01895
+     - -0.00233
    * - comparator_decision
      - <= 1.1 ns
      - comparator_delay
@@ -654,11 +654,20 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - 0.4 to 0.6 counts
      - model
      - model against extracted column
-     - 0.538
+     - 0.5381
      - 0.5356
      - 0.5417
+     - 0.5382
      - 0.5381
-     - 0.5381
+   * - model_temperature
+     - <= 0.25 counts
+     - model_levels
+     - model against extracted column
+     - 0.03468 (worst of 2)
+     - 0.08471 (worst of 2)
+     - 0.0391 (worst of 2)
+     - 0.05267 (worst of 2)
+     - 0.06042 (worst of 2)
 
 5.2 cim_column, the drawn array
 -------------------------------
@@ -679,11 +688,11 @@ Each runs the same corner for MOS, MIM capacitors and standard cells.
      - <= 0.1 counts
      - column
      - extracted column
-     - 0.0405
+     - 0.0406
      - 0.0376
      - 0.0436
      - 0.0405
-     - 0.0405
+     - 0.0404
    * - tie_distance
      - <= 0 violations
      - rules
@@ -710,10 +719,10 @@ The comparator noise row is an estimate from ``.noise`` at the end of the
 integration phase, 3 sigma, with the reset kT/C of SL and REF added: ngspice
 has no periodic noise analysis and its devices are silent in a transient.
 
-Two rows are not met and stand in signoff/pending (section 13):
-comparator_offset at every corner, and column_threshold_mismatch at
-ff_1v32_85c, which carries that offset. The stretch goal on energy (2.5 pJ) is
-missed; the stretch goal on wake-up (10 ns) is met.
+One row is not met and stands in signoff/pending (section 13):
+comparator_offset at every corner. The in-column threshold, which carries that
+offset, is met at ff_1v32_85c with 0.0007 count to spare. The stretch goal on
+energy (2.5 pJ) is missed, and the stretch goal on wake-up (10 ns) is met.
 
 The count row (at least 19.3 mV) is the step of one cell with the
 comparator's input pair conducting, as at a decision, and is the count of
@@ -757,7 +766,7 @@ run named in section 5 and a unit capacitor sigma of 0.44%.
      - 0.002
      - 0.002
      - 0.007
-     - 0.020
+     - 0.019
      - 0.002
    * - capacitor mismatch, 3 sigma
      - 0.076
@@ -772,10 +781,10 @@ run named in section 5 and a unit capacitor sigma of 0.44%.
      - 0.023
      - 0.023
    * - total
-     - 0.393
+     - 0.394
      - 0.359
      - 0.511 over
-     - 0.411
+     - 0.410
      - 0.411
 
 Each line comes from a named run:
@@ -806,8 +815,8 @@ corner. As an estimate with the random lines (offset, noise and capacitor
 mismatch) added in quadrature and the systematic ones (injection and
 settling) added straight, the same figures give 0.395 count at ff_1v32_85c.
 The in-column threshold of the 20 mismatch samples of the extracted column at
-ff_1v32_85c, which carries offset, injection and kick together, spans -0.2575
-to +0.1745 count (row column_threshold_mismatch), inside half a count.
+ff_1v32_85c, which carries offset, injection and kick together, spans -0.2563
+to +0.1734 count (row column_threshold_mismatch), inside half a count.
 
 The code-error rate of a random MAC workload through the model (section 9)
 over 100 mismatch draws of comparator offset and unit capacitors, with the
@@ -898,7 +907,7 @@ Part                             Outline                      Area (um2)
 cim_column, drawn (KLayout)      41.31 x 92.53 um             3822
 sar_ctrl, routed die             129.07 x 129.07 um           16659
 sar_ctrl, routed core            93.60 x 90.72 um             8491
-sar_ctrl, standard cells         43% of the core, no fill     3680
+sar_ctrl, standard cells         43% of the core, no fill     3672
 ===============================  ===========================  ===========
 
 The column's outline is that of layout/cim_column.py's GDS. The control's
@@ -985,9 +994,11 @@ count from settled at any rising edge of CMPCLK.
 
 For sums 0 to 16 the model and the extracted column's MAC phase (V(SL) at the
 end of the settling window before CMPCLK) differed by at most the following
-amounts, in counts of the same corner (row model, limit 0.25 count): 0.0085
-at tt_1v20_27c, 0.0336 at ss_1v08_0c, 0.0179 at ff_1v32_85c, 0.0194 at
-sf_1v08_0c and 0.0492 at fs_1v08_85c. Run through the SAR control's RTL, the
+amounts, in counts of the same corner (row model, limit 0.25 count): 0.0269
+at tt_1v20_27c, 0.0534 at ss_1v08_0c, 0.0391 at ff_1v32_85c, 0.0382 at
+sf_1v08_0c and 0.0604 at fs_1v08_85c. VRST's decoupling capacitor leaves
+about 0.5 mV of each reset on both lines at the next sample edge, which the
+model, taking VRST as settled, does not hold (design notes, 1.33). Run through the SAR control's RTL, the
 model returned every sum as its own code at every corner. The half unit's
 step, 0.536 to 0.542 count over the corners, is a row of its own
 (model_half_unit, 0.4 to 0.6), which a slip in the half unit's reset phase
@@ -1001,19 +1012,17 @@ process and supply, through the bench ``model_levels``, which runs the same
 MAC and line decks without the comparator's decks and codes. Between the two
 rows the model is held at 0 and 85 C with every corner's process and supply,
 and at 27 C with the typical one, and at no other temperature or supply. The
-following table gives
-the largest error in counts from ``signoff sim signoff/abolut.toml
-model_levels`` at the five corners, the worst being 0.0641 count at ss,
-1.08 V and 85 C.
+following table gives the largest error in counts from the run named in
+section 5, the worst being 0.0847 count at ss, 1.08 V and 85 C.
 
 ===========  ======  ======
 Corner       0 C     85 C
 ===========  ======  ======
-tt_1v20_27c  0.0065  0.0187
-ss_1v08_0c   0.0333  0.0641
-ff_1v32_85c  0.0072  0.0178
-sf_1v08_0c   0.0192  0.0342
-fs_1v08_85c  0.0424  0.0491
+tt_1v20_27c  0.0246  0.0347
+ss_1v08_0c   0.0534  0.0847
+ff_1v32_85c  0.0183  0.0391
+sf_1v08_0c   0.0382  0.0527
+fs_1v08_85c  0.0548  0.0604
 ===========  ======  ======
 
 The model does not carry the comparator's history on SL: after decisions, SL
@@ -1067,17 +1076,17 @@ flow stops when the file is missing or holds anything else. The buffer on
 CMPOUT is the port's driving cell.
 
 The flow bench in the run of section 5 gave the following figures of the
-routed control, in 55 s.
+routed control, in 90 s with its decision deck.
 
 ==========================  ==========  ========
 Figure                      Value       Limit
 ==========================  ==========  ========
 route violations            0           0
-setup slack, slow Liberty   0.2927 ns   >= 0
-hold slack, slow Liberty    0.2342 ns   >= 0
-setup slack, fast Liberty   0.6541 ns   >= 0
-hold slack, fast Liberty    0.0737 ns   >= 0
-standard-cell area          3680 um2
+setup slack, slow Liberty   0.4355 ns   >= 0
+hold slack, slow Liberty    0.2422 ns   >= 0
+setup slack, fast Liberty   0.7332 ns   >= 0
+hold slack, fast Liberty    0.0738 ns   >= 0
+standard-cell area          3672 um2
 ==========================  ==========  ========
 
 The flow's own ``make lvs`` fails as installed and was not run; signoff's
@@ -1090,11 +1099,15 @@ model with a scoreboard that pairs every START with its VALID and checks the
 code against the sum, back-to-back conversions, PD and START at every step of
 a conversion, weights written in power-down, a comparator whose decisions
 come too late and leave its latch on the previous value, and a monitor of
-unknown outputs. In the run of section 5 it took 170 conversions, delivered
-159, aborted 11 by reset or power-down, saw 2 late decisions and reported 0 failures.
+unknown outputs. It also fails when the plates or the DAC lie more than
+1/128 count from settled at a rising edge of CMPCLK. In the run of section 5
+it took 170 conversions, delivered 160, aborted 10 by reset or power-down, saw
+2 late decisions, found the plates at most 0.00004 count and the DAC 0.0008
+count from settled, and reported 0 failures.
 The reset test (tests/rtl/sar_ctrl_reset_tb.sv) reported 0 unknown outputs
 after an asynchronous reset. The planted fault sar_ctrl_lsb_trial_missing,
-which leaves bit 0 untried, makes the logic bench report failures.
+which leaves bit 0 untried, and the planted fault logic_model_dac_slow, which
+doubles the DAC's time constants, make the logic bench report failures.
 
 In the whole-column benches the control's outputs reach the column after the
 routed control's delays at the slow Liberty, each rounded towards less
@@ -1186,30 +1199,25 @@ the run of section 5, and are committed beside this datasheet.
 13 Open items
 =============
 
-The items below are not met. The two rows stand in signoff/pending with their
-best figures, and the configuration's run prints them as open; the stretch
-goal on energy is printed as missed and gates nothing.
+The items below are not met. The row stands in signoff/pending with its
+best figures, and the configuration's run prints it as open. The stretch goal
+on energy is printed as missed and gates nothing.
 
 ==========================  ===============================================  ==========
 Row                         Best figure                                      Limit
 ==========================  ===============================================  ==========
 comparator_offset           1.33 mV (ss_1v08_0c) to 2.72 mV (ff_1v32_85c)    1.32 mV
                             sigma of 100 samples
-column_threshold_mismatch   -0.2575 count at ff_1v32_85c, 1 of 20 samples    0.257
-                            outside
 energy_stretch (goal)       2.775 pJ at tt_1v20_27c                          2.5 pJ
 ==========================  ===============================================  ==========
 
 The comparator's offset comes from the current factor of its input pair,
 which grows with the overdrive that the tail switch sets from the supply
-(design notes, 1.8); a larger pair would put the count below its floor, and
+(design notes, 1.8). A larger pair would put the count below its floor, and
 cancelling the offset in the reset phase has not been tried. The in-column
-threshold carries that offset: its 20 samples at ff_1v32_85c spread with
-about the comparator's sigma, so whether one of them falls outside 0.257
-count depends on the draws. With the footer's three devices added ahead of
-the comparator in the netlist, single samples moved by up to 0.40 count while
-the nominal kickback residue at ff_1v32_85c moved by 0.008 count, so the
-fixed seed now draws different devices; the worst sample went from +0.285 (3
-of 20 outside) to -0.2575 count (1 of 20 outside). The wordline drivers, DAC drivers, reset switches and
+threshold carries that offset, and its 20 samples at ff_1v32_85c spread with
+about the comparator's sigma. At the 10 ps step that converges it
+(design notes, 1.34) the worst sample reads -0.2563 count, 0.0007 count inside
+its line, so the row is met with little margin. The wordline drivers, DAC drivers, reset switches and
 comparator are not drawn, so their figures come from schematics with
 estimated wire loads.

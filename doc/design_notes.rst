@@ -732,120 +732,145 @@ latch, and at ss_1v08_0c and 85 C no reading of SL or REF moved by more than
 0.019 mV (0.001 count) when the step was halved to 25 ps. A run took 47 s of
 CPU against 78 s at 20 ps on the same loaded machine.
 
+1.35 Planted fault of the half unit no longer caught
+----------------------------------------------------
+
+The first clean-clone run with the settling model failed its planted fault
+sum_line_half_midpoint_phase. With the half unit's midpoint held at VSS its
+step fell to 0.15 mV, inside the 1/128-count band of 0.178 mV, and the model
+bench stopped, because a step inside the band has no settling time constant.
+A bench that stops gives the row no value, so the row could not fail and the
+fault counted as missed. A step no larger than the band now lies within it
+from its edge and the model takes it at once (time constant 0). The bench
+then prints the half unit's 0.0066 count, which the row model_half_unit
+fails, and the second run caught every fault (4 of 4).
+
 2 Run times
 ===========
 
 The table below gives the time of every bench run by corner in the whole run
 of ``signoff run signoff/abolut.toml`` that ``.ci/run`` made on a fresh clone
-with an empty HOME, on 8 cores, on 25 December 2026 from 17:26 UTC, whose
+with an empty HOME, on 8 cores, on 26 December 2026 from 02:40 UTC, whose
 circuits, layout and benches are those here, with the mismatch samples of a
 corner counted together. It was written by doc/cpu_table.py from that run's
-folders. Each run is one ngspice thread, except the model bench, which runs
-two (below), and signoff kept about eight runs going, so the times are close
-to CPU times but carry the slowing of a full machine: a transfer run that
-takes 220 s alone took up to 298 s here. Every deck that holds the column simulates
-its extracted netlist. The transfer row at tt_1v20_27c holds the nominal run
-and the 20 samples of the mismatch row, the column_threshold row at
-ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and the
-comparator_offset rows the 100 samples of the offset row. The planted faults'
-runs are not in the table.
+folders. Each run is one ngspice thread, except the model benches, which run
+two, and signoff kept about eight runs going, so the times are close to CPU
+times but carry the slowing of a full machine. Every deck that holds the
+column simulates its extracted netlist. The transfer row at tt_1v20_27c holds
+the nominal run and the 20 samples of the mismatch row, the column_threshold
+row at ff_1v32_85c the nominal run and the 20 samples of its mismatch row, and
+the comparator_offset rows the 100 samples of the offset row. The planted
+faults' runs are not in the table.
 
 ==================  ==========================  ====  ===============  ============
 Bench               Corner                      Runs  Longest run (s)  All runs (s)
 ==================  ==========================  ====  ===============  ============
-block_leakage       ff_1v32_85c                 1     2.5              2.5
-cell                ff_1v32_85c                 1     2.2              2.2
-cell                fs_1v08_85c                 1     3.5              3.5
-cell                sf_1v08_0c                  1     2.1              2.1
-cell                ss_1v08_0c                  1     2.7              2.7
-cell                tt_1v20_27c                 1     2.0              2.0
-column_threshold    ff_1v32_85c                 21    72.9             1359.3
-column_threshold    fs_1v08_85c                 1     61.6             61.6
-column_threshold    sf_1v08_0c                  1     59.3             59.3
-column_threshold    ss_1v08_0c                  1     62.0             62.0
-column_threshold    tt_1v20_27c                 1     59.6             59.6
-comparator_delay    ff_1v32_85c                 1     4.2              4.2
-comparator_delay    fs_1v08_85c                 1     4.2              4.2
-comparator_delay    sf_1v08_0c                  1     4.2              4.2
-comparator_delay    ss_1v08_0c                  1     4.2              4.2
-comparator_delay    tt_1v20_27c                 1     4.2              4.2
-comparator_history  ff_1v32_85c                 1     12.9             12.9
-comparator_history  fs_1v08_85c                 1     14.7             14.7
-comparator_history  sf_1v08_0c                  1     19.3             19.3
-comparator_history  ss_1v08_0c                  1     13.6             13.6
-comparator_history  tt_1v20_27c                 1     15.3             15.3
-comparator_noise    ff_1v32_85c                 1     0.3              0.3
-comparator_noise    fs_1v08_85c                 1     0.2              0.2
-comparator_noise    sf_1v08_0c                  1     0.2              0.2
-comparator_noise    ss_1v08_0c                  1     0.3              0.3
-comparator_noise    tt_1v20_27c                 1     0.3              0.3
-comparator_offset   ff_1v32_85c                 100   3.2              236.8
-comparator_offset   fs_1v08_85c                 100   2.9              237.6
-comparator_offset   sf_1v08_0c                  100   3.2              234.8
-comparator_offset   ss_1v08_0c                  100   4.6              259.4
-comparator_offset   tt_1v20_27c                 100   2.9              228.6
-count               ff_1v32_85c                 1     5.9              5.9
-count               fs_1v08_85c                 1     7.1              7.1
-count               sf_1v08_0c                  1     6.6              6.6
-count               ss_1v08_0c                  1     6.7              6.7
-count               tt_1v20_27c                 1     7.4              7.4
-flow                tt_1v20_27c                 1     55.1             55.1
-function            ff_1v32_85c                 1     247.9            247.9
-function            fs_1v08_85c                 1     243.9            243.9
-function            sf_1v08_0c                  1     256.7            256.7
-function            ss_1v08_0c                  1     266.0            266.0
-function            tt_1v20_27c                 1     257.2            257.2
-leakage             ff_1v32_85c                 1     67.0             67.0
-leakage             ff_1v32_85c_vdd_logic_1.27  1     81.2             81.2
-logic               tt_1v20_27c                 1     0.4              0.4
-model               ff_1v32_85c                 1     66.0             66.0
-model               fs_1v08_85c                 1     59.8             59.8
-model               sf_1v08_0c                  1     64.7             64.7
-model               ss_1v08_0c                  1     69.1             69.1
-model               tt_1v20_27c                 1     71.2             71.2
-settle              ff_1v32_85c                 1     14.1             14.1
-settle              fs_1v08_85c                 1     10.7             10.7
-settle              sf_1v08_0c                  1     11.7             11.7
-settle              ss_1v08_0c                  1     12.8             12.8
-settle              tt_1v20_27c                 1     13.3             13.3
-sizer               ff_1v32_85c                 1     27.6             27.6
-sizer               ss_1v08_0c                  1     32.1             32.1
-sizer               tt_1v20_27c                 1     33.1             33.1
-transfer            ff_1v32_85c                 1     283.6            283.6
-transfer            fs_1v08_85c                 1     215.1            215.1
-transfer            sf_1v08_0c                  1     226.8            226.8
-transfer            ss_1v08_0c                  1     285.2            285.2
-transfer            tt_1v20_27c                 21    297.8            4890.5
-wake                ff_1v32_85c                 1     64.2             64.2
-wake                fs_1v08_85c                 1     82.0             82.0
-wake                sf_1v08_0c                  1     65.5             65.5
-wake                ss_1v08_0c                  1     70.6             70.6
-wake                tt_1v20_27c                 1     70.1             70.1
-all                                             603                    11161.0
+block_leakage       ff_1v32_85c                 1     4.2              4.2
+cell                ff_1v32_85c                 1     3.3              3.3
+cell                fs_1v08_85c                 1     2.9              2.9
+cell                sf_1v08_0c                  1     2.8              2.8
+cell                ss_1v08_0c                  1     3.5              3.5
+cell                tt_1v20_27c                 1     2.7              2.7
+column_threshold    ff_1v32_85c                 21    141.3            2435.1
+column_threshold    fs_1v08_85c                 1     102.9            102.9
+column_threshold    sf_1v08_0c                  1     111.0            111.0
+column_threshold    ss_1v08_0c                  1     116.8            116.8
+column_threshold    tt_1v20_27c                 1     129.1            129.1
+comparator_delay    ff_1v32_85c                 1     7.1              7.1
+comparator_delay    fs_1v08_85c                 1     8.0              8.0
+comparator_delay    sf_1v08_0c                  1     6.4              6.4
+comparator_delay    ss_1v08_0c                  1     6.4              6.4
+comparator_delay    tt_1v20_27c                 1     6.7              6.7
+comparator_history  ff_1v32_85c                 1     18.9             18.9
+comparator_history  fs_1v08_85c                 1     20.0             20.0
+comparator_history  sf_1v08_0c                  1     18.9             18.9
+comparator_history  ss_1v08_0c                  1     21.3             21.3
+comparator_history  tt_1v20_27c                 1     20.5             20.5
+comparator_noise    ff_1v32_85c                 1     0.5              0.5
+comparator_noise    fs_1v08_85c                 1     0.6              0.6
+comparator_noise    sf_1v08_0c                  1     0.3              0.3
+comparator_noise    ss_1v08_0c                  1     0.4              0.4
+comparator_noise    tt_1v20_27c                 1     0.5              0.5
+comparator_offset   ff_1v32_85c                 100   4.4              332.3
+comparator_offset   fs_1v08_85c                 100   5.2              374.8
+comparator_offset   sf_1v08_0c                  100   4.5              331.3
+comparator_offset   ss_1v08_0c                  100   3.8              303.6
+comparator_offset   tt_1v20_27c                 100   4.0              303.1
+count               ff_1v32_85c                 1     10.7             10.7
+count               fs_1v08_85c                 1     10.0             10.0
+count               sf_1v08_0c                  1     9.5              9.5
+count               ss_1v08_0c                  1     11.1             11.1
+count               tt_1v20_27c                 1     9.7              9.7
+flow                tt_1v20_27c                 1     91.4             91.4
+function            ff_1v32_85c                 1     279.8            279.8
+function            fs_1v08_85c                 1     269.6            269.6
+function            sf_1v08_0c                  1     303.8            303.8
+function            ss_1v08_0c                  1     266.1            266.1
+function            tt_1v20_27c                 1     271.8            271.8
+leakage             ff_1v32_85c                 1     39.9             39.9
+leakage             ff_1v32_85c_vdd_logic_1.27  1     38.6             38.6
+logic               tt_1v20_27c                 1     1.8              1.8
+model               ff_1v32_85c                 1     78.0             78.0
+model               fs_1v08_85c                 1     69.4             69.4
+model               sf_1v08_0c                  1     71.6             71.6
+model               ss_1v08_0c                  1     82.6             82.6
+model               tt_1v20_27c                 1     78.6             78.6
+model_levels        ff_1v32_85c_temp_0          1     113.4            113.4
+model_levels        ff_1v32_85c_temp_85         1     106.2            106.2
+model_levels        fs_1v08_85c_temp_0          1     55.7             55.7
+model_levels        fs_1v08_85c_temp_85         1     54.7             54.7
+model_levels        sf_1v08_0c_temp_0           1     105.5            105.5
+model_levels        sf_1v08_0c_temp_85          1     111.2            111.2
+model_levels        ss_1v08_0c_temp_0           1     98.0             98.0
+model_levels        ss_1v08_0c_temp_85          1     92.1             92.1
+model_levels        tt_1v20_27c_temp_0          1     100.8            100.8
+model_levels        tt_1v20_27c_temp_85         1     98.2             98.2
+settle              ff_1v32_85c                 1     18.1             18.1
+settle              fs_1v08_85c                 1     16.8             16.8
+settle              sf_1v08_0c                  1     18.1             18.1
+settle              ss_1v08_0c                  1     17.7             17.7
+settle              tt_1v20_27c                 1     17.9             17.9
+sizer               ff_1v32_85c                 1     47.0             47.0
+sizer               ss_1v08_0c                  1     51.6             51.6
+sizer               tt_1v20_27c                 1     57.5             57.5
+transfer            ff_1v32_85c                 1     332.8            332.8
+transfer            fs_1v08_85c                 1     231.8            231.8
+transfer            sf_1v08_0c                  1     279.5            279.5
+transfer            ss_1v08_0c                  1     345.1            345.1
+transfer            tt_1v20_27c                 21    340.0            5473.3
+wake                ff_1v32_85c                 1     59.4             59.4
+wake                fs_1v08_85c                 1     63.9             63.9
+wake                sf_1v08_0c                  1     56.0             56.0
+wake                ss_1v08_0c                  1     57.9             57.9
+wake                tt_1v20_27c                 1     60.9             60.9
+all                                             613                    14831.0
 ==================  ==========================  ====  ===============  ============
 
-The runs add up to 186 CPU minutes (11,161 s). ``signoff run
-signoff/cim_column.toml`` ran beside it, its five column runs taking 162 to
-179 s each, and ``make test`` ran beside both. The spec phase of abolut took
-1,400 s and its planted faults 150 s (the fault in the reset switches, which
-reruns the model bench at five corners; the DAC and logic faults took 27 s and
-1 s), and the whole of ``.ci/run`` took 1,554 s (25.9 minutes).
+The runs add up to 247 CPU minutes (14,831 s). ``signoff run
+signoff/cim_column.toml`` ran beside it, its five column runs and its rule
+script taking 810 s, and ``make test`` ran beside both. The spec phase of
+abolut took 1,894 s and its planted faults 157 s, and the whole of
+``.ci/run`` took 2,057 s (34.3 minutes) and 15,409 s of CPU (257 minutes,
+``/usr/bin/time``, user and system). A run of the same commit but one, 37
+minutes earlier, took 2,001 s and 14,947 s of CPU and failed on the planted
+fault of the half unit (note 1.35).
 
-The run before it (16:25 UTC, on the circuits before the DAC's footer of note
-1.29) took 1,849 s (30.8 minutes), over the aim of 30 minutes, with 200 CPU
-minutes of bench runs. Two things in that time were idle cores rather than
-work. The tests (``make test``, 82 s, most of it the sizer's tables) ran
-before the sign-off on one core. And signoff reruns a fault's row at every
-corner two at a time, while the other two faults, done in 1 and 31 s, leave
-the rest idle, so that fault took three rounds of one model bench each (76,
-79 and 87 s) with the bench's MAC deck (52 s) and its three block decks (22 s)
-run one after another. The model bench now runs them as two chains side by
-side, each one ngspice thread, which takes one bench from about 67 s (its CPU
-time, the time of the chains run one after another) to 50 s on an otherwise
-idle machine, with the same figures (tt_1v20_27c, ``signoff sim``), and
-``.ci/run`` builds what signoff reads, starts both configurations and runs
-``make test`` beside them. The margin to 30 minutes is about four minutes;
-the run time varied by about 10% between whole runs of the same benches.
+Both aims, 150 CPU minutes and 30 minutes on 8 cores, are missed, and so is
+the plan's 180 CPU minutes. The work of this round cut what each run
+computes: side by side on the same machine the transfer deck took 288 s
+against 423 s, column_threshold 89 s against 98.7 s (at the 10 ps step its
+row needs, against 20 ps before), the column bench 52.5 s against 129 s,
+comparator_offset 2.63 s against 3.07 s a sample and the model's MAC deck
+47 s against 78 s. This machine, however, ran every bench slower than the
+machine of the last record (25 December, 215 CPU minutes): per run, the new
+decks took 1.1 to 1.8 times the old decks' times of that record, where the
+side-by-side ratios predict 0.4 to 0.9, so the same work ran about 1.2 to 2.3
+times slower here under CI's load (transfer 266 s a run, 1.66 times the
+predicted 160 s). The new transfer deck took 196 s run alone on this machine
+and 266 s a run in CI. The row model_temperature added 936 s of CPU in ten
+runs. On the last record's machine the same benches would come to roughly
+155 to 165 CPU minutes, so the aim is not reached by the cuts of this round
+alone. The cost stays open in signoff/pending.
 
 3 Records made outside CI
 =========================

@@ -61,7 +61,7 @@ names that part, and the part stands in signoff/pending.
        comparator_offset, still open); ``transfer`` with 20
        mismatch samples at tt_1v20_27c on the extracted column (row mismatch,
        every code right); ``column_threshold`` with 20 samples at ff_1v32_85c
-       (row column_threshold_mismatch, still open)
+       (row column_threshold_mismatch, met at the 10 ps step)
    * - DR3
      - XSPICE defaults (1 ns delays, a 0/X/1 threshold band) make the
        comparator round trip 2.7 to 3.7 ns against a 2.5 ns half cycle, so

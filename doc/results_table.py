@@ -127,6 +127,7 @@ def extracted_benches(runs):
 # Command benches that make their figures from something other than a deck
 COMMAND_SOURCES = {
     "model": "model against extracted column",
+    "model_levels": "model against extracted column",
     "logic": "RTL in Icarus",
     "flow": "routed control",
 }

@@ -164,6 +164,7 @@ def test_rst_table_holds_the_same_cells(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("bench, label", [("model", "model against extracted column"),
+                                          ("model_levels", "model against extracted column"),
                                           ("logic", "RTL in Icarus"),
                                           ("flow", "routed control")])
 def test_command_benches_name_their_source(tmp_path, capsys, bench, label):

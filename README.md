@@ -140,8 +140,9 @@ prints route violations and setup and hold slack at both corners.
 The tables below give every row of the two sign-off configurations with its
 figure at each corner, from the whole runs of `signoff run
 signoff/abolut.toml` and `signoff run signoff/cim_column.toml` that `.ci/run`
-made side by side on a fresh clone with an empty HOME (25 December 2026,
-started 17:26 UTC, on the commit that added the DAC's power-down footer),
+made side by side on a fresh clone with an empty HOME (26 December 2026,
+started 02:40 UTC, on the commit that lets the model take a plate step within
+its settling band at once),
 with the limits beside them. The circuits, layout, decks and configurations
 of that clone are those here. In the Source column, "extracted column" marks
 a bench that simulated cim_column from its extracted layout with the other
@@ -163,30 +164,30 @@ doc/results_table.py from those runs' spec/values.csv and run folders.
 | function | <= 0 codes | function | extracted column | 0 | 0 | 0 | 0 | 0 |
 | mac_transfer | <= 0 codes | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
 | mismatch | <= 0 codes | transfer | extracted column | 0 (worst of 20) |  |  |  |  |
-| conversion_time | <= 40 ns | transfer | extracted column |  | 30.56 |  |  |  |
-| wake_up | <= 20 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
-| wake_up_stretch | <= 10 ns | wake | extracted column | 6.999 | 6.951 | 7.04 | 6.982 | 6.981 |
+| conversion_time | <= 40 ns | transfer | extracted column |  | 31.3 |  |  |  |
+| wake_up | <= 20 ns | wake | extracted column | 7.463 | 7.463 | 7.463 | 7.463 | 7.463 |
+| wake_up_stretch | <= 10 ns | wake | extracted column | 7.463 | 7.463 | 7.463 | 7.463 | 7.463 |
 | leakage | <= 100 nA | leakage | extracted column |  |  | 55.2 |  |  |
 | energy | <= 4 pJ | transfer | extracted column | 2.775 |  |  |  |  |
 | energy_stretch | <= 2.5 pJ | transfer | extracted column | 2.775 unmet |  |  |  |  |
-| model | <= 0.25 counts | model | model against extracted column | 0.008479 | 0.03357 | 0.01786 | 0.01936 | 0.04916 |
+| model | <= 0.25 counts | model | model against extracted column | 0.02686 | 0.0534 | 0.0391 | 0.03816 | 0.06042 |
 | sizer_agreement | >= 95 % | sizer | command | 100 | 100 | 100 |  |  |
 | logic_bench | <= 0 checks | logic | RTL in Icarus | 0 |  |  |  |  |
 | logic_reset | <= 0 outputs | logic | RTL in Icarus | 0 |  |  |  |  |
 | flow_routed | <= 0 violations | flow | routed control | 0 |  |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | routed control | 0.2927 |  |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | routed control | 0.2342 |  |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | routed control | 0.6541 |  |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | routed control | 0.0737 |  |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | routed control | 0.4355 |  |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | routed control | 0.2422 |  |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | routed control | 0.7332 |  |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | routed control | 0.0738 |  |  |  |  |
 | leakage_drift | <= 2 % | leakage | extracted column |  |  | 0.06661 |  |  |
 | leakage_supply_split | <= 100 nA | leakage | extracted column |  |  | 70.82 (vdd_logic=1.27) |  |  |
 | cell_write | <= 0 errors | cell | schematic | 0 | 0 | 0 | 0 | 0 |
 | cell_leakage | <= 2 nA | cell | schematic |  |  | 0.8694 |  |  |
 | count | >= 19.3 mV | count | extracted column | 21.47 | 19.74 | 23.11 | 19.34 | 19.51 |
-| unit_match | -1 to 1 % | count | extracted column | -0.1802 | -0.165 | -0.2004 | -0.1802 | -0.1807 |
-| plate_settle | <= 1.5 ns | settle | extracted column | 0.8634 | 1.179 | 0.8715 | 1.014 | 1.099 |
-| dac_settle | <= 2 ns | settle | extracted column | 1.223 | 1.683 | 1.123 | 1.569 | 1.522 |
-| reset_residue | <= 0.0078 counts | settle | extracted column | 2.437e-07 | 7.418e-05 | 4.859e-06 | 1.312e-05 | 2.569e-05 |
+| unit_match | -1 to 1 % | count | extracted column | -0.1802 | -0.165 | -0.2005 | -0.1802 | -0.1807 |
+| plate_settle | <= 1.5 ns | settle | extracted column | 0.863 | 1.179 | 0.8714 | 1.014 | 1.099 |
+| dac_settle | <= 2 ns | settle | extracted column | 1.223 | 1.683 | 1.122 | 1.569 | 1.521 |
+| reset_residue | <= 0.0078 counts | settle | extracted column | 4.055e-06 | 8.966e-05 | 1.138e-05 | 1.912e-05 | 3.721e-05 |
 | cells_leakage | <= 40 nA | block_leakage | extracted column |  |  | 13.98 |  |  |
 | driver_leakage | <= 20 nA | block_leakage | extracted column |  |  | 19.28 |  |  |
 | converter_leakage | <= 20 nA | block_leakage | extracted column |  |  | 19.56 |  |  |
@@ -202,19 +203,20 @@ doc/results_table.py from those runs' spec/values.csv and run folders.
 | transfer_controller | <= 0 outputs | transfer | extracted column | 0 | 0 | 0 | 0 | 0 |
 | wake_controller | <= 0 outputs | wake | extracted column | 0 | 0 | 0 | 0 | 0 |
 | leakage_controller | <= 0 outputs | leakage | extracted column |  |  | 0 |  |  |
-| wake_rails_discharged | <= 100 mV | wake | extracted column | 0.6792 | 0.04109 | 40.34 | 0.418 | 5.408 |
+| wake_rails_discharged | <= 100 mV | wake | extracted column | 0.6764 | 0.0409 | 40.19 | 0.4162 | 5.385 |
 | comparator_history | -0.5 to 0.5 mV | comparator_history | schematic | 0.2234 | 0.1257 | 0.2966 | 0.1672 | 0.1501 |
-| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | -0.2575 (worst of 20) unmet |  |  |
+| column_threshold_mismatch | -0.257 to 0.257 counts | column_threshold | extracted column |  |  | -0.2563 (worst of 20) |  |  |
 | column_threshold_latches | <= 0 nodes | column_threshold | extracted column | 0 | 0 | 0 | 0 | 0 |
-| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | -0.002184 | -0.00154 | -0.007489 | -0.01952 | -0.002235 |
+| kickback_residue | -0.052 to 0.052 counts | column_threshold | extracted column | -0.002306 | -0.001615 | -0.007459 | -0.01895 | -0.00233 |
 | comparator_decision | <= 1.1 ns | comparator_delay | schematic | 0.564 | 0.9558 | 0.4095 | 0.6602 | 0.791 |
 | comparator_offset | <= 1.32 mV | comparator_offset | schematic | 1.725 (sigma of 100 samples) unmet | 1.333 (sigma of 100 samples) unmet | 2.717 (sigma of 100 samples) unmet | 1.552 (sigma of 100 samples) unmet | 1.583 (sigma of 100 samples) unmet |
 | comparator_noise | <= 0.083 counts | comparator_noise | schematic | 0.05038 | 0.05513 | 0.05143 | 0.05064 | 0.06498 |
-| model_half_unit | 0.4 to 0.6 counts | model | model against extracted column | 0.538 | 0.5356 | 0.5417 | 0.5381 | 0.5381 |
+| model_half_unit | 0.4 to 0.6 counts | model | model against extracted column | 0.5381 | 0.5356 | 0.5417 | 0.5382 | 0.5381 |
+| model_temperature | <= 0.25 counts | model_levels | model against extracted column | 0.03468 (worst of 2) | 0.08471 (worst of 2) | 0.0391 (worst of 2) | 0.05267 (worst of 2) | 0.06042 (worst of 2) |
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
-| centring | <= 0.1 counts | column | extracted column | 0.0405 | 0.0376 | 0.0436 | 0.0405 | 0.0405 |
+| centring | <= 0.1 counts | column | extracted column | 0.0406 | 0.0376 | 0.0436 | 0.0405 | 0.0404 |
 | tie_distance | <= 0 violations | rules | command on the drawn layout | 0 |  |  |  |  |
 | wide_metal_spacing | <= 0 violations | rules | command on the drawn layout | 0 |  |  |  |  |
 
@@ -224,23 +226,23 @@ has no periodic noise analysis and its devices are silent in a transient.
 abolut ends SIGNOFF OPEN: every row that fails stands in signoff/pending with
 its reason, and cim_column ends SIGNOFF PASS. In short, the comparator's
 offset is over its 1.32 mV budget at every corner (from 1.33 mV at ss to
-2.72 mV at ff, 100 samples each), so the in-column threshold of 1 of the 20
-samples at ff_1v32_85c lies just outside its share of the error budget
-(-0.2575 count against 0.257), while every code of the 20 mismatch samples at
-tt_1v20_27c is right; and the energy of 2.78 pJ misses its 2.5 pJ stretch
-goal. The converter's leakage line is met since a footer that PDA turns off
+2.72 mV at ff, 100 samples each), while the in-column threshold that carries
+it stays inside its share of the error budget at ff_1v32_85c (-0.2563 count
+against 0.257) and every code of the 20 mismatch samples at tt_1v20_27c is
+right; and the energy of 2.77 pJ misses its 2.5 pJ stretch goal. The converter's leakage line is met since a footer that PDA turns off
 sits under the DAC's NMOS plate drivers (19.56 nA against 20 nA), and the
 column draws 55.2 nA in power-down. The model follows the extracted column's
-sum line within 0.050 count at every corner, the logic bench and the reset
+sum line within 0.061 count at every corner, and within 0.085 count at 0 and
+85 C at every corner's process and supply, the logic bench and the reset
 test find no failure and no unknown output, and the routed control has no
 violation and positive setup and hold slack at the slow and fast Liberty. The
 datasheet (doc/datasheet.rst) gives the error budget, energy, leakage and
 area.
 
-The four planted faults of the specification are [[fault]] entries of the
-two configurations, each a patch under tests/faults/ that signoff applies to a
+The four planted faults of the specification and the project's own late DAC
+are [[fault]] entries of the two configurations, each a patch under tests/faults/ that signoff applies to a
 copy of the project and that must turn a passing row into a failing one. In
-the runs above every one was caught (faults: 3 of 3 in abolut, 1 of 1 in
+the runs above every one was caught (faults: 4 of 4 in abolut, 1 of 1 in
 cim_column).
 
 | Fault | Slip | Caught by |
@@ -249,13 +251,15 @@ cim_column).
 | sum_line_half_midpoint_phase | the half unit's midpoint reset is gated by the inverted phase, so the half unit adds nothing | model_half_unit (model bench's block run) |
 | layout_tie_row_offset | every cell row's substrate tie is drawn at the column's origin | tie_distance (project's rule script on the drawn layout) |
 | sar_ctrl_lsb_trial_missing | the bit-0 trial leaves the 1-unit plate at VDDA | logic_bench (logic bench around the model) |
+| logic_model_dac_slow | the DAC's drivers at half strength, its time constants in the model doubled | logic_bench (DAC not settled at CMPCLK after the routed delays) |
 
-The whole of `.ci/run` above took 25.9 minutes (1,554 s), within the 30
-that CI aims at. The run before it, on the circuits before the footer, took
-30.8 minutes, because the tests ran ahead of the sign-off and the planted
-fault in the reset switches reran the model bench with its decks one after
-another; the model bench's MAC deck now runs beside its block decks, and the
-tests beside the sign-off (design notes, section 2).
+The whole of `.ci/run` above took 34.3 minutes (2,057 s) and 257 CPU
+minutes, over the 30 minutes and 150 CPU minutes that CI aims at and over the
+plan's 180 CPU minutes, which stands in signoff/pending. Each bench computes
+less than before (the whole-column decks drive their own pins from bridges,
+and the block benches load their decks once and start later), but the machine
+of this run ran the same work 1.2 to 2.3 times slower than that of the last
+record, which took 215 CPU minutes (design notes, section 2).
 
 ## 6 Getting started
 
