@@ -88,7 +88,8 @@ VDDD         supply        SAR control, from the same source as VDDA and never
 VSS          ground        shared
 VRST         analog input  reset level of SL and REF, 0.40 V, from a source of
                            1 kOhm or less, decoupled inside by 1.02 pF
-CLK          input         200 MHz
+CLK          input         200 MHz, 50% duty cycle (the comparator decides
+                           while CLK is low)
 RST_N        input         reset of the SAR control, active low, asserted at
                            once and released through a two-flop synchroniser;
                            the reset state is the power-down state
@@ -145,9 +146,12 @@ at VDDA, and PDA cuts the wordline drivers' rails and the footer under the
 DAC's NMOS plate drivers. The cells stay on VDDA and
 keep their weights, which can still be written, and ACTL stays low. PDA falls
 at the first rising edge that sees PD low, READY rises with it, and a START at
-the next edge samples. From the release of PD to the sample edge of the first
-correct conversion takes 7.46 ns at every corner (row wake_up),
-against 20 ns and the stretch goal of 10 ns.
+the next edge samples. With PD falling half a cycle before a rising edge of
+CLK, as in the bench wake, the release of PD to the sample edge of the first
+correct conversion takes 7.46 ns at every corner (row wake_up), against 20 ns
+and the stretch goal of 10 ns. PD is seen at the first rising edge after it
+falls, so the release takes one to two cycles, depending on where in the cycle
+it falls.
 
 5 Electrical characteristics
 ============================
@@ -722,7 +726,8 @@ has no periodic noise analysis and its devices are silent in a transient.
 One row is not met and stands in signoff/pending (section 13):
 comparator_offset at every corner. The in-column threshold, which carries that
 offset, is met at ff_1v32_85c with 0.0007 count to spare. The stretch goal on
-energy (2.5 pJ) is missed, and the stretch goal on wake-up (10 ns) is met.
+energy (2.5 pJ) is missed, and the stretch goal on wake-up (10 ns) is met
+with PD falling half a cycle before a rising edge of CLK (section 4.2).
 
 The count row (at least 19.3 mV) is the step of one cell with the
 comparator's input pair conducting, as at a decision, and is the count of

@@ -56,7 +56,7 @@ The IP's ports are listed below. Digital inputs are synchronous to CLK.
 | VDDD | supply | SAR control; from the same source as VDDA and within 50 mV of it |
 | VSS | ground | shared |
 | VRST | analog input | reset level of SL and REF, 0.40 V, from a source of 1 kOhm or less, decoupled inside by 1.02 pF |
-| CLK | input | 200 MHz |
+| CLK | input | 200 MHz, 50% duty cycle (the comparator decides while CLK is low) |
 | RST_N | input | reset of the SAR control, active low; asserted at once, released through a two-flop synchroniser on CLK, and the reset state is the power-down state |
 | PD | input | power-down, active high; the weights are held and can be rewritten |
 | START | input | requests a conversion; taken at a rising edge while READY is high |
