@@ -149,9 +149,9 @@ at the first rising edge that sees PD low, READY rises with it, and a START at
 the next edge samples. With PD falling half a cycle before a rising edge of
 CLK, as in the bench wake, the release of PD to the sample edge of the first
 correct conversion takes 7.46 ns at every corner (row wake_up), against 20 ns
-and the stretch goal of 10 ns. PD is seen at the first rising edge after it
-falls, so the release takes one to two cycles, depending on where in the cycle
-it falls.
+and the stretch goal of 10 ns. Since PDA falls at the first rising edge after
+PD does, the release takes one to two cycles, depending on where in the cycle
+PD falls.
 
 5 Electrical characteristics
 ============================
