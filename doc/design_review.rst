@@ -418,8 +418,9 @@ names that part, and the part stands in signoff/pending.
        steps were cut with their figures shown unmoved (design notes,
        sections 1.34 and 3.9).
      - The CPU table of the whole ``.ci/run`` on a clean clone (design
-       notes, section 2), which still misses the aim: 257 CPU minutes and
-       34.3 minutes on this machine, open in signoff/pending
+       notes, section 2), which still misses the aim: 219 CPU minutes and
+       29.5 minutes on this machine in the last run (257 and 34.3 in an
+       earlier run of the same benches), open in signoff/pending
        (ci:cpu_minutes)
    * - B20
      - Fresh mismatch draws at ss_1v08_0c: 2 of 20 transfer runs stop on

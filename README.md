@@ -156,7 +156,10 @@ figures from the routed sar_ctrl; "command on the drawn layout" marks the
 rows of the project's own rule script, which reads the GDS; and "command"
 marks the sizer's own bench. Where a row holds several runs at a corner
 (mismatch samples), the worst is given. The tables were written by
-doc/results_table.py from those runs' spec/values.csv and run folders.
+doc/results_table.py from those runs' spec/values.csv and run folders. The
+last clean-clone run, started 13:17 UTC the same day with the shared folder
+beside the clone, after changes to the documents alone, gave the same tables
+from the same script.
 
 | Row | Limit | Run | Source | tt_1v20_27c | ss_1v08_0c | ff_1v32_85c | sf_1v08_0c | fs_1v08_85c |
 |---|---|---|---|---|---|---|---|---|
@@ -253,13 +256,12 @@ cim_column).
 | sar_ctrl_lsb_trial_missing | the bit-0 trial leaves the 1-unit plate at VDDA | logic_bench (logic bench around the model) |
 | logic_model_dac_slow | the DAC's drivers at half strength, its time constants in the model doubled | logic_bench (DAC not settled at CMPCLK after the routed delays) |
 
-The whole of `.ci/run` above took 34.3 minutes (2,057 s) and 257 CPU
-minutes, over the 30 minutes and 150 CPU minutes that CI aims at and over the
-plan's 180 CPU minutes, which stands in signoff/pending. Each bench computes
-less than before (the whole-column decks drive their own pins from bridges,
-and the block benches load their decks once and start later), but the machine
-of this run ran the same work 1.2 to 2.3 times slower than that of the last
-record, which took 215 CPU minutes (design notes, section 2).
+The last clean-clone `.ci/run` (13:17 UTC) took 29.5 minutes (1,769 s) and
+219 CPU minutes; the run of 02:40 UTC, with the same benches, took 34.3 minutes
+and 257 CPU minutes. The 30-minute aim on 8 cores is met in the last run, but
+219 CPU minutes is over CI's 150 and the plan's 180, so the landing on a
+2-core machine is not shown, and the cost stands in signoff/pending (design
+notes, section 2).
 
 ## 6 Getting started
 
